@@ -1,0 +1,30 @@
+* filter test harness
+* Each deck drives the source nodes vsp and vsn, and includes benches/sources.sp for the
+* supply, vcm and clock sources unless it ramps them itself.
+.include cells/biquad.sp
+
+* vcm through 50 ohm
+vvss vss 0 0
+rvcm vcmsrc vcm 50
+
+* signal source, 100 ohm a side
+rsp vsp vinp 100
+rsn vsn vinn 100
+
+* clock through 50 ohm
+rclk clksrc clk 50
+
+* bias current sunk from the ibias pin
+iibias ibias 0 10u
+ribias ibias 0 10meg
+
+* filter
+xdut vinp vinn voutp voutn clk ibias vcm p1 p1b p2 p2b vdd vss biquad
+
+* ADC sampling network: 1 pF a side through a gate on p1, reset to vcm on p2
+xadcp voutp adcp p1 p1b vdd vss tg
+xadcn voutn adcn p1 p1b vdd vss tg
+xrstp adcp vcm p2 p2b vdd vss tg
+xrstn adcn vcm p2 p2b vdd vss tg
+xcadcp adcp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcadcn adcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

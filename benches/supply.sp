@@ -1,0 +1,23 @@
+gleam-biquad supply power with the distortion tone running
+.include benches/harness.sp
+.include benches/sources.sp
+
+* the 1 Vpp differential distortion tone
+vsp vsp vcm sin(0 0.2504 117.1875k)
+vsn vsn vcm sin(0 -0.2504 117.1875k)
+
+* keep only what the measurement reads
+.save v(vdd) i(vvdd) i(vvcm)
+
+.control
+* average over 40 whole periods after 4 us of settling
+tran 0.5n 8.01u 0 0.5n
+let pvdd = -v(vdd)*i(vvdd)
+meas tran pavg avg pvdd from=4.01u to=8.01u
+meas tran ivcm avg i(vvcm) from=4.01u to=8.01u
+let p_mw = pavg*1e3
+let ivcm_ua = ivcm*1e6
+echo "p_mw = $&p_mw"
+echo "ivcm_ua = $&ivcm_ua"
+.endc
+.end

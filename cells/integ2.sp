@@ -1,0 +1,89 @@
+* integrator 2 with correlated double sampling
+.include arrays2.sp
+.subckt integ2 v1p v1n vinp vinn o2p o2n v2p v2n s2p s2n g2p g2n cmc vcm
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss
+* phi2 samples v1 while the OTA stores its error on C_E; phi1 integrates and damps.
+* Side p: g2p drives the OTA's inverting input and C_B closes to v2p.
+* amplifier and common-mode feedback; refresh charges while integrating
+xota g2n g2p o2p o2n cmc vbn vbp vbcn vbcp vdd vss ota
+xcmfb v2p v2n cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
+
+* integrating capacitors
+xcbp s2p v2p array_cb
+xcbn s2n v2n array_cb
+
+* unswitched input branch k3, cross-coupled so its sign matches k1 k5
+xk3p s2p vinn array_k3
+xk3n s2n vinp array_k3
+
+* branch k5 from integrator 1, side p; two gates in parallel for its 17 units, one on the top
+* plate to vcm because that one only samples and its charge mismatch lands on S2
+xk5p b5p a5p array_k5
+xs1 a5p v1p p2d p2db vdd vss tg
+xs2 a5p v1p p2d p2db vdd vss tg
+xs3 a5p vcm p1d p1db vdd vss tg
+xs4 a5p vcm p1d p1db vdd vss tg
+xs5 b5p vcm p2 p2b vdd vss tg
+xs6 b5p s2p p1 p1b vdd vss tg
+xs7 b5p s2p p1 p1b vdd vss tg
+
+* branch k5, side n
+xk5n b5n a5n array_k5
+xs8 a5n v1n p2d p2db vdd vss tg
+xs9 a5n v1n p2d p2db vdd vss tg
+xs10 a5n vcm p1d p1db vdd vss tg
+xs11 a5n vcm p1d p1db vdd vss tg
+xs12 b5n vcm p2 p2b vdd vss tg
+xs13 b5n s2n p1 p1b vdd vss tg
+xs14 b5n s2n p1 p1b vdd vss tg
+
+* damping branch k6 across the integrator in phi1, emptied in phi2, side p
+xk6p b6p a6p array_k6
+xs15 a6p v2p p1d p1db vdd vss tg
+xs16 a6p v2p p1d p1db vdd vss tg
+xs17 a6p vcm p2d p2db vdd vss tg
+xs18 a6p vcm p2d p2db vdd vss tg
+xs19 b6p s2p p1 p1b vdd vss tg
+xs20 b6p s2p p1 p1b vdd vss tg
+xs21 b6p vcm p2 p2b vdd vss tg
+
+* damping branch k6, side n
+xk6n b6n a6n array_k6
+xs22 a6n v2n p1d p1db vdd vss tg
+xs23 a6n v2n p1d p1db vdd vss tg
+xs24 a6n vcm p2d p2db vdd vss tg
+xs25 a6n vcm p2d p2db vdd vss tg
+xs26 b6n s2n p1 p1b vdd vss tg
+xs27 b6n s2n p1 p1b vdd vss tg
+xs28 b6n vcm p2 p2b vdd vss tg
+
+* CDS capacitors and summing-node shorts
+xcep g2p e2p array_ce2
+xcen g2n e2n array_ce2
+xs29 e2p s2p p1 p1b vdd vss tg
+xs30 e2p vcm p2 p2b vdd vss tg
+xs31 s2p g2p p2 p2b vdd vss tg
+xs32 e2n s2n p1 p1b vdd vss tg
+xs33 e2n vcm p2 p2b vdd vss tg
+xs34 s2n g2n p2 p2b vdd vss tg
+
+* estimated wiring and bottom plates, about 2 fF per unit on met3
+cw_v2p v2p vss 75f
+cw_v2n v2n vss 75f
+cw_o2p o2p vss 10f
+cw_o2n o2n vss 10f
+cw_s2p s2p vss 20f
+cw_s2n s2n vss 20f
+cw_g2p g2p vss 5f
+cw_g2n g2n vss 5f
+cw_a5p a5p vss 40f
+cw_a5n a5n vss 40f
+cw_a6p a6p vss 40f
+cw_a6n a6n vss 40f
+cw_b5p b5p vss 8f
+cw_b5n b5n vss 8f
+cw_b6p b6p vss 8f
+cw_b6n b6n vss 8f
+cw_e2p e2p vss 19f
+cw_e2n e2n vss 19f
+.ends

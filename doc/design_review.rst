@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan of gleam-biquad was reviewed before any circuit was drawn. The reviewers worked concrete
+cases through the plan by hand and reported only faults they could show. A second reading of the
+plan added two cases (C1 and C2). Each finding is listed below with the fix that the design
+carries and the bench, test or run that covers it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Standard-threshold switches near vdd/2 at ss_cold measure 4.8 to 30 kohm, so the largest
+       branch cannot settle in one phase and fc moves by several percent.
+     - Every switch is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt. Branches of 14 or
+       more units use two gates in parallel on each switch that carries their charge.
+     - The tg bench (row tg_ron, every corner); f3db and thd at ss_cold; the gate RC line of the
+       error budget.
+   * - R2
+     - serious
+     - With the switches held, the summing nodes, OTA inputs and cmc touch only capacitors, so an
+       AC bench would measure a margin at a dead bias point.
+     - The loop benches add DC paths with one RC for every capacitor and a vcm - vcmref source
+       across the CMFB sense capacitors. They print the operating point and stop when an output
+       common mode is more than 25 mV from vcm.
+     - pm_ota and pm_cmfb at every corner; row pm_ota_dc_paths holds the margin change to 1 deg
+       when the DC paths are made ten times weaker.
+   * - R3
+     - serious
+     - Gate charge left on S1 over a one-unit k4 gives an offset of 4 to 6 mV at 3 sigma.
+     - k1 = k4 = 14 units. The top-plate switches to vcm, which only sample, use one gate.
+     - The offset row (30 fixed-seed samples at tt); design/budget.py prints the predicted
+       3 sigma beside it.
+   * - R4
+     - serious
+     - One-unit k1 and k4 give about 317 uVrms of kT/C against the 200 uVrms stretch limit.
+     - The same scaling as R3.
+     - The noise bench at every corner; design/synth.py prints the kT/C of every branch.
+   * - R5
+     - serious
+     - The planned records would take about 224 CPU minutes, over the CI limit.
+     - One multitone record for fc, offset samples started from an initial condition, a minutes
+       limit on every bench and faults aimed at short rows.
+     - CI prints the run time of every bench and corner.
+   * - R6
+     - minor
+     - In its sampling phase integrator 2 has a larger feedback factor and a lighter load, so an
+       OTA with 65 deg while integrating keeps about 36 deg there.
+     - Rows pm_ota_hold and pm_ota2_hold hold both sampling phases to 45 deg. The OTA's cascode
+       length was chosen for the sampling phase.
+     - pm_ota prints both phases of both integrators at every corner.
+   * - R7
+     - minor
+     - With the feedback of the clock generator taken from the early phases, p1d can still be high
+       when p2 rises, so signal charge of k1 reaches C_A.
+     - The non-overlap is counted from a delayed phase falling to the opposite early phase rising,
+       at least 1 ns, and the latch senses p1d and p2d.
+     - The clkgen bench prints all four gaps (rows clk_gap12 to clk_gap21b); the planted fault
+       clkgen_early_feedback moves the feedback back and fails clk_gap12.
+   * - R8
+     - minor
+     - The power split was summed wrongly (3.2 mW, not 3.5 mW).
+     - The budget reads 3.2 mW with 1.3 mW of margin.
+     - The power row at tt; the ota bench prints the current of one OTA and the clkgen bench its
+       power.
+   * - R9
+     - minor
+     - An NMOS input pair at a common mode of vdd/2 leaves its tail 70 to 130 mV at ss_cold.
+     - The input pair is nfet_01v8_lvt with L = 0.35 um.
+     - The ota bench prints the tail margin (123 mV at ss_cold); the loop benches print the tail,
+       sink and folding-source voltages at every corner.
+   * - C1
+     - serious
+     - The ADC has no signal that tells it when the output is valid. A bench that reaches inside
+       the filter for p1 hides a wrong clock polarity, and the ADC would read the OTA offset of the
+       sampling phase.
+     - The filter brings out p1, p1b, p2 and p2b. phi1 runs while clk is high and the output is
+       valid at the end of phi1. The benches drive their ADC network and take their samples from
+       those ports only.
+     - Every filter bench samples 1 ns before the p1 port falls.
+   * - C2
+     - serious
+     - A Tian probe needs a break in series with the loop, which a single output pin of the drawn
+       integrator cannot give, so the extracted margins could not be measured.
+     - Integrator 1 (and 2) has separate pins for the OTA outputs (o1p, o1n) and for the C_A and
+       CMFB side (v1p, v1n), joined in the filter top. S, G and cmc are pins as well, for the
+       DC paths.
+     - pm_ota and pm_cmfb insert their probes between those pins.

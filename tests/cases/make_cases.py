@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Command-line cases for the output measurement"""
+
+# This script generated f3db.txt, gain.txt, thd.txt and atten.txt in this folder. Each file holds
+# three time points a clock period in the layout ngspice's wrdata writes: p1 falls between 49 ns
+# and 50 ns, the signals hold their sample up to 49 ns and take a wrong value after p1 falls, and
+# the first samples carry a settling tail that the record must leave out.
+
+import math
+from pathlib import Path
+
+FS = 10e6
+VDD = 1.8
+HERE = Path(__file__).resolve().parent
+
+
+def tone(amplitude, k, n, phase_deg, m):
+    return amplitude * math.cos(2 * math.pi * k * m / n + math.radians(phase_deg))
+
+
+def write_case(name, periods, columns):
+    # Write one wrdata file from per-period sample values
+    period = 1 / FS
+    names = ["time"] + list(columns) + ["p1"]
+    lines = [" " + " ".join(column.ljust(15) for column in names)]
+    for m in range(periods):
+        start = m * period
+        held = [columns[column](m) for column in columns]
+        wrong = [0.3 - value for value in held]
+        for offset, values, clock in ((0.0, held, VDD), (0.49, held, VDD), (0.50, wrong, 0.0)):
+            row = [start + offset * period] + values + [clock]
+            lines.append("".join(f"{value: .8e} " for value in row))
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}: {periods} periods")
+
+
+def settling(m, skip):
+    return 0.05 * math.exp(-m / 3) if m < skip else 0.0
+
+
+def make_f3db():
+    # Reference at bin 1 and corner tones at bins 9, 10 and 11 of 200
+    n, skip = 200, 14
+    gains = {1: -0.05, 9: -2.0, 10: -3.2, 11: -4.5}
+    lags = {1: -5.0, 9: -50.0, 10: -60.0, 11: -70.0}
+    spur = 0.1 * 10 ** (-0.05 / 20) * 10 ** (-70 / 20)
+
+    def vin(m):
+        return sum(tone(0.1, k, n, 10 * k, m) for k in gains)
+
+    def vout(m):
+        value = sum(tone(0.1 * 10 ** (gains[k] / 20), k, n, 10 * k + lags[k], m) for k in gains)
+        return value + tone(spur, 37, n, 20, m) + 1e-3 + settling(m, skip)
+
+    write_case("f3db.txt", n + skip, {"vout": vout, "vin": vin})
+
+
+def make_gain():
+    # Tone at bin 1 of 200 with a second harmonic and a smaller spur
+    n, skip = 200, 12
+    out = 0.5 * 10 ** (-0.03 / 20)
+
+    def vin(m):
+        return tone(0.5, 1, n, 0, m)
+
+    def vout(m):
+        value = tone(out, 1, n, -3, m) + tone(out * 10 ** (-75 / 20), 2, n, 40, m)
+        return value + tone(out * 10 ** (-80 / 20), 50, n, 70, m) + settling(m, skip)
+
+    def outp(m):
+        return 0.9 + 0.5 * vout(m)
+
+    write_case("gain.txt", n + skip, {"v(outp)": outp, "vout": vout, "vin": vin})
+
+
+def make_thd():
+    # Tone at bin 3 of 256, 1 Vpp, with harmonics 2, 3 and 5
+    n, skip = 256, 12
+    levels = {2: -72.0, 3: -65.0, 5: -80.0}
+
+    def vout(m):
+        value = tone(0.5, 3, n, 15, m)
+        for h, level in levels.items():
+            value += tone(0.5 * 10 ** (level / 20), 3 * h, n, 30 * h, m)
+        return value + settling(m, skip)
+
+    write_case("thd.txt", n + skip, {"vout": vout})
+
+
+def make_atten():
+    # Tone at bin 8 of 32 attenuated by 31.5 dB
+    n, skip = 32, 11
+
+    def vin(m):
+        return tone(0.5, 8, n, 30, m)
+
+    def vout(m):
+        return tone(0.5 * 10 ** (-31.5 / 20), 8, n, -100, m) + settling(m, skip)
+
+    write_case("atten.txt", n + skip, {"vout": vout, "vin": vin})
+
+
+if __name__ == "__main__":
+    make_f3db()
+    make_gain()
+    make_thd()
+    make_atten()

@@ -1,0 +1,602 @@
+"""Known-answer tests of the output measurement"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "design" / "fft.py"
+sys.path.insert(0, str(ROOT / "design"))
+
+import fft  # noqa: E402
+
+FS = 10e6
+PERIOD = 1 / FS
+VDD = 1.8
+HALF_POWER = 10 * math.log10(2)
+
+# Time points of one period in ns, uneven as a simulator leaves them
+OFFSETS_NS = [0.0, 0.4, 1.0, 2.0, 17.0, 48.2, 49.0, 49.2, 49.9, 50.0, 50.6, 51.0, 75.0, 99.0]
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+def clock_wave(periods, fs=FS, high=VDD):
+    # Build a p1 that rises over 0 to 1 ns and falls over 49 to 50 ns of each period
+    period = 1 / fs
+    offsets = np.array(OFFSETS_NS) * 1e-9 * (period / PERIOD)
+    time = (np.arange(periods)[:, None] * period + offsets[None, :]).ravel()
+    phase = (time % period) / period * 100e-9
+    p1 = np.interp(phase, [0, 1e-9, 49e-9, 50e-9, 100e-9], [0, high, high, 0, 0])
+    return {"time": time, "p1": p1}
+
+
+def write_wave(path, columns):
+    # Write columns in the layout of ngspice's wrdata with wr_vecnames and wr_singlescale
+    names = list(columns)
+    lines = [" " + " ".join(name.ljust(15) for name in names)]
+    for row in zip(*(columns[name] for name in names)):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def tone(amplitude, k, n, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * k * np.arange(n) / n + phase)
+
+
+# Clock edges and sampling instant
+
+def test_falling_edges_interpolated_at_half_the_high_level():
+    for high in (1.71, 1.8, 1.89):
+        wave = clock_wave(12, high=high)
+        edges = fft.falling_edges(wave["time"], wave["p1"])
+        expected = np.arange(12) * PERIOD + 49.5e-9
+        print(f"high level {high} V: {len(edges)} edges")
+        assert len(edges) == 12
+        assert np.max(np.abs(edges - expected)) < 1e-15
+
+
+def test_overshoot_does_not_move_the_threshold():
+    wave = clock_wave(12)
+    spike = np.isclose(wave["time"] % PERIOD, 2e-9, rtol=0, atol=1e-13)
+    wave["p1"][spike] = 2.6
+    edges = fft.falling_edges(wave["time"], wave["p1"])
+    assert np.max(np.abs(edges - (np.arange(12) * PERIOD + 49.5e-9))) < 1e-15
+
+
+def test_samples_taken_1ns_before_the_falling_edge():
+    wave = clock_wave(30)
+    wave["vout"] = wave["time"] * 1e6
+    wave["vin"] = -2 * wave["time"] * 1e6
+    instants, samples = fft.sample_at_edges(wave, FS)
+    expected = np.arange(30) * PERIOD + 48.5e-9
+    assert np.max(np.abs(instants - expected)) < 1e-15
+    assert np.max(np.abs(samples["vout"] - expected * 1e6)) < 1e-9
+    assert np.max(np.abs(samples["vin"] + 2 * expected * 1e6)) < 1e-9
+
+
+def test_held_output_read_before_the_edge_not_after_nor_at_the_rise():
+    wave = clock_wave(30)
+    phase = wave["time"] % PERIOD
+    held = (phase >= 1e-9 - 1e-15) & (phase <= 49e-9 + 1e-15)
+    wave["vout"] = np.where(held, 0.25, -0.75)
+    wave["vin"] = np.zeros_like(wave["time"])
+    _, samples = fft.sample_at_edges(wave, FS)
+    assert np.all(samples["vout"] == 0.25)
+
+
+def test_edge_too_early_to_sample_is_dropped():
+    wave = clock_wave(12)
+    late = wave["time"] >= 49.2e-9
+    wave = {name: values[late] for name, values in wave.items()}
+    wave["vout"] = wave["time"] * 1e6
+    instants, samples = fft.sample_at_edges(wave, FS, ("vout",))
+    assert len(instants) == 11
+    assert abs(instants[0] - (PERIOD + 48.5e-9)) < 1e-15
+    assert abs(samples["vout"][0] - instants[0] * 1e6) < 1e-9
+
+
+def test_record_is_the_last_samples():
+    samples = np.arange(50.0)
+    assert np.array_equal(fft.last_record(samples, 16), np.arange(34.0, 50.0))
+    assert len(fft.last_record(np.arange(26.0), 16)) == 16
+    with pytest.raises(fft.MeasureError, match="too short"):
+        fft.last_record(np.arange(25.0), 16)
+
+
+def test_clock_off_frequency():
+    slow = clock_wave(20, fs=10.2e6)
+    with pytest.raises(fft.MeasureError, match="missing or extra"):
+        fft.check_edges(fft.falling_edges(slow["time"], slow["p1"]), FS)
+    close = clock_wave(20, fs=10.05e6)
+    fft.check_edges(fft.falling_edges(close["time"], close["p1"]), FS)
+
+
+# Single-bin DFT and gain
+
+@pytest.mark.parametrize("n, k", [(200, 1), (200, 10), (256, 3), (32, 8), (200, 99)])
+def test_tone_amplitude_and_phase(n, k):
+    x = tone(0.37, k, n, 0.6)
+    value = fft.bin_amplitude(x, k)
+    assert abs(value - 0.37 * np.exp(0.6j)) < 1e-12
+    assert abs(fft.amplitude_spectrum(x)[k] - 0.37) < 1e-12
+    assert abs(fft.bin_amplitude(x, k + 1)) < 1e-12
+
+
+def test_dc_bin():
+    assert abs(fft.bin_amplitude(np.full(16, -2e-3), 0) + 2e-3) < 1e-15
+    assert abs(fft.amplitude_spectrum(np.full(16, -2e-3))[0] - 2e-3) < 1e-15
+
+
+def test_gain_of_half_and_double():
+    vin = tone(0.5, 1, 200, 0.3)
+    assert abs(fft.gain_db(0.5 * vin, vin, 1) - (-6.020599913)) < 1e-6
+    assert abs(fft.gain_db(2.0 * vin, vin, 1) - 6.020599913) < 1e-6
+    assert abs(fft.gain_db(-0.5 * vin, vin, 1) - (-6.020599913)) < 1e-6
+    shifted = tone(0.25, 1, 200, -1.0)
+    assert abs(fft.gain_db(shifted, vin, 1) - (-6.020599913)) < 1e-6
+
+
+def test_gain_reads_its_own_bin():
+    n = 200
+    vin = tone(0.1, 1, n) + tone(0.1, 10, n)
+    vout = tone(0.1, 1, n) + tone(0.1 / math.sqrt(2), 10, n)
+    assert abs(fft.gain_db(vout, vin, 1)) < 1e-9
+    assert abs(fft.gain_db(vout, vin, 10) + 3.0103) < 1e-4
+
+
+def test_gain_without_source_tone_fails():
+    with pytest.raises(fft.MeasureError, match="no tone"):
+        fft.gain_db(tone(0.1, 1, 200), np.zeros(200), 1)
+
+
+# Harmonic distortion
+
+def test_third_harmonic_at_minus_50():
+    n, k = 256, 3
+    x = tone(0.5, k, n, 0.2) + tone(0.5 * 10 ** (-50 / 20), 3 * k, n, 1.1)
+    thd, levels = fft.harmonic_distortion(x, k)
+    print(f"thd {thd:.4f} dBc, h3 {levels[3]:.4f} dBc")
+    assert abs(thd + 50) < 0.01
+    assert abs(levels[3] + 50) < 0.01
+    assert levels[2] < -200
+
+
+def test_second_and_third_harmonic():
+    n, k = 256, 3
+    x = tone(0.5, k, n) + tone(0.5e-3, 2 * k, n, 0.7) + tone(0.5 * 10 ** (-55 / 20), 3 * k, n, 2.0)
+    thd, levels = fft.harmonic_distortion(x, k)
+    assert abs(levels[2] + 60) < 0.01
+    assert abs(levels[3] + 55) < 0.01
+    assert abs(thd - 10 * math.log10(1e-6 + 10 ** -5.5)) < 0.01
+
+
+def test_folded_harmonic_lands_on_its_alias():
+    n, k = 32, 7
+    bins = fft.harmonic_bins(k, n)
+    assert bins == {2: 14, 3: 11, 4: 4, 5: 3, 6: 10, 7: 15, 8: 8, 9: 1, 10: 6}
+
+    # Sample the true 3rd harmonic at 21/32 of fs, which aliases to bin 11
+    x = tone(0.5, k, n) + tone(0.5 * 10 ** (-40 / 20), 3 * k, n, 0.4)
+    thd, levels = fft.harmonic_distortion(x, k)
+    assert abs(levels[3] + 40) < 0.01
+    assert abs(thd + 40) < 0.01
+    assert abs(fft.amplitude_spectrum(x)[11] - 0.005) < 1e-12
+
+
+def test_folded_harmonic_of_a_high_tone():
+    n, k = 256, 50
+    assert fft.harmonic_bins(k, n)[3] == 106
+    x = tone(0.5, k, n) + tone(0.5 * 10 ** (-62 / 20), 3 * k, n, 0.9)
+    thd, levels = fft.harmonic_distortion(x, k)
+    assert abs(levels[3] + 62) < 0.01
+    assert abs(thd + 62) < 0.01
+
+
+def test_harmonic_onto_dc_or_fundamental_fails():
+    with pytest.raises(fft.MeasureError) as error:
+        fft.harmonic_bins(8, 32)
+    assert "3 onto the fundamental" in str(error.value)
+    assert "4 onto DC" in str(error.value)
+    with pytest.raises(fft.MeasureError, match="fundamental"):
+        fft.harmonic_distortion(tone(0.5, 8, 32), 8)
+
+
+def test_coinciding_harmonics_counted_once():
+    # Harmonics 3 and 10 of bin 1 share bin 3 of a 13-sample record
+    n = 13
+    assert fft.harmonic_bins(1, n)[10] == 3
+    x = tone(0.5, 1, n) + tone(0.5e-3, 3, n)
+    thd, _ = fft.harmonic_distortion(x, 1)
+    assert abs(thd + 60) < 0.01
+
+
+# Largest spur
+
+@pytest.mark.parametrize("high_bin, low_bin", [(37, 61), (61, 37)])
+def test_spur_picks_the_higher_of_two(high_bin, low_bin):
+    n = 200
+    x = tone(0.5, 1, n) + tone(0.5 * 10 ** (-70 / 20), high_bin, n) + tone(0.5e-4, low_bin, n)
+    spur, where = fft.largest_spur(x, [1], 0.5)
+    assert where == high_bin
+    assert abs(spur + 70) < 1e-6
+
+
+def test_spur_skips_dc_tones_and_folded_harmonics():
+    n, k = 256, 50
+    x = (tone(0.5, k, n) + 0.1 + tone(0.5e-2, 2 * k, n) + tone(0.5e-2, 3 * k, n)
+         + tone(0.5 * 10 ** (-90 / 20), 77, n))
+    spur, where = fft.largest_spur(x, [k], 0.5)
+    assert where == 77
+    assert abs(spur + 90) < 1e-4
+
+
+def test_spur_skips_every_tone_of_a_multitone():
+    n = 200
+    x = sum(tone(0.1, k, n) for k in (1, 9, 10, 11)) + tone(1e-5, 37, n)
+    spur, where = fft.largest_spur(x, [1, 9, 10, 11], 0.1)
+    assert where == 37
+    assert abs(spur + 80) < 1e-4
+
+
+# Corner frequency
+
+def test_corner_on_a_straight_line():
+    frequencies = [400e3, 450e3, 500e3, 550e3, 600e3]
+    gains = [0.2 - 6.0206 * (f - 250e3) / 500e3 for f in frequencies]
+    expected = 250e3 + HALF_POWER * 500e3 / 6.0206
+    for order in (slice(None), slice(None, None, -1)):
+        assert abs(fft.corner_frequency(0.2, frequencies[order], gains[order]) - expected) < 1e-6
+    shuffled = [2, 0, 4, 1, 3]
+    corner = fft.corner_frequency(0.2, [frequencies[i] for i in shuffled],
+                                  [gains[i] for i in shuffled])
+    assert abs(corner - expected) < 1e-6
+
+
+def test_corner_on_a_decreasing_list():
+    frequencies = [400e3, 450e3, 500e3, 550e3]
+    gains = [-1.0, -2.2, -3.4, -5.0]
+    expected = 450e3 + (HALF_POWER - 2.2) / 1.2 * 50e3
+    assert abs(fft.corner_frequency(0.0, frequencies, gains) - expected) < 1e-6
+    assert abs(fft.corner_frequency(0.0, frequencies[::-1], gains[::-1]) - expected) < 1e-6
+
+
+def test_corner_on_a_non_monotonic_list_takes_the_first_crossing():
+    frequencies = [400e3, 450e3, 500e3, 550e3]
+    gains = [-1.0, -3.5, -2.0, -5.0]
+    expected = 400e3 + (HALF_POWER - 1.0) / 2.5 * 50e3
+    assert abs(fft.corner_frequency(0.0, frequencies, gains) - expected) < 1e-6
+    assert abs(fft.corner_frequency(0.0, frequencies[::-1], gains[::-1]) - expected) < 1e-6
+
+    # Move the dip above the target and the crossing moves to the last pair
+    gains = [-1.0, -2.9, -2.0, -4.0]
+    expected = 500e3 + (HALF_POWER - 2.0) / 2.0 * 50e3
+    assert abs(fft.corner_frequency(0.0, frequencies, gains) - expected) < 1e-6
+    assert abs(fft.corner_frequency(0.0, frequencies[::-1], gains[::-1]) - expected) < 1e-6
+
+
+def test_corner_follows_the_reference():
+    frequencies = [450e3, 500e3, 550e3]
+    gains = [-2.0, -3.2, -4.5]
+    expected = 450e3 + (HALF_POWER + 0.05 - 2.0) / 1.2 * 50e3
+    assert abs(fft.corner_frequency(-0.05, frequencies, gains) - expected) < 1e-6
+
+
+def test_corner_on_a_tone():
+    target = -0.1 - HALF_POWER
+    corner = fft.corner_frequency(-0.1, [450e3, 500e3, 550e3], [-2.0, target, -4.0])
+    assert corner == pytest.approx(500e3, abs=1e-6)
+    assert fft.corner_frequency(-0.1, [450e3, 500e3], [target, -4.0]) == 450e3
+
+
+def test_corner_without_a_bracket_fails():
+    with pytest.raises(fft.MeasureError, match="stays above"):
+        fft.corner_frequency(0.0, [450e3, 500e3, 550e3], [-1.0, -2.0, -2.9])
+    with pytest.raises(fft.MeasureError, match="already below"):
+        fft.corner_frequency(0.0, [450e3, 500e3, 550e3], [-3.1, -2.0, -4.0])
+    with pytest.raises(fft.MeasureError, match="share"):
+        fft.corner_frequency(0.0, [450e3, 450e3], [-2.0, -4.0])
+
+
+def test_offset_in_millivolts():
+    assert abs(fft.offset_mv(np.full(16, -1.25e-3)) + 1.25) < 1e-12
+
+
+# Garbled and missing input
+
+def good_columns(periods=40):
+    wave = clock_wave(periods)
+    wave["vout"] = np.sin(wave["time"] * 1e6)
+    wave["vin"] = np.cos(wave["time"] * 1e6)
+    return {"time": wave["time"], "vout": wave["vout"], "vin": wave["vin"], "p1": wave["p1"]}
+
+
+def test_good_file_reads_back(tmp_path):
+    columns = good_columns()
+    path = write_wave(tmp_path / "wave.txt", {"v(outp)": columns["vout"] / 2, **columns})
+    wave = fft.read_wave(path)
+    assert set(wave) == {"time", "vout", "vin", "p1"}
+    assert np.allclose(wave["vin"], columns["vin"], rtol=1e-8, atol=1e-12)
+
+
+def test_ngspice_file_reads():
+    wave = fft.read_wave(CASES / "offset.txt", ("time", "vout", "p1"))
+    assert len(wave["time"]) > 100
+    assert wave["p1"].max() == pytest.approx(VDD)
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "none.txt"
+    with pytest.raises(fft.MeasureError, match="no such file") as error:
+        fft.read_wave(path)
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    ("\n  \n", "empty file"),
+    (" time vout vin p1\n", "too few"),
+    (" time vout vin p1\n 0 0 0 0\n", "too few"),
+    (" 0.0 0.0 0.0 0.0\n 1e-9 0 0 0\n 2e-9 0 0 0\n", "wr_vecnames"),
+])
+def test_empty_or_headerless_file(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(fft.MeasureError, match=message) as error:
+        fft.read_wave(path)
+    assert str(path) in str(error.value)
+
+
+def test_missing_column(tmp_path):
+    columns = good_columns()
+    del columns["vin"]
+    path = write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(fft.MeasureError, match="no column 'vin'"):
+        fft.read_wave(path)
+
+
+def test_duplicate_column(tmp_path):
+    columns = good_columns()
+    path = write_wave(tmp_path / "wave.txt", columns)
+    text = path.read_text().replace("vin ", "vout", 1)
+    path.write_text(text)
+    with pytest.raises(fft.MeasureError, match="appears 2 times"):
+        fft.read_wave(path)
+
+
+@pytest.mark.parametrize("bad, message", [
+    (" 1.00000000e-09  abc  0.0  1.8", "does not parse"),
+    (" 1.00000000e-09  0.0  0.0", "has 3 fields"),
+    (" 1.00000000e-09  nan  0.0  1.8", "nan"),
+    (" 1.00000000e-09  -nan  0.0  1.8", "nan"),
+    (" 1.00000000e-09  0.0  inf  1.8", "inf"),
+])
+def test_garbled_line(tmp_path, bad, message):
+    path = write_wave(tmp_path / "wave.txt", good_columns())
+    lines = path.read_text().splitlines()
+    lines[6] = bad.replace("1.00000000e-09", lines[6].split()[0])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fft.MeasureError, match=message) as error:
+        fft.read_wave(path)
+    assert "line 7" in str(error.value)
+
+
+def test_time_not_increasing(tmp_path):
+    columns = good_columns()
+    columns["time"][9] = columns["time"][8]
+    path = write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(fft.MeasureError, match="time does not increase from line 10"):
+        fft.read_wave(path)
+
+
+def test_clock_with_a_missing_edge(tmp_path):
+    columns = good_columns()
+    time = columns["time"]
+    stuck = (time >= 5 * PERIOD + 49e-9) & (time <= 6 * PERIOD + 1e-9)
+    columns["p1"][stuck] = VDD
+    path = write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(fft.MeasureError, match="missing or extra") as error:
+        fft.load_record(path, FS, 16, ("vout", "vin"))
+    assert str(path) in str(error.value)
+
+
+def test_clock_with_an_extra_edge(tmp_path):
+    columns = good_columns()
+    glitch = np.isclose(columns["time"], 7 * PERIOD + 17e-9, rtol=0, atol=1e-13)
+    columns["p1"][glitch] = 0.0
+    path = write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(fft.MeasureError, match="missing or extra"):
+        fft.load_record(path, FS, 16, ("vout", "vin"))
+
+
+def test_clock_that_never_toggles(tmp_path):
+    columns = good_columns()
+    columns["p1"][:] = VDD
+    path = write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(fft.MeasureError, match="does not toggle"):
+        fft.load_record(path, FS, 16, ("vout", "vin"))
+
+
+def test_record_too_short(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", good_columns(25))
+    with pytest.raises(fft.MeasureError, match="too short") as error:
+        fft.load_record(path, FS, 16, ("vout",))
+    assert str(path) in str(error.value)
+    assert len(fft.load_record(write_wave(tmp_path / "ok.txt", good_columns(26)),
+                               FS, 16, ("vout",))["vout"]) == 16
+
+
+# Start-up settling
+
+def settle_samples(settle_index, count=60, final=0.25):
+    instants = np.arange(count) * PERIOD
+    vout = np.full(count, final)
+    vout[:settle_index] = final + 0.1
+    return instants, vout, np.zeros(count), np.zeros(count)
+
+
+def test_settle_time_is_the_first_sample_after_the_last_miss():
+    instants, vout, cm1, cm2 = settle_samples(23)
+    assert fft.settle_time(instants, vout, (cm1, cm2)) == pytest.approx(23 * PERIOD)
+
+
+def test_settle_bands_are_3mv_and_25mv():
+    instants, vout, cm1, cm2 = settle_samples(0)
+    vout[30] += 2.9e-3
+    assert fft.settle_time(instants, vout, (cm1, cm2)) == pytest.approx(0.0)
+    vout[30] += 0.2e-3
+    assert fft.settle_time(instants, vout, (cm1, cm2)) == pytest.approx(31 * PERIOD)
+    vout[30] -= 0.2e-3
+    cm2[40] = -25.1e-3
+    assert fft.settle_time(instants, vout, (cm1, cm2)) == pytest.approx(41 * PERIOD)
+
+
+@pytest.mark.parametrize("late, early", [(1, 2), (2, 1)])
+def test_settle_takes_the_later_of_two_misses(late, early):
+    instants, vout, cm1, cm2 = settle_samples(0)
+    common = [cm1, cm2]
+    common[late - 1][44] = 0.03
+    common[early - 1][12] = -0.03
+    assert fft.settle_time(instants, vout, common) == pytest.approx(45 * PERIOD)
+
+
+def test_settle_fails_when_the_end_still_moves():
+    instants, vout, cm1, cm2 = settle_samples(0)
+    cm1[-3] = 0.05
+    with pytest.raises(fft.MeasureError, match="never settles"):
+        fft.settle_time(instants, vout, (cm1, cm2))
+
+
+def test_settle_fails_on_a_short_record():
+    instants, vout, cm1, cm2 = settle_samples(0, count=15)
+    with pytest.raises(fft.MeasureError, match="at least 20"):
+        fft.settle_time(instants, vout, (cm1, cm2))
+
+
+def test_settle_command_line(tmp_path):
+    # Output steps to 0.2 V at 3.05 us; the clock is missing before 1 us, as under a ramp
+    wave = clock_wave(80)
+    time = wave["time"]
+    wave["p1"][time < 1e-6] = 0.0
+    vout = np.where(time < 3.05e-6, 0.0, 0.2)
+    cm1 = np.where(time < 2.0e-6, -0.3, 0.001)
+    columns = {"time": time, "vout": vout, "cm1": cm1, "cm2": np.zeros_like(time), "p1": wave["p1"]}
+    path = write_wave(tmp_path / "wave.txt", columns)
+    result = run_cli("settle", "--file", str(path))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    # samples lie 1 ns before the 49.5 ns fall of each period: the first inside is at 3.1485 us
+    assert found["settle_us"] == pytest.approx(3.1485, abs=1e-6)
+    assert found["vout_final_mv"] == pytest.approx(200.0, abs=1e-6)
+
+
+# Command line
+
+FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
+
+
+def run_cli(*arguments, env=None):
+    print("running fft.py", *arguments)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True,
+                          text=True, env=env, cwd=ROOT)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        if "=" in line:
+            match = FIGURE.match(line)
+            assert match, f"not a figure line: {line!r}"
+            assert match.group(1) not in found
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+F3DB_TARGET = -0.05 - HALF_POWER
+THD_EXPECTED = 10 * math.log10(10 ** -7.2 + 10 ** -6.5 + 10 ** -8)
+
+CLI_CASES = [
+    ("f3db", "f3db.txt", {
+        "f3db_khz": (450 + (F3DB_TARGET + 2.0) / (-1.2) * 50, 1e-3),
+        "gain_ref_db": (-0.05, 1e-4),
+        "spur_dbc": (-70.0, 1e-3),
+        "gain_bin9_db": (-2.0, 1e-4),
+        "gain_bin10_db": (-3.2, 1e-4),
+        "gain_bin11_db": (-4.5, 1e-4),
+    }),
+    ("gain", "gain.txt", {"gain_db": (-0.03, 1e-4), "spur_dbc": (-80.0, 1e-3)}),
+    ("thd", "thd.txt", {
+        "thd_dbc": (THD_EXPECTED, 1e-3),
+        "vout_vpp": (1.0, 1e-5),
+        "h2_dbc": (-72.0, 1e-3),
+        "h3_dbc": (-65.0, 1e-3),
+    }),
+    ("atten", "atten.txt", {"atten_db": (31.5, 1e-4)}),
+    ("offset", "offset.txt", {"vos_mv": (2.5, 1e-5)}),
+]
+
+
+@pytest.mark.parametrize("mode, case, expected", CLI_CASES)
+def test_command_line(mode, case, expected):
+    result = run_cli(mode, "--file", str(CASES / case))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert set(found) == set(expected)
+    for name, (value, tolerance) in expected.items():
+        assert abs(found[name] - value) < tolerance, f"{name} = {found[name]}, expected {value}"
+
+
+def test_command_line_reads_signoff_dir(tmp_path):
+    (tmp_path / "wave.txt").write_text((CASES / "atten.txt").read_text())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run_cli("atten", env=env)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["atten_db"] - 31.5) < 1e-4
+
+
+def test_command_line_without_input():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = run_cli("offset", env=env)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_command_line_missing_file(tmp_path):
+    path = tmp_path / "none.txt"
+    result = run_cli("gain", "--file", str(path))
+    assert result.returncode != 0
+    assert str(path) in result.stderr and "no such file" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_command_line_wrong_sample_rate():
+    result = run_cli("atten", "--file", str(CASES / "atten.txt"), "--fs", "20e6")
+    assert result.returncode != 0
+    assert "missing or extra" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_command_line_reference_among_the_corner_bins():
+    result = run_cli("f3db", "--file", str(CASES / "f3db.txt"), "--bins", "1", "10")
+    assert result.returncode != 0
+    assert "must all differ" in result.stderr and "f3db.txt" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_command_line_options():
+    result = run_cli("f3db", "--file", str(CASES / "f3db.txt"), "--bins", "11", "9")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert set(found) == {"f3db_khz", "gain_ref_db", "spur_dbc", "gain_bin9_db", "gain_bin11_db"}
+    assert abs(found["f3db_khz"] - (450 + (F3DB_TARGET + 2.0) / (-2.5) * 100)) < 1e-3
