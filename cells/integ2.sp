@@ -16,7 +16,7 @@ xcbn s2n v2n array_cb
 xk3p s2p vinn array_k3
 xk3n s2n vinp array_k3
 
-* branch k5 from integrator 1, side p; two gates in parallel for its 17 units, one on the top
+* branch k5 from integrator 1, side p; two gates in parallel for its 15 units, one on the top
 * plate to vcm because that one only samples and its charge mismatch lands on S2
 xk5p b5p a5p array_k5
 xs1 a5p v1p p2d p2db vdd vss tg
@@ -68,22 +68,22 @@ xs33 e2n vcm p2 p2b vdd vss tg
 xs34 s2n g2n p2 p2b vdd vss tg
 
 * estimated wiring and bottom plates, about 2 fF per unit on met3
-cw_v2p v2p vss 75f
-cw_v2n v2n vss 75f
+cw_v2p v2p vss 65f
+cw_v2n v2n vss 65f
 cw_o2p o2p vss 10f
 cw_o2n o2n vss 10f
-cw_s2p s2p vss 20f
-cw_s2n s2n vss 20f
+cw_s2p s2p vss 18f
+cw_s2n s2n vss 18f
 cw_g2p g2p vss 5f
 cw_g2n g2n vss 5f
-cw_a5p a5p vss 40f
-cw_a5n a5n vss 40f
-cw_a6p a6p vss 40f
-cw_a6n a6n vss 40f
-cw_b5p b5p vss 8f
-cw_b5n b5n vss 8f
-cw_b6p b6p vss 8f
-cw_b6n b6n vss 8f
+cw_a5p a5p vss 35f
+cw_a5n a5n vss 35f
+cw_a6p a6p vss 35f
+cw_a6n a6n vss 35f
+cw_b5p b5p vss 7f
+cw_b5n b5n vss 7f
+cw_b6p b6p vss 7f
+cw_b6n b6n vss 7f
 cw_e2p e2p vss 19f
 cw_e2n e2n vss 19f
 .ends

@@ -66,6 +66,8 @@ def main():
     parser.add_argument("--ota-log", required=True, help="run.log of the ota bench at the corner")
     parser.add_argument("--tg-log", required=True, help="run.log of the tg bench at the corner")
     parser.add_argument("--source-ohm", type=float, default=100.0)
+    parser.add_argument("--gate-ff", type=float, default=240.0,
+                        help="OTA input capacitance on G1, fF (from the CDS voltage step in a DC run)")
     args = parser.parse_args()
 
     try:
@@ -134,15 +136,22 @@ def main():
             total += units_on_node * (per_gate / 2) ** 2
         return math.sqrt(total)
 
-    # At DC integrator 1 balances k1 vin against k4 vout, so charge on S1 sets the output offset;
-    # charge on S2 only moves v1.
+    # At DC integrator 1 balances k1 vin against k4 vout, so charge on S1 moves the output by
+    # itself over C_k4, and charge the S1-G1 gate leaves on G1 shifts the CDS voltage, which
+    # acts on S1 through k1 + k4, twice over C_k4. Charge on S2 only moves v1.
     print()
     count = sum(SUMMING_NODE_GATES["S1"].values())
-    charge = math.sqrt(2) * gate_sigma_fc(count)
-    sigma_mv = charge / (units["k4"] * synth.UNIT_FF) * 1e3
-    print(f"offset from {count} gate units a side on S1: {charge:.3f} fC differential over "
-          f"k4 ({units['k4']} units)")
-    print(f"predicted offset: sigma {sigma_mv:.2f} mV, 3 sigma {3 * sigma_mv:.2f} mV")
+    charge_s = math.sqrt(2) * gate_sigma_fc(count)
+    from_s = charge_s / (units["k4"] * synth.UNIT_FF) * 1e3
+    charge_g = math.sqrt(2) * gate_sigma_fc(1)
+    from_g = 2 * charge_g / (units["ce1"] * synth.UNIT_FF + args.gate_ff) * 1e3
+    print(f"offset from {count} gate units a side on S1: {charge_s:.3f} fC differential over k4 "
+          f"({units['k4']} units), sigma {from_s:.2f} mV")
+    print(f"offset from the S1-G1 gate on G1: {charge_g:.3f} fC differential over C_E "
+          f"({units['ce1']} units) and {args.gate_ff:.0f} fF of OTA input, sigma {from_g:.2f} mV")
+    sigma_mv = math.hypot(from_s, from_g)
+    print(f"predicted offset: sigma {sigma_mv:.2f} mV, 3 sigma {3 * sigma_mv:.2f} mV "
+          "(half of every gate's channel charge assumed on the node)")
     return 0
 
 

@@ -373,8 +373,10 @@ def write_arrays(u, paths=ARRAYS):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", action="store_true", help="write cells/arrays.sp")
-    parser.add_argument("--ce", type=int, default=8, help="CDS capacitor units of each integrator")
-    parser.add_argument("--branch", type=int, default=14,
+    parser.add_argument("--ce1", type=int, default=24,
+                        help="CDS capacitor units of integrator 1, set by the offset of gate charge on G1")
+    parser.add_argument("--ce2", type=int, default=8, help="CDS capacitor units of integrator 2")
+    parser.add_argument("--branch", type=int, default=20,
                         help="fewest units of k1 and k4, set by the offset of switch charge on S1")
     args = parser.parse_args()
 
@@ -409,7 +411,7 @@ def main():
 
     # scale and round
     units, fc_error, q_error, ratio, total = search(coeff, split_equal, args.branch)
-    units["ce1"] = units["ce2"] = args.ce
+    units["ce1"], units["ce2"] = args.ce1, args.ce2
     print("units: " + ", ".join(f"{name} = {value}" for name, value in units.items()))
     print(f"rounding: fc {100 * fc_error:+.3f} %, Q {100 * q_error:+.3f} %, "
           f"V1/V2 peak {ratio:.3f}, {total} units a side without CDS")

@@ -38,7 +38,9 @@ Findings
    * - R3
      - serious
      - Gate charge left on S1 over a one-unit k4 gives an offset of 4 to 6 mV at 3 sigma.
-     - k1 = k4 = 14 units. The top-plate switches to vcm, which only sample, use one gate.
+     - k1 = k4 = 20 units and C_E of integrator 1 = 24 units, because simulation showed that the
+       gate charge left on G1 dominates. The top-plate switches to vcm, which only sample, use
+       one gate.
      - The offset row (30 fixed-seed samples at tt); design/budget.py prints the predicted
        3 sigma beside it.
    * - R4
