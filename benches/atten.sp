@@ -10,8 +10,8 @@ vsn vsn vcm sin(0 -0.25 2.5meg)
 .save v(voutp) v(voutn) v(vsp) v(vsn) v(p1)
 
 .control
-* settle 6 us, then 32 samples
-tran 0.5n 9.3u 0 0.5n
+* settle 4 us, then 32 samples
+tran 0.5n 7.3u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(vsp) - v(vsn)
 let p1 = v(p1)

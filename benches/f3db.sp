@@ -13,8 +13,8 @@ bsn vsn vcm v = -0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
 .save v(voutp) v(voutn) v(vsp) v(vsn) v(p1)
 
 .control
-* settle 6 us, then 200 samples
-tran 0.5n 26.1u 0 0.5n
+* settle 4 us, then 200 samples
+tran 0.5n 24.1u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(vsp) - v(vsn)
 let p1 = v(p1)

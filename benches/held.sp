@@ -73,10 +73,10 @@ rce2n g2n s2n {phase == 1 ? rdc/n_ce2 : off}
 rcv2p g2p vcm {phase == 2 ? rdc/n_ce2 : off}
 rcv2n g2n vcm {phase == 2 ? rdc/n_ce2 : off}
 
-* DC paths across the CMFB sense capacitors, two units a side, offset by vcm - vcmref
-rcs1p v1p m1 {rdc/2}
-rcs1n v1n m1 {rdc/2}
+* DC paths across the CMFB sense capacitors, four units a side, offset by vcm - vcmref
+rcs1p v1p m1 {rdc/4}
+rcs1n v1n m1 {rdc/4}
 ecs1 m1 cmc1 vcm vcmref 1
-rcs2p v2p m2 {rdc/2}
-rcs2n v2n m2 {rdc/2}
+rcs2p v2p m2 {rdc/4}
+rcs2n v2n m2 {rdc/4}
 ecs2 m2 cmc2 vcm vcmref 1

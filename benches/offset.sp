@@ -15,8 +15,8 @@ vsn vsn vcm 0
 .save v(voutp) v(voutn) v(p1)
 
 .control
-* settle 3 us, then 16 samples
-tran 0.5n 4.71u 0 0.5n
+* settle 2 us, then 16 samples
+tran 0.5n 3.71u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let p1 = v(p1)
 set wr_singlescale

@@ -53,16 +53,16 @@ ri0p i0ps i0p 100
 ri0n i0ns i0n 100
 x0 i0p i0n o0p o0n cm0 vbn vbp vbcn vbcp vdd0 0 ota
 xc0 o0p o0n cm0 vcm vcmref von voff voff von vdd 0 cmfb
-r0p o0p m0p {rdc/2}
-r0n o0n m0n {rdc/2}
+r0p o0p m0p {rdc/4}
+r0n o0n m0n {rdc/4}
 e0p m0p cm0 vcm vcmref 1
 e0n m0n cm0 vcm vcmref 1
 
 * integrating phase (network 1), side p on inn and outp, side n on inp and outn
 x1 g1n g1p x1p x1n cm1 vbn vbp vbcn vbcp vdd1 0 ota
 xc1 o1p o1n cm1 vcm vcmref von voff voff von vdd 0 cmfb
-r1p o1p m1p {rdc/2}
-r1n o1n m1n {rdc/2}
+r1p o1p m1p {rdc/4}
+r1n o1n m1n {rdc/4}
 e1p m1p cm1 vcm vcmref 1
 e1n m1n cm1 vcm vcmref 1
 
@@ -165,8 +165,8 @@ xkv1n kk1n vcm von voff vdd 0 tg
 * hold phase (network 2)
 x2 g2n g2p x2p x2n cm2 vbn vbp vbcn vbcp vdd2 0 ota
 xc2 o2p o2n cm2 vcm vcmref von voff voff von vdd 0 cmfb
-r2p o2p m2p {rdc/2}
-r2n o2n m2n {rdc/2}
+r2p o2p m2p {rdc/4}
+r2n o2n m2n {rdc/4}
 e2p m2p cm2 vcm vcmref 1
 e2n m2n cm2 vcm vcmref 1
 vpr2p o2p x2p dc 0 ac 0

@@ -15,7 +15,7 @@ vsn vsn vcm -0.1
 .save v(voutp) v(voutn) v(xdut.v1p) v(xdut.v1n) v(vcm) v(p1)
 
 .control
-tran 0.5n 14u 0 0.5n
+tran 0.5n 12u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (v(voutp) + v(voutn))/2 - v(vcm)

@@ -10,8 +10,8 @@ vsn vsn vcm sin(0 -0.2504 117.1875k)
 .save v(voutp) v(voutn) v(vsp) v(vsn) v(p1)
 
 .control
-* settle 6 us, then 256 samples
-tran 0.5n 31.7u 0 0.5n
+* settle 4 us, then 256 samples
+tran 0.5n 29.7u 0 0.5n
 let vout = v(voutp) - v(voutn)
 let vin = v(vsp) - v(vsn)
 let p1 = v(p1)
