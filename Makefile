@@ -1,19 +1,30 @@
 # gleam-biquad
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
+# post scripts of the benches call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: test pytest signoff run synth gmid budget clean
+
+# set up the Python environment on first use
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # everything CI checks: the measurement tests, then every sign-off configuration whole
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -26,18 +37,18 @@ signoff:
 	exit $$status
 
 # the whole filter at typical on its multitone stimulus
-run:
+run: $(VENV)/ready
 	signoff sim signoff/gleam_biquad.toml f3db --corner $(CORNER)
 
 # capacitor arrays from the coefficient synthesis
-synth:
+synth: $(VENV)/ready
 	$(PYTHON) design/synth.py --write
 
-gmid:
+gmid: $(VENV)/ready
 	$(PYTHON) design/gmid.py
 
 # predicted errors from the OTA and gate benches at one corner
-budget:
+budget: $(VENV)/ready
 	signoff sim signoff/gleam_biquad.toml ota --corner $(CORNER) --out build/budget/ota
 	signoff sim signoff/gleam_biquad.toml tg --corner $(CORNER) --out build/budget/tg
 	$(PYTHON) design/budget.py --ota-log build/budget/ota/spec/ota/$(CORNER)/run.log \

@@ -139,7 +139,7 @@ xsw_p2d_19 swa swb p2d p2db vdd 0 tg
 xsw_p2d_20 swa swb p2d p2db vdd 0 tg
 
 .control
-save vdd vvdd#branch p1 p1b p1d p1db p2 p2b p2d p2db
+save vdd vvdd#branch clk p1 p1b p1d p1db p2 p2b p2d p2db
 tran 25p 230n
 
 * set the crossing levels
@@ -148,6 +148,8 @@ let vlo = 0.1 * v(vdd)[0]
 let vhi = 0.9 * v(vdd)[0]
 
 * find the mid-rail crossings of the second period
+meas tran tr_clk when v(clk)=$&vh rise=1 td=100n
+meas tran tf_clk when v(clk)=$&vh fall=1 td=100n
 meas tran tr_p1 when v(p1)=$&vh rise=1 td=100n
 meas tran tf_p1 when v(p1)=$&vh fall=1 td=100n
 meas tran tr_p1b when v(p1b)=$&vh rise=1 td=100n
@@ -165,6 +167,10 @@ meas tran tr_p2d when v(p2d)=$&vh rise=1 td=100n
 meas tran tf_p2d when v(p2d)=$&vh fall=1 td=100n
 meas tran tr_p2db when v(p2db)=$&vh rise=1 td=100n
 meas tran tf_p2db when v(p2db)=$&vh fall=1 td=100n
+
+* time p1 from the bench clock; phi1 runs while clk is high
+meas tran tr_p1c when v(p1)=$&vh rise=1 td=$&tr_clk
+meas tran tf_p1c when v(p1)=$&vh fall=1 td=$&tf_clk
 
 * measure the 10 to 90 % edges
 meas tran er_p1 trig v(p1) val=$&vlo rise=1 td=100n targ v(p1) val=$&vhi rise=1 td=100n
@@ -190,7 +196,7 @@ meas tran pavg avg psup from=25n to=225n
 
 * stop before printing if any measure found nothing
 let missing = 0
-foreach name tr_p1 tf_p1 tr_p1b tf_p1b tr_p1d tf_p1d tr_p1db tf_p1db tr_p2 tf_p2 tf2_p2 tr_p2b tf_p2b tr_p2d tf_p2d tr_p2db tf_p2db er_p1 ef_p1 er_p1b ef_p1b er_p1d ef_p1d er_p1db ef_p1db er_p2 ef_p2 er_p2b ef_p2b er_p2d ef_p2d er_p2db ef_p2db pavg
+foreach name tr_clk tf_clk tr_p1c tf_p1c tr_p1 tf_p1 tr_p1b tf_p1b tr_p1d tf_p1d tr_p1db tf_p1db tr_p2 tf_p2 tf2_p2 tr_p2b tf_p2b tr_p2d tf_p2d tr_p2db tf_p2db er_p1 ef_p1 er_p1b ef_p1b er_p1d ef_p1d er_p1db ef_p1db er_p2 ef_p2 er_p2b ef_p2b er_p2d ef_p2d er_p2db ef_p2db pavg
   let missing = missing + 1
   if length($name) > 0
     let missing = missing - 1
@@ -210,6 +216,8 @@ let lag1_ns = (tf_p1d - tf_p1) * 1e9
 let lag2_ns = (tf_p2d - tf_p2) * 1e9
 let high1_ns = (tf_p1 - tr_p1) * 1e9
 let high2_ns = (tf2_p2 - tr_p2) * 1e9
+let p1_rise_ns = (tr_p1c - tr_clk) * 1e9
+let p1_fall_ns = (tf_p1c - tf_clk) * 1e9
 compose edges values $&er_p1 $&ef_p1 $&er_p1b $&ef_p1b $&er_p1d $&ef_p1d $&er_p1db $&ef_p1db $&er_p2 $&ef_p2 $&er_p2b $&ef_p2b $&er_p2d $&ef_p2d $&er_p2db $&ef_p2db
 let edge_ns = vecmax(edges) * 1e9
 let skew1r = tr_p1 - tf_p1b
@@ -223,7 +231,7 @@ let skew2df = tf_p2d - tr_p2db
 compose skews values $&skew1r $&skew1f $&skew1dr $&skew1df $&skew2r $&skew2f $&skew2dr $&skew2df
 let skew_ns = vecmax(abs(skews)) * 1e9
 let p_uw = pavg * 1e6
-print gap12_ns gap21_ns gap12b_ns gap21b_ns lag1_ns lag2_ns high1_ns high2_ns edge_ns skew_ns p_uw
+print gap12_ns gap21_ns gap12b_ns gap21b_ns lag1_ns lag2_ns high1_ns high2_ns p1_rise_ns p1_fall_ns edge_ns skew_ns p_uw
 quit 0
 .endc
 

@@ -322,15 +322,6 @@ def run_f3db(options, path):
     return figures
 
 
-def run_gain(options, path):
-    record = load_record(path, options.fs, options.samples, ("vout", "vin"))
-    _check_tone_bin(options.bin, options.samples)
-    gain = gain_db(record["vout"], record["vin"], options.bin)
-    reference = abs(bin_amplitude(record["vout"], options.bin))
-    spur, _ = largest_spur(record["vout"], [options.bin], reference)
-    return {"gain_db": gain, "spur_dbc": spur}
-
-
 def run_thd(options, path):
     record = load_record(path, options.fs, options.samples, ("vout",))
     thd, levels = harmonic_distortion(record["vout"], options.bin)
@@ -370,7 +361,6 @@ def run_offset(options, path):
 
 MODES = {
     "f3db": (run_f3db, 200),
-    "gain": (run_gain, 200),
     "thd": (run_thd, 256),
     "atten": (run_atten, 32),
     "offset": (run_offset, 16),
@@ -391,8 +381,6 @@ def parse_arguments(argv):
             sub.add_argument("--bins", type=int, nargs="+", default=[9, 10, 11])
         elif mode == "thd":
             sub.add_argument("--bin", type=int, default=3)
-        elif mode == "gain":
-            sub.add_argument("--bin", type=int, default=1)
         elif mode == "atten":
             sub.add_argument("--bin", type=int, default=8)
         elif mode == "settle":

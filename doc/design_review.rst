@@ -89,7 +89,10 @@ Findings
      - The filter brings out p1, p1b, p2 and p2b. phi1 runs while clk is high and the output is
        valid at the end of phi1. The benches drive their ADC network and take their samples from
        those ports only.
-     - Every filter bench samples 1 ns before the p1 port falls.
+     - Every filter bench drives its ADC network from the p1 and p2 ports and samples 1 ns
+       before the p1 port falls. Row clk_phase1 holds the fall of p1 within 5 ns after the fall
+       of clk at every corner (1.7 ns at tt), so a clock generator that ran phi1 while clk is low
+       would fail it.
    * - C2
      - serious
      - A Tian probe needs a break in series with the loop, which a single output pin of the drawn
@@ -98,3 +101,68 @@ Findings
        CMFB side (v1p, v1n), joined in the filter top. S, G and cmc are pins as well, for the
        DC paths.
      - pm_ota and pm_cmfb insert their probes between those pins.
+
+Review of the first landing
+---------------------------
+
+A later reading of the landed cells, benches and sign-off waveforms looked for faults that the
+benches could not show, and checked each by simulation of the landed netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The figures are read from the output 1 ns before p1 falls, but the ADC keeps what its
+       capacitor holds after its gate opens on that edge, when integrator 2's summing-node gates
+       open too. The held value is 1.0109 (tt), 1.0054 (ss_cold) and 1.0146 (ff_hot) times the
+       value read, a gain of up to +0.13 dB, and THD -66.9 dBc at tt.
+     - Open. The ADC's gate must open before integrator 2's summing-node gates, and every sampled
+       figure must be read from the ADC capacitor. Listed in signoff/pending.
+     - Every filter bench, at every corner, once changed.
+   * - F2
+     - serious
+     - `make test` on a fresh machine found no pytest.
+     - Every make target sets up build/venv from requirements.txt first.
+     - CI with an empty HOME, which runs `make test` only.
+   * - F3
+     - serious
+     - CI used 143 of its 150 CPU minutes before any extraction.
+     - Row gain_50k reads the 50 kHz tone of the f3db record, and the separate gain record is gone
+       (26 CPU minutes). The layout checks are still to be fitted in.
+     - CI prints the CPU time of every bench and corner.
+   * - F4
+     - serious
+     - The filter samples its input, so 9.6875 MHz at 1 Vpp comes out at 312.5 kHz at -0.73 dB.
+     - Open. An image bench and the pre-filter a user needs are listed in signoff/pending.
+     - The image bench, once written.
+   * - F5
+     - minor
+     - The OTA block bench loads the OTA with a network that matches no version of integrator 2.
+       On the real one the crossover is 49 to 56 MHz, below the 55 MHz of row ota_ugf.
+     - Open. The bench must build its network from benches/units.sp. Listed in signoff/pending.
+     - Rows ota_gain, ota_ugf, ota_slew and ota_settle.
+   * - F6
+     - minor
+     - THD moves with reltol on the floating CDS nodes: -72.5 dBc at 3e-4 and -73.3 at 1e-4
+       (ff_hot).
+     - A check at two tolerances is to be recorded for the final circuit, and the configuration
+       tightened if a figure moves by more than 1 dB.
+     - A recorded run.
+   * - F7
+     - minor
+     - The k3_same_side fault patch applied only with fuzz.
+     - Regenerated against the current integrator 2.
+     - The fault check of every sign-off run.
+   * - F8
+     - minor
+     - Each phi1 opens with the output falling 50 to 70 % toward vcm, and OTA 2 slews back for
+       about 20 ns of the 46 ns phase.
+     - None on the schematic. The extracted core adds load there.
+     - The filter rows at ss_hot on the extracted core.

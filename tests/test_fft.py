@@ -534,7 +534,6 @@ CLI_CASES = [
         "gain_bin10_db": (-3.2, 1e-4),
         "gain_bin11_db": (-4.5, 1e-4),
     }),
-    ("gain", "gain.txt", {"gain_db": (-0.03, 1e-4), "spur_dbc": (-80.0, 1e-3)}),
     ("thd", "thd.txt", {
         "thd_dbc": (THD_EXPECTED, 1e-3),
         "vout_vpp": (1.0, 1e-5),
@@ -574,7 +573,7 @@ def test_command_line_without_input():
 
 def test_command_line_missing_file(tmp_path):
     path = tmp_path / "none.txt"
-    result = run_cli("gain", "--file", str(path))
+    result = run_cli("thd", "--file", str(path))
     assert result.returncode != 0
     assert str(path) in result.stderr and "no such file" in result.stderr
     assert not figures(result.stdout)

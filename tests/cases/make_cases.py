@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Command-line cases for the output measurement"""
 
-# This script generated f3db.txt, gain.txt, thd.txt and atten.txt in this folder. Each file holds
+# This script generated f3db.txt, thd.txt and atten.txt in this folder. Each file holds
 # three time points a clock period in the layout ngspice's wrdata writes: p1 falls between 49 ns
 # and 50 ns, the signals hold their sample up to 49 ns and take a wrong value after p1 falls, and
 # the first samples carry a settling tail that the record must leave out.
@@ -55,24 +55,6 @@ def make_f3db():
     write_case("f3db.txt", n + skip, {"vout": vout, "vin": vin})
 
 
-def make_gain():
-    # Tone at bin 1 of 200 with a second harmonic and a smaller spur
-    n, skip = 200, 12
-    out = 0.5 * 10 ** (-0.03 / 20)
-
-    def vin(m):
-        return tone(0.5, 1, n, 0, m)
-
-    def vout(m):
-        value = tone(out, 1, n, -3, m) + tone(out * 10 ** (-75 / 20), 2, n, 40, m)
-        return value + tone(out * 10 ** (-80 / 20), 50, n, 70, m) + settling(m, skip)
-
-    def outp(m):
-        return 0.9 + 0.5 * vout(m)
-
-    write_case("gain.txt", n + skip, {"v(outp)": outp, "vout": vout, "vin": vin})
-
-
 def make_thd():
     # Tone at bin 3 of 256, 1 Vpp, with harmonics 2, 3 and 5
     n, skip = 256, 12
@@ -102,6 +84,5 @@ def make_atten():
 
 if __name__ == "__main__":
     make_f3db()
-    make_gain()
     make_thd()
     make_atten()

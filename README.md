@@ -24,10 +24,26 @@ ibias -> [bias] -----> vbn vbp vbcn vbcp vcmref
 
 ## Results
 
-The table is the last sign-off run of this checkout, on transistor schematics with estimated
-wiring (source: schematic). No block is drawn yet.
+The table below is the last whole sign-off run of this checkout (`make test` in a fresh clone),
+written by tools/results_table.py from that run's spec/values.csv and spec/table.md. Every figure
+comes from transistor schematics with estimated wiring (source: schematic), because no block is
+drawn yet. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
+ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
+names fewer. The offset row is the mean plus and minus three sigma of 30 fixed-seed mismatch
+samples at tt. The noise row is a stretch row and an estimate from .noise plus kT/C, because
+ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+<!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
+<!-- results end -->
+
+The sampled figures (f3db, gain_50k, thd, atten_2m5, offset and startup) are read from the filter
+output 1 ns before p1 falls, not yet from the ADC's sampling capacitor. The design review (finding
+F1) measured the capacitor after its gate opens at 0.5 to 1.5 % above that reading, which would
+take gain_50k to +0.13 dB at ff_hot, so these figures flatter the filter until the phasing and the
+benches are changed. signoff/pending lists this with the other open items.
+
+On one core, ngspice takes about 1.6 s per clock period of the whole filter (the f3db record at tt,
+241 periods in 396 s, `signoff sim` on this machine).
 
 ## Using the filter
 
@@ -43,14 +59,17 @@ RESULTS_TABLE
 
 The output carries the OTA offset of integrator 2 during phi2, so your ADC must sample at the end
 of phi1, on the falling edge of p1. Its sampling capacitor (1 pF a side in the testbenches) is
-connected on p1 and reset to vcm on p2.
+connected on p1 and reset to vcm on p2. At tt, p1 rises 4.6 ns after clk rises and falls 1.7 ns
+after clk falls (clkgen bench, `signoff sim` at tt); row clk_phase1 holds that fall within 5 ns at
+every corner, so an ADC timed from clk alone also samples at the end of phi1.
 
 ## Commands
 
-You need ngspice 45, Python 3 with numpy and pytest, the sky130A PDK under $PDK_ROOT, and the
-sign-off command `signoff`, which judges every figure against the specification. Only a last line
-of SIGNOFF PASS means the design is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list in signoff/pending.
+You need ngspice 45, Python 3 with its venv module, GNU make, the sky130A PDK under $PDK_ROOT,
+and the sign-off command `signoff`, which judges every figure against the specification. Only a
+last line of SIGNOFF PASS means the design is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list in signoff/pending. Each make target first sets up its own Python
+environment in build/venv, with the packages of requirements.txt (numpy and pytest) from PyPI.
 
 Run the whole filter at the typical corner on its multitone stimulus and print its main figures:
 
@@ -59,6 +78,9 @@ Run the whole filter at the typical corner on its multitone stimulus and print i
 Pass the tests (the measurement tests, then every sign-off configuration in signoff/, whole):
 
     make test
+
+The whole run takes about 120 CPU minutes, which is 20 minutes on 8 cores. It prints the CPU time
+of every bench and corner, and then signoff/pending.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, and `make budget CORNER=tt` prints the error budget from the OTA and gate
