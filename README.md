@@ -37,9 +37,9 @@ ngspice has no periodic noise analysis.
 <!-- results end -->
 
 The sampled figures (f3db, gain_50k, thd, atten_2m5, offset and startup) are read from the filter
-output 1 ns before p1 falls, not yet from the ADC's sampling capacitor. The design review (finding
-F1) measured the capacitor after its gate opens at 0.5 to 1.5 % above that reading, which would
-take gain_50k to +0.13 dB at ff_hot, so these figures flatter the filter until the phasing and the
+output 1 ns before p1 falls, not yet from the ADC's sampling capacitor. The design review,
+section "Review of the first landing" (finding F1), measured the capacitor after its gate opens
+at 0.5 to 1.5 % above that reading, which would take gain_50k to +0.13 dB at ff_hot, so these figures flatter the filter until the phasing and the
 benches are changed. signoff/pending lists this with the other open items.
 
 On one core, ngspice takes about 1.6 s per clock period of the whole filter (the f3db record at tt,
@@ -96,3 +96,4 @@ benches at a corner.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | doc/ | the design review and the notes on design failures |
+| tools/ | the CPU-time report of a sign-off run and the writer of the results table above |
