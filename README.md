@@ -34,13 +34,54 @@ samples at tt. The noise row is a stretch row and an estimate from .noise plus k
 ngspice has no periodic noise analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
+
+Run: `bash .ci/run` on a fresh clone of d8a2529 with an empty HOME, 2026-12-24, 8 cores: SIGNOFF OPEN, 141 CPU minutes, 20 min 11 s
+
+| row | limit | unit | tt | least | greatest | corners | source | status |
+|---|---|---|---|---|---|---|---|---|
+| f3db_tt | 485 to 515 | kHz | 499.05 | 499.05 | 499.05 | tt | schematic | met on the schematic |
+| f3db | 485 to 515 | kHz | 499.05 | 499 | 499.26 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| gain_50k | -0.1 to 0.1 | dB | -0.001375 | -0.002158 | 0.001024 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| thd | at most -60 | dBc | -72.891 | -83.938 | -72.464 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| atten_2m5 | at least 26 | dB | 33.96 | 33.96 | 33.994 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| offset | -3 to 3 | mV |  | -0.90622 | 0.96115 | tt, 3sigma of 30 samples | schematic | met on the schematic |
+| pm_ota | at least 60 | deg | 94.351 | 90.106 | 102.68 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_cmfb | at least 45 | deg | 99.782 | 94.945 | 118.16 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| power | at most 4.5 | mW | 2.3612 | 2.3612 | 2.3612 | tt | schematic | met on the schematic |
+| startup | at most 10 | us | 2.5608 | 2.5606 | 2.7611 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| model_f3db | -1 to 1 | % | | | | | | not measured |
+| noise | at most 200 | uVrms | 204.78 | 204.78 | 237.75 | ff_hot ss_cold ss_hot tt | schematic | missed on the schematic (stretch) |
+| tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap12 | at least 1 | ns | 1.8901 | 1.6254 | 2.4468 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap21 | at least 1 | ns | 1.8904 | 1.6241 | 2.4477 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap12b | at least 1 | ns | 1.8352 | 1.5657 | 2.3921 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap21b | at least 1 | ns | 1.8353 | 1.5641 | 2.3928 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_lag1 | 0.5 to 2 | ns | 1.0849 | 0.9369 | 1.4411 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_lag2 | 0.5 to 2 | ns | 1.0849 | 0.9374 | 1.4414 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_phase1 | 0 to 5 | ns | 1.6861 | 1.4924 | 2.2267 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_edge | at most 0.5 | ns | 0.22546 | 0.20561 | 0.27226 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_skew | at most 0.3 | ns | 0.0335 | 0.0289 | 0.0538 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_gain | at least 60 | dB | 65.748 | 64.371 | 66.186 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_slew | at least 50 | V/us | 98.867 | 81.152 | 107.79 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_ugf | at least 55 | MHz | 75.091 | 65.811 | 131.01 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_settle | at most 40 | ns | 24.989 | 23.13 | 31.238 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 81.904 | 72.413 | 83.238 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_ota2 | at least 60 | deg | 94.678 | 91.436 | 111.07 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 70.072 | 65.622 | 71.458 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_ota_dc_paths | at most 1 | deg | 0.0893 | 0.0039 | 0.0893 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_cmfb_hold | at least 45 | deg | 100.1 | 79.778 | 100.1 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_cmfb2 | at least 45 | deg | 100.24 | 95.135 | 123.12 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_cmfb2_hold | at least 45 | deg | 81.289 | 74.308 | 81.289 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+
+Verdict: SIGNOFF OPEN gleam_biquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
 <!-- results end -->
 
 The sampled figures (f3db, gain_50k, thd, atten_2m5, offset and startup) are read from the filter
 output 1 ns before p1 falls, not yet from the ADC's sampling capacitor. The design review,
 section "Review of the first landing" (finding F1), measured the capacitor after its gate opens
-at 0.5 to 1.5 % above that reading, which would take gain_50k to +0.13 dB at ff_hot, so these figures flatter the filter until the phasing and the
-benches are changed. signoff/pending lists this with the other open items.
+at 0.5 to 1.5 % above that reading, which would take gain_50k to +0.13 dB at ff_hot, so these
+figures flatter the filter until the phasing and the benches are changed. signoff/pending lists this with the other open items.
 
 On one core, ngspice takes about 1.6 s per clock period of the whole filter (the f3db record at tt,
 241 periods in 396 s, `signoff sim` on this machine).
@@ -79,7 +120,7 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
     make test
 
-The whole run takes about 120 CPU minutes, which is 20 minutes on 8 cores. It prints the CPU time
+The whole run took 141 CPU minutes, 20 min 11 s on 8 cores (the run named above the table). It prints the CPU time
 of every bench and corner, and then signoff/pending.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
