@@ -14,7 +14,6 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # set up the Python environment on first use
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 

@@ -91,8 +91,8 @@ Findings
        those ports only.
      - Every filter bench drives its ADC network from the p1 and p2 ports and samples 1 ns
        before the p1 port falls. Row clk_phase1 holds the fall of p1 within 5 ns after the fall
-       of clk at every corner (1.7 ns at tt), so a clock generator that ran phi1 while clk is low
-       would fail it.
+       of clk at every corner (1.49 to 2.23 ns in the CI run of d8a2529), so a clock generator
+       that ran phi1 while clk is low would fail it.
    * - C2
      - serious
      - A Tian probe needs a break in series with the loop, which a single output pin of the drawn
@@ -105,8 +105,9 @@ Findings
 Review of the first landing
 ---------------------------
 
-A later reading of the landed cells, benches and sign-off waveforms looked for faults that the
-benches could not show, and checked each by simulation of the landed netlists.
+A later review read the landed cells, benches and sign-off waveforms at d2fd09e for faults that
+the benches could not show, and checked each by simulation of those netlists. The figures of the
+failing cases below are the review's; they were not run again here.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +136,9 @@ benches could not show, and checked each by simulation of the landed netlists.
      - serious
      - CI used 143 of its 150 CPU minutes before any extraction.
      - Row gain_50k reads the 50 kHz tone of the f3db record, and the separate gain record is gone
-       (26 CPU minutes). The layout checks are still to be fitted in.
+       (26 CPU minutes in the review's run). The CI run of d8a2529 still took 141.4 CPU minutes
+       (the f3db record at tt alone 494.5 s), so records must be shortened before the layout
+       checks fit in.
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious

@@ -81,10 +81,12 @@ The sampled figures (f3db, gain_50k, thd, atten_2m5, offset and startup) are rea
 output 1 ns before p1 falls, not yet from the ADC's sampling capacitor. The design review,
 section "Review of the first landing" (finding F1), measured the capacitor after its gate opens
 at 0.5 to 1.5 % above that reading, which would take gain_50k to +0.13 dB at ff_hot, so these
-figures flatter the filter until the phasing and the benches are changed. signoff/pending lists this with the other open items.
+figures flatter the filter until the phasing and the benches are changed. signoff/pending lists
+this with the other open items.
 
-On one core, ngspice takes about 1.6 s per clock period of the whole filter (the f3db record at tt,
-241 periods in 396 s, `signoff sim` on this machine).
+ngspice takes about 2.1 s of one core per clock period of the whole filter: the f3db record at tt
+is 241 periods and took 494.5 s in the run named above the table, with eight runs sharing the
+machine's eight cores.
 
 ## Using the filter
 
@@ -100,9 +102,10 @@ On one core, ngspice takes about 1.6 s per clock period of the whole filter (the
 
 The output carries the OTA offset of integrator 2 during phi2, so your ADC must sample at the end
 of phi1, on the falling edge of p1. Its sampling capacitor (1 pF a side in the testbenches) is
-connected on p1 and reset to vcm on p2. At tt, p1 rises 4.6 ns after clk rises and falls 1.7 ns
-after clk falls (clkgen bench, `signoff sim` at tt); row clk_phase1 holds that fall within 5 ns at
-every corner, so an ADC timed from clk alone also samples at the end of phi1.
+connected on p1 and reset to vcm on p2. At tt, p1 rises 4.63 ns after clk rises and falls 1.69 ns
+after clk falls (clkgen bench in the run named above the table); row clk_phase1 holds that fall
+within 5 ns at every corner (1.49 to 2.23 ns in that run), so an ADC timed from clk alone also
+samples at the end of phi1.
 
 ## Commands
 
@@ -120,8 +123,8 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
     make test
 
-The whole run took 141 CPU minutes, 20 min 11 s on 8 cores (the run named above the table). It prints the CPU time
-of every bench and corner, and then signoff/pending.
+The whole run took 141 CPU minutes, 20 min 11 s on 8 cores (the run named above the table). It
+prints the CPU time of every bench and corner, and then signoff/pending.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, and `make budget CORNER=tt` prints the error budget from the OTA and gate
