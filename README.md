@@ -35,7 +35,7 @@ ngspice has no periodic noise analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of d8a2529 with an empty HOME, 2026-12-24, 8 cores: SIGNOFF OPEN, 141 CPU minutes, 20 min 11 s
+Run: `bash .ci/run` on a fresh clone of 2a59695 with an empty HOME, 2026-12-24, 8 cores: SIGNOFF OPEN, 134 CPU minutes, 19 min 22 s
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -84,8 +84,8 @@ at 0.5 to 1.5 % above that reading, which would take gain_50k to +0.13 dB at ff_
 figures flatter the filter until the phasing and the benches are changed. signoff/pending lists
 this with the other open items.
 
-ngspice takes about 2.1 s of one core per clock period of the whole filter: the f3db record at tt
-is 241 periods and took 494.5 s in the run named above the table, with eight runs sharing the
+ngspice takes about 1.8 s of one core per clock period of the whole filter: the f3db record at tt
+is 241 periods and took 424.1 s in the run named above the table, with eight runs sharing the
 machine's eight cores.
 
 ## Using the filter
@@ -123,7 +123,7 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
     make test
 
-The whole run took 141 CPU minutes, 20 min 11 s on 8 cores (the run named above the table). It
+The whole run took 134 CPU minutes, 19 min 22 s on 8 cores (the run named above the table). It
 prints the CPU time of every bench and corner, and then signoff/pending.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
