@@ -9,7 +9,7 @@ CORNER ?= tt
 # post scripts of the benches call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff run synth gmid budget clean
+.PHONY: test pytest signoff gds run synth gmid budget crossings mismatch clean
 
 # set up the Python environment on first use
 $(VENV)/ready: requirements.txt
@@ -23,7 +23,20 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+# layout of integrator 1, drawn by its script
+gds: build/gds/integ1.gds
+
+build/gds/integ1.gds: $(VENV)/ready $(wildcard layout/*.py) cells/arrays1.sp cells/cmfb.sp
+	$(PYTHON) layout/integ1.py --out $@
+
+# Magic's extraction of integrator 1, with its parallel fingers merged for simulation
+build/extracted/integ1.spice: build/gds/integ1.gds signoff/integ1.toml $(wildcard cells/*.sp)
+	signoff extract signoff/integ1.toml integ1
+
+build/extracted/integ1_merged.spice: build/extracted/integ1.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
+
+signoff: $(VENV)/ready build/extracted/integ1_merged.spice
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -52,6 +65,16 @@ budget: $(VENV)/ready
 	signoff sim signoff/gleam_biquad.toml tg --corner $(CORNER) --out build/budget/tg
 	$(PYTHON) design/budget.py --ota-log build/budget/ota/spec/ota/$(CORNER)/run.log \
 	  --tg-log build/budget/tg/spec/tg/$(CORNER)/run.log
+
+# block benches at the crossings of the supply, temperature and process ranges, outside CI
+crossings: $(VENV)/ready build/extracted/integ1_merged.spice
+	$(PYTHON) tools/crossings.py -j 4
+
+# one f3db record with mismatch at typical, beside the budget's prediction
+mismatch: $(VENV)/ready build/extracted/integ1_merged.spice
+	mkdir -p build
+	$(MAKE) -s budget CORNER=tt > build/budget.log
+	$(PYTHON) tools/mismatch.py --budget-log build/budget.log
 
 clean:
 	rm -rf build

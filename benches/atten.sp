@@ -1,23 +1,33 @@
-gleam-biquad attenuation at 2.5 MHz
+gleam-biquad attenuation at 2.5 MHz and gain of the image at 9.6875 MHz
 .include benches/harness.sp
 .include benches/sources.sp
 
 * 2.5 MHz at 1 Vpp differential, bin 8 of a 32-sample record
-vsp vsp vcm sin(0 0.25 2.5meg)
-vsn vsn vcm sin(0 -0.25 2.5meg)
+vsp vsp vspi sin(0 0.25 2.5meg)
+vsn vsn vsni sin(0 -0.25 2.5meg)
+
+* 9.6875 MHz at 0.5 Vpp differential, which the input sampler folds to 312.5 kHz, bin 1
+vspi vspi vcm sin(0 0.125 9.6875meg)
+vsni vsni vcm sin(0 -0.125 9.6875meg)
 
 * keep only what the measurement reads
-.save v(voutp) v(voutn) v(vsp) v(vsn) v(p1)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
 
 .control
-* settle 4 us, then 32 samples
-tran 0.5n 7.3u 0 0.5n
-let vout = v(voutp) - v(voutn)
+* settle 2 us, then 32 samples
+tran 0.5n 5.3u 0 0.5n
+* read the ADC's sample from the charge held on its bottom plates
+let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
+let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]
+let samplep = v(adcp) - v(adcbp) - rp * (v(adcbp) - v(vcm))
+let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
+let vout = samplep - samplen
 let vin = v(vsp) - v(vsn)
-let p1 = v(p1)
+let pa = v(pa)
+let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout vin p1
+wrdata wave.txt vout vin pa p2
 .endc
 .end

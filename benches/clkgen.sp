@@ -14,7 +14,7 @@ rswa vcm swa 10
 rswb vcm swb 10
 
 * place the generator
-xdut clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xdut clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd 0 clkgen
 
 * add the estimated wiring of each phase line
 cw_p1 p1 0 50f
@@ -25,6 +25,8 @@ cw_p2 p2 0 50f
 cw_p2b p2b 0 50f
 cw_p2d p2d 0 50f
 cw_p2db p2db 0 50f
+cw_pa pa 0 30f
+cw_pab pab 0 30f
 
 * load each early phase with 32 switches, above the 28 of the filter and the ADC on p1 and p2
 xsw_p1_01 swa swb p1 p1b vdd 0 tg
@@ -138,8 +140,12 @@ xsw_p2d_18 swa swb p2d p2db vdd 0 tg
 xsw_p2d_19 swa swb p2d p2db vdd 0 tg
 xsw_p2d_20 swa swb p2d p2db vdd 0 tg
 
+* load the ADC phase with the ADC's two sampling gates
+xsw_pa_1 swa swb pa pab vdd 0 tg
+xsw_pa_2 swa swb pa pab vdd 0 tg
+
 .control
-save vdd vvdd#branch clk p1 p1b p1d p1db p2 p2b p2d p2db
+save vdd vvdd#branch clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab
 tran 25p 230n
 
 * set the crossing levels
@@ -167,6 +173,10 @@ meas tran tr_p2d when v(p2d)=$&vh rise=1 td=100n
 meas tran tf_p2d when v(p2d)=$&vh fall=1 td=100n
 meas tran tr_p2db when v(p2db)=$&vh rise=1 td=100n
 meas tran tf_p2db when v(p2db)=$&vh fall=1 td=100n
+meas tran tr_pa when v(pa)=$&vh rise=1 td=100n
+meas tran tf_pa when v(pa)=$&vh fall=1 td=100n
+meas tran tr_pab when v(pab)=$&vh rise=1 td=100n
+meas tran tf_pab when v(pab)=$&vh fall=1 td=100n
 
 * time p1 from the bench clock; phi1 runs while clk is high
 meas tran tr_p1c when v(p1)=$&vh rise=1 td=$&tr_clk
@@ -189,6 +199,10 @@ meas tran er_p2d trig v(p2d) val=$&vlo rise=1 td=100n targ v(p2d) val=$&vhi rise
 meas tran ef_p2d trig v(p2d) val=$&vhi fall=1 td=100n targ v(p2d) val=$&vlo fall=1 td=100n
 meas tran er_p2db trig v(p2db) val=$&vlo rise=1 td=100n targ v(p2db) val=$&vhi rise=1 td=100n
 meas tran ef_p2db trig v(p2db) val=$&vhi fall=1 td=100n targ v(p2db) val=$&vlo fall=1 td=100n
+meas tran er_pa trig v(pa) val=$&vlo rise=1 td=100n targ v(pa) val=$&vhi rise=1 td=100n
+meas tran ef_pa trig v(pa) val=$&vhi fall=1 td=100n targ v(pa) val=$&vlo fall=1 td=100n
+meas tran er_pab trig v(pab) val=$&vlo rise=1 td=100n targ v(pab) val=$&vhi rise=1 td=100n
+meas tran ef_pab trig v(pab) val=$&vhi fall=1 td=100n targ v(pab) val=$&vlo fall=1 td=100n
 
 * average the supply power over two whole periods
 let psup = -v(vdd) * i(vvdd)
@@ -196,7 +210,7 @@ meas tran pavg avg psup from=25n to=225n
 
 * stop before printing if any measure found nothing
 let missing = 0
-foreach name tr_clk tf_clk tr_p1c tf_p1c tr_p1 tf_p1 tr_p1b tf_p1b tr_p1d tf_p1d tr_p1db tf_p1db tr_p2 tf_p2 tf2_p2 tr_p2b tf_p2b tr_p2d tf_p2d tr_p2db tf_p2db er_p1 ef_p1 er_p1b ef_p1b er_p1d ef_p1d er_p1db ef_p1db er_p2 ef_p2 er_p2b ef_p2b er_p2d ef_p2d er_p2db ef_p2db pavg
+foreach name tr_clk tf_clk tr_p1c tf_p1c tr_p1 tf_p1 tr_p1b tf_p1b tr_p1d tf_p1d tr_p1db tf_p1db tr_p2 tf_p2 tf2_p2 tr_p2b tf_p2b tr_p2d tf_p2d tr_p2db tf_p2db tr_pa tf_pa tr_pab tf_pab er_p1 ef_p1 er_p1b ef_p1b er_p1d ef_p1d er_p1db ef_p1db er_p2 ef_p2 er_p2b ef_p2b er_p2d ef_p2d er_p2db ef_p2db er_pa ef_pa er_pab ef_pab pavg
   let missing = missing + 1
   if length($name) > 0
     let missing = missing - 1
@@ -218,7 +232,9 @@ let high1_ns = (tf_p1 - tr_p1) * 1e9
 let high2_ns = (tf2_p2 - tr_p2) * 1e9
 let p1_rise_ns = (tr_p1c - tr_clk) * 1e9
 let p1_fall_ns = (tf_p1c - tf_clk) * 1e9
-compose edges values $&er_p1 $&ef_p1 $&er_p1b $&ef_p1b $&er_p1d $&ef_p1d $&er_p1db $&ef_p1db $&er_p2 $&ef_p2 $&er_p2b $&ef_p2b $&er_p2d $&ef_p2d $&er_p2db $&ef_p2db
+let adc_lead_ns = (tf_p1 - tf_pa) * 1e9
+let adc_gap_ns = min(tr_pa - tf_p2, tr_p2 - tf_pa) * 1e9
+compose edges values $&er_p1 $&ef_p1 $&er_p1b $&ef_p1b $&er_p1d $&ef_p1d $&er_p1db $&ef_p1db $&er_p2 $&ef_p2 $&er_p2b $&ef_p2b $&er_p2d $&ef_p2d $&er_p2db $&ef_p2db $&er_pa $&ef_pa $&er_pab $&ef_pab
 let edge_ns = vecmax(edges) * 1e9
 let skew1r = tr_p1 - tf_p1b
 let skew1f = tf_p1 - tr_p1b
@@ -228,10 +244,12 @@ let skew2r = tr_p2 - tf_p2b
 let skew2f = tf_p2 - tr_p2b
 let skew2dr = tr_p2d - tf_p2db
 let skew2df = tf_p2d - tr_p2db
-compose skews values $&skew1r $&skew1f $&skew1dr $&skew1df $&skew2r $&skew2f $&skew2dr $&skew2df
+let skewar = tr_pa - tf_pab
+let skewaf = tf_pa - tr_pab
+compose skews values $&skew1r $&skew1f $&skew1dr $&skew1df $&skew2r $&skew2f $&skew2dr $&skew2df $&skewar $&skewaf
 let skew_ns = vecmax(abs(skews)) * 1e9
 let p_uw = pavg * 1e6
-print gap12_ns gap21_ns gap12b_ns gap21b_ns lag1_ns lag2_ns high1_ns high2_ns p1_rise_ns p1_fall_ns edge_ns skew_ns p_uw
+print gap12_ns gap21_ns gap12b_ns gap21b_ns lag1_ns lag2_ns high1_ns high2_ns p1_rise_ns p1_fall_ns adc_lead_ns adc_gap_ns edge_ns skew_ns p_uw
 quit 0
 .endc
 

@@ -10,17 +10,23 @@ bsn vsn vcm v = -0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
 + + sin(6.2831853*500k*time + 2.3) + sin(6.2831853*550k*time + 4.0))
 
 * keep only what the measurement reads
-.save v(voutp) v(voutn) v(vsp) v(vsn) v(p1)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
 
 .control
 * settle 4 us, then 200 samples
 tran 0.5n 24.1u 0 0.5n
-let vout = v(voutp) - v(voutn)
+* read the ADC's sample from the charge held on its bottom plates
+let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
+let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]
+let samplep = v(adcp) - v(adcbp) - rp * (v(adcbp) - v(vcm))
+let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
+let vout = samplep - samplen
 let vin = v(vsp) - v(vsn)
-let p1 = v(p1)
+let pa = v(pa)
+let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout vin p1
+wrdata wave.txt vout vin pa p2
 .endc
 .end

@@ -19,12 +19,23 @@ iibias ibias 0 10u
 ribias ibias 0 10meg
 
 * filter
-xdut vinp vinn voutp voutn clk ibias vcm p1 p1b p2 p2b vdd vss biquad
+xdut vinp vinn voutp voutn clk ibias vcm pa pab p1 p1b p2 p2b vdd vss biquad
 
-* ADC sampling network: 1 pF a side through a gate on p1, reset to vcm on p2
+* ADC sampling network: 1 pF a side, sampled on its bottom plate at the fall of pa
+* The top-plate gate opens later, on p1, so its signal-dependent channel charge never reaches the
+* charge held on the bottom plate, which is the sample; a plain top-plate gate added 1 % of gain.
+* Both plates are reset to vcm on p2.
 xadcp voutp adcp p1 p1b vdd vss tg
 xadcn voutn adcn p1 p1b vdd vss tg
+xbotp adcbp vcm pa pab vdd vss tg
+xbotn adcbn vcm pa pab vdd vss tg
 xrstp adcp vcm p2 p2b vdd vss tg
 xrstn adcn vcm p2 p2b vdd vss tg
-xcadcp adcp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcadcn adcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xrsbp adcbp vcm p2 p2b vdd vss tg
+xrsbn adcbn vcm p2 p2b vdd vss tg
+xcadcp adcp adcbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcadcn adcn adcbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* estimated bottom-plate parasitic of the ADC capacitor
+cadcbp adcbp vss 50f
+cadcbn adcbn vss 50f

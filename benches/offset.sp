@@ -12,16 +12,22 @@ vsn vsn vcm 0
 + v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(voutp)={vdd/2} v(voutn)={vdd/2}
 
 * keep only what the measurement reads
-.save v(voutp) v(voutn) v(p1)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(pa) v(p2)
 
 .control
-* settle 2 us, then 16 samples
-tran 0.5n 3.71u 0 0.5n
-let vout = v(voutp) - v(voutn)
-let p1 = v(p1)
+* settle 2 us, then 8 samples
+tran 0.5n 2.91u 0 0.5n
+* read the ADC's sample from the charge held on its bottom plates
+let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
+let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]
+let samplep = v(adcp) - v(adcbp) - rp * (v(adcbp) - v(vcm))
+let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
+let vout = samplep - samplen
+let pa = v(pa)
+let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout p1
+wrdata wave.txt vout pa p2
 .endc
 .end

@@ -6,29 +6,13 @@
 .param rdc=1e9
 .param vcmv={vdd/2}
 
-* far-plate step for 0.25 V per side at the output (gain 23/53)
-.param step={0.25*53/23}
+* integrator 2's networks, from the generated arrays and unit counts
+.include benches/units.sp
+.include cells/arrays1.sp
+.include cells/arrays2.sp
 
-* unit capacitor groups
-.subckt u1 top bot
-xc top bot sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-.ends
-.subckt u2 top bot
-xa top bot u1
-xb top bot u1
-.ends
-.subckt u4 top bot
-xa top bot u2
-xb top bot u2
-.ends
-.subckt u8 top bot
-xa top bot u4
-xb top bot u4
-.ends
-.subckt u16 top bot
-xa top bot u8
-xb top bot u8
-.ends
+* far-plate step of k5 for 0.25 V per side at the output
+.param step={0.25*(n_cb+n_k6)/n_k5}
 
 * supplies, switch levels and vcm
 vdd vdd 0 {vdd}
@@ -58,7 +42,7 @@ r0n o0n m0n {rdc/4}
 e0p m0p cm0 vcm vcmref 1
 e0n m0n cm0 vcm vcmref 1
 
-* integrating phase (network 1), side p on inn and outp, side n on inp and outn
+* integrating phase of integrator 2 (network 1), side p on inn and outp, side n on inp and outn
 x1 g1n g1p x1p x1n cm1 vbn vbp vbcn vbcp vdd1 0 ota
 xc1 o1p o1n cm1 vcm vcmref von voff voff von vdd 0 cmfb
 r1p o1p m1p {rdc/4}
@@ -72,99 +56,115 @@ vpr1n x1n o1n dc 0 ac 0
 ipr1p 0 x1p dc 0 ac 0
 ipr1n x1n 0 dc 0 ac 0
 
-* far plates of the sampling capacitors, stepped for the slew test
+* far plates of k5, stepped for the slew test
 vstp f1ps 0 pwl(0 {vcmv} 10n {vcmv} 10.2n {vcmv+step} 110n {vcmv+step} 110.2n {vcmv-step} 210n {vcmv-step} 210.2n {vcmv+step})
 vstn f1ns 0 pwl(0 {vcmv} 10n {vcmv} 10.2n {vcmv-step} 110n {vcmv-step} 110.2n {vcmv+step} 210n {vcmv+step} 210.2n {vcmv-step})
 rstp f1ps f1p 50
 rstn f1ns f1n 50
 
-* integrating capacitor, 34 units
-xi1pa s1p o1p u16
-xi1pb s1p o1p u16
-xi1pc s1p o1p u2
-ri1p s1p o1p {rdc/34}
-xi1na s1n o1n u16
-xi1nb s1n o1n u16
-xi1nc s1n o1n u2
-ri1n s1n o1n {rdc/34}
+* side p: C_B and k6 from s to the output, k6 through two gates at each plate
+xcb1p s1p o1p array_cb
+rcb1p s1p o1p {rdc/n_cb}
+xk61p b61p a61p array_k6
+rk61p b61p a61p {rdc/n_k6}
+xsk61pa a61p o1p von voff vdd 0 tg
+xsk61pb a61p o1p von voff vdd 0 tg
+xsk61pc b61p s1p von voff vdd 0 tg
+xsk61pd b61p s1p von voff vdd 0 tg
 
-* damping capacitor, 19 units switched in, two gates per switch
-xsd1po o1p d1po von voff vdd 0 tg
-xsd1pob o1p d1po von voff vdd 0 tg
-xsd1ps d1ps s1p von voff vdd 0 tg
-xsd1psb d1ps s1p von voff vdd 0 tg
-xd1pa d1ps d1po u16
-xd1pb d1ps d1po u2
-xd1pc d1ps d1po u1
-rd1p d1ps d1po {rdc/19}
-xsd1no o1n d1no von voff vdd 0 tg
-xsd1nob o1n d1no von voff vdd 0 tg
-xsd1ns d1ns s1n von voff vdd 0 tg
-xsd1nsb d1ns s1n von voff vdd 0 tg
-xd1na d1ns d1no u16
-xd1nb d1ns d1no u2
-xd1nc d1ns d1no u1
-rd1n d1ns d1no {rdc/19}
+* side p: k5 dumps into s from its far plate, which the slew test steps
+xk51p b51p a51p array_k5
+rk51p b51p a51p {rdc/n_k5}
+xsk51pa a51p f1p von voff vdd 0 tg
+xsk51pb a51p f1p von voff vdd 0 tg
+xsk51pc b51p s1p von voff vdd 0 tg
+xsk51pd b51p s1p von voff vdd 0 tg
 
-* sampling capacitors, 23 units dumping into s, two gates per switch
-xsa1p s1p a1p von voff vdd 0 tg
-xsa1pb s1p a1p von voff vdd 0 tg
-xsb1p b1p f1p von voff vdd 0 tg
-xsb1pb b1p f1p von voff vdd 0 tg
-xa1pa a1p b1p u16
-xa1pb a1p b1p u4
-xa1pc a1p b1p u2
-xa1pd a1p b1p u1
-ra1p a1p b1p {rdc/23}
-xsa1n s1n a1n von voff vdd 0 tg
-xsa1nb s1n a1n von voff vdd 0 tg
-xsb1n b1n f1n von voff vdd 0 tg
-xsb1nb b1n f1n von voff vdd 0 tg
-xa1na a1n b1n u16
-xa1nb a1n b1n u4
-xa1nc a1n b1n u2
-xa1nd a1n b1n u1
-ra1n a1n b1n {rdc/23}
-
-* cds capacitor, 8 units, on s; s to g open
-xe1p g1p e1p u8
-re1p g1p e1p {rdc/8}
+* side p: k3 to the quiet input, C_E from g to s, s to g open
+xk31p s1p vcm array_k3
+rk31p s1p vcm {rdc/n_k3}
+xce1p g1p e1p array_ce2
+rce1p g1p e1p {rdc/n_ce2}
 xse1p e1p s1p von voff vdd 0 tg
 xve1p e1p vcm voff von vdd 0 tg
 xsg1p s1p g1p voff von vdd 0 tg
-xe1n g1n e1n u8
-re1n g1n e1n {rdc/8}
+
+* side p: the ADC through its gate, reset open
+xq1p o1p q1p von voff vdd 0 tg
+xr1p q1p vcm voff von vdd 0 tg
+xcq1p q1p vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+rq1p q1p vcm {rdc/22}
+
+* side p: integrator 1 samples the output on k4, two gates at the far plate
+xk41p kb1p ka1p array_k4
+rk41p kb1p ka1p {rdc/n_k4}
+xsk41pa ka1p o1p von voff vdd 0 tg
+xsk41pb ka1p o1p von voff vdd 0 tg
+xsk41pc kb1p vcm von voff vdd 0 tg
+
+* side p: integrator 2's estimated wiring
+cw1op o1p 0 75f
+cw1sp s1p 0 18f
+cw1gp g1p 0 5f
+cw1a5p a51p 0 35f
+cw1a6p a61p 0 35f
+cw1b5p b51p 0 7f
+cw1b6p b61p 0 7f
+cw1ep e1p 0 19f
+
+* side n: C_B and k6 from s to the output, k6 through two gates at each plate
+xcb1n s1n o1n array_cb
+rcb1n s1n o1n {rdc/n_cb}
+xk61n b61n a61n array_k6
+rk61n b61n a61n {rdc/n_k6}
+xsk61na a61n o1n von voff vdd 0 tg
+xsk61nb a61n o1n von voff vdd 0 tg
+xsk61nc b61n s1n von voff vdd 0 tg
+xsk61nd b61n s1n von voff vdd 0 tg
+
+* side n: k5 dumps into s from its far plate, which the slew test steps
+xk51n b51n a51n array_k5
+rk51n b51n a51n {rdc/n_k5}
+xsk51na a51n f1n von voff vdd 0 tg
+xsk51nb a51n f1n von voff vdd 0 tg
+xsk51nc b51n s1n von voff vdd 0 tg
+xsk51nd b51n s1n von voff vdd 0 tg
+
+* side n: k3 to the quiet input, C_E from g to s, s to g open
+xk31n s1n vcm array_k3
+rk31n s1n vcm {rdc/n_k3}
+xce1n g1n e1n array_ce2
+rce1n g1n e1n {rdc/n_ce2}
 xse1n e1n s1n von voff vdd 0 tg
 xve1n e1n vcm voff von vdd 0 tg
 xsg1n s1n g1n voff von vdd 0 tg
 
-* adc sampling capacitor (22 units, 1 pF) and the other integrator's 6 units
-xq1p o1p q1p von voff vdd 0 tg
-xr1p q1p vcm voff von vdd 0 tg
-xq1pa q1p vcm u16
-xq1pb q1p vcm u4
-xq1pc q1p vcm u2
-rq1p q1p vcm {rdc/22}
-xk1p o1p k1p von voff vdd 0 tg
-xk1pa k1p kk1p u4
-xk1pb k1p kk1p u2
-rk1p k1p kk1p {rdc/6}
-xkv1p kk1p vcm von voff vdd 0 tg
+* side n: the ADC through its gate, reset open
 xq1n o1n q1n von voff vdd 0 tg
 xr1n q1n vcm voff von vdd 0 tg
-xq1na q1n vcm u16
-xq1nb q1n vcm u4
-xq1nc q1n vcm u2
+xcq1n q1n vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 rq1n q1n vcm {rdc/22}
-xk1n o1n k1n von voff vdd 0 tg
-xk1na k1n kk1n u4
-xk1nb k1n kk1n u2
-rk1n k1n kk1n {rdc/6}
-xkv1n kk1n vcm von voff vdd 0 tg
 
-* hold phase (network 2)
+* side n: integrator 1 samples the output on k4, two gates at the far plate
+xk41n kb1n ka1n array_k4
+rk41n kb1n ka1n {rdc/n_k4}
+xsk41na ka1n o1n von voff vdd 0 tg
+xsk41nb ka1n o1n von voff vdd 0 tg
+xsk41nc kb1n vcm von voff vdd 0 tg
+
+* side n: integrator 2's estimated wiring
+cw1on o1n 0 75f
+cw1sn s1n 0 18f
+cw1gn g1n 0 5f
+cw1a5n a51n 0 35f
+cw1a6n a61n 0 35f
+cw1b5n b51n 0 7f
+cw1b6n b61n 0 7f
+cw1en e1n 0 19f
+
+* sampling phase of integrator 2 (network 2), refresh capacitors shared across the sense ones
 x2 g2n g2p x2p x2n cm2 vbn vbp vbcn vbcp vdd2 0 ota
-xc2 o2p o2n cm2 vcm vcmref von voff voff von vdd 0 cmfb
+xc2 o2p o2n cm2 vcm vcmref voff von von voff vdd 0 cmfb
 r2p o2p m2p {rdc/4}
 r2n o2n m2n {rdc/4}
 e2p m2p cm2 vcm vcmref 1
@@ -174,67 +174,99 @@ vpr2n x2n o2n dc 0 ac 0
 ipr2p 0 x2p dc 0 ac 0
 ipr2n x2n 0 dc 0 ac 0
 
-* integrating capacitor across the output and the shorted s and g
-xi2pa s2p o2p u16
-xi2pb s2p o2p u16
-xi2pc s2p o2p u2
-ri2p s2p o2p {rdc/34}
+* side p: C_B from the output to the shorted s and g, C_E from g to vcm
+xcb2p s2p o2p array_cb
+rcb2p s2p o2p {rdc/n_cb}
 xsg2p s2p g2p von voff vdd 0 tg
-xi2na s2n o2n u16
-xi2nb s2n o2n u16
-xi2nc s2n o2n u2
-ri2n s2n o2n {rdc/34}
-xsg2n s2n g2n von voff vdd 0 tg
-
-* cds capacitor from g to vcm
-xe2p g2p e2p u8
-re2p g2p e2p {rdc/8}
+xce2p g2p e2p array_ce2
+rce2p g2p e2p {rdc/n_ce2}
 xve2p e2p vcm von voff vdd 0 tg
 xse2p e2p s2p voff von vdd 0 tg
-xe2n g2n e2n u8
-re2n g2n e2n {rdc/8}
+xk32p s2p vcm array_k3
+rk32p s2p vcm {rdc/n_k3}
+
+* side p: k5 samples the quiet v1 and k6 empties to vcm, both open from s and the output
+xk52p b52p a52p array_k5
+rk52p b52p a52p {rdc/n_k5}
+xsk52pa a52p vcm von voff vdd 0 tg
+xsk52pb a52p vcm von voff vdd 0 tg
+xsk52pc b52p vcm von voff vdd 0 tg
+xsk52pd b52p s2p voff von vdd 0 tg
+xsk52pe b52p s2p voff von vdd 0 tg
+xk62p b62p a62p array_k6
+rk62p b62p a62p {rdc/n_k6}
+xsk62pa a62p vcm von voff vdd 0 tg
+xsk62pb a62p vcm von voff vdd 0 tg
+xsk62pc b62p vcm von voff vdd 0 tg
+xsk62pd b62p s2p voff von vdd 0 tg
+xsk62pe b62p s2p voff von vdd 0 tg
+xsk62pf a62p o2p voff von vdd 0 tg
+xsk62pg a62p o2p voff von vdd 0 tg
+
+* side p: the ADC gate and integrator 1's k4 gates open at the output
+xq2p o2p q2p voff von vdd 0 tg
+xr2p q2p vcm von voff vdd 0 tg
+xcq2p q2p vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsk42pa ka2p o2p voff von vdd 0 tg
+xsk42pb ka2p o2p voff von vdd 0 tg
+xsk42pc ka2p vcm von voff vdd 0 tg
+
+* side p: integrator 2's estimated wiring
+cw2op o2p 0 75f
+cw2sp s2p 0 18f
+cw2gp g2p 0 5f
+cw2a5p a52p 0 35f
+cw2a6p a62p 0 35f
+cw2b5p b52p 0 7f
+cw2b6p b62p 0 7f
+cw2ep e2p 0 19f
+
+* side n: C_B from the output to the shorted s and g, C_E from g to vcm
+xcb2n s2n o2n array_cb
+rcb2n s2n o2n {rdc/n_cb}
+xsg2n s2n g2n von voff vdd 0 tg
+xce2n g2n e2n array_ce2
+rce2n g2n e2n {rdc/n_ce2}
 xve2n e2n vcm von voff vdd 0 tg
 xse2n e2n s2n voff von vdd 0 tg
+xk32n s2n vcm array_k3
+rk32n s2n vcm {rdc/n_k3}
 
-* sampling and damping capacitors off s, both plates at vcm, two gates per switch
-xsa2p s2p a2p voff von vdd 0 tg
-xsa2pb s2p a2p voff von vdd 0 tg
-xva2p a2p vcm von voff vdd 0 tg
-xva2pb a2p vcm von voff vdd 0 tg
-xa2pa a2p b2p u16
-xa2pb a2p b2p u4
-xa2pc a2p b2p u2
-xa2pd a2p b2p u1
-ra2p a2p b2p {rdc/23}
-xvb2p b2p vcm von voff vdd 0 tg
-xvb2pb b2p vcm von voff vdd 0 tg
-xsd2ps d2ps s2p voff von vdd 0 tg
-xsd2psb d2ps s2p voff von vdd 0 tg
-xvd2ps d2ps vcm von voff vdd 0 tg
-xvd2psb d2ps vcm von voff vdd 0 tg
-xsa2n s2n a2n voff von vdd 0 tg
-xsa2nb s2n a2n voff von vdd 0 tg
-xva2n a2n vcm von voff vdd 0 tg
-xva2nb a2n vcm von voff vdd 0 tg
-xa2na a2n b2n u16
-xa2nb a2n b2n u4
-xa2nc a2n b2n u2
-xa2nd a2n b2n u1
-ra2n a2n b2n {rdc/23}
-xvb2n b2n vcm von voff vdd 0 tg
-xvb2nb b2n vcm von voff vdd 0 tg
-xsd2ns d2ns s2n voff von vdd 0 tg
-xsd2nsb d2ns s2n voff von vdd 0 tg
-xvd2ns d2ns vcm von voff vdd 0 tg
-xvd2nsb d2ns vcm von voff vdd 0 tg
+* side n: k5 samples the quiet v1 and k6 empties to vcm, both open from s and the output
+xk52n b52n a52n array_k5
+rk52n b52n a52n {rdc/n_k5}
+xsk52na a52n vcm von voff vdd 0 tg
+xsk52nb a52n vcm von voff vdd 0 tg
+xsk52nc b52n vcm von voff vdd 0 tg
+xsk52nd b52n s2n voff von vdd 0 tg
+xsk52ne b52n s2n voff von vdd 0 tg
+xk62n b62n a62n array_k6
+rk62n b62n a62n {rdc/n_k6}
+xsk62na a62n vcm von voff vdd 0 tg
+xsk62nb a62n vcm von voff vdd 0 tg
+xsk62nc b62n vcm von voff vdd 0 tg
+xsk62nd b62n s2n voff von vdd 0 tg
+xsk62ne b62n s2n voff von vdd 0 tg
+xsk62nf a62n o2n voff von vdd 0 tg
+xsk62ng a62n o2n voff von vdd 0 tg
 
-* open output switches and 4 units of wiring
-xo2p o2p vcm voff von vdd 0 tg
-xw2pa o2p vcm u4
-rw2p o2p vcm {rdc/4}
-xo2n o2n vcm voff von vdd 0 tg
-xw2na o2n vcm u4
-rw2n o2n vcm {rdc/4}
+* side n: the ADC gate and integrator 1's k4 gates open at the output
+xq2n o2n q2n voff von vdd 0 tg
+xr2n q2n vcm von voff vdd 0 tg
+xcq2n q2n vcm sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsk42na ka2n o2n voff von vdd 0 tg
+xsk42nb ka2n o2n voff von vdd 0 tg
+xsk42nc ka2n vcm von voff vdd 0 tg
+
+* side n: integrator 2's estimated wiring
+cw2on o2n 0 75f
+cw2sn s2n 0 18f
+cw2gn g2n 0 5f
+cw2a5n a52n 0 35f
+cw2a6n a62n 0 35f
+cw2b5n b52n 0 7f
+cw2b6n b62n 0 7f
+cw2en e2n 0 19f
 
 .control
 set num_threads=1

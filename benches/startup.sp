@@ -12,17 +12,23 @@ vsp vsp vcm 0.1
 vsn vsn vcm -0.1
 
 * keep only what the measurement reads
-.save v(voutp) v(voutn) v(xdut.v1p) v(xdut.v1n) v(vcm) v(p1)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(pa) v(p2)
 
 .control
-tran 0.5n 12u 0 0.5n
-let vout = v(voutp) - v(voutn)
+tran 0.5n 6u 0 0.5n
+* read the ADC's sample from the charge held on its bottom plates
+let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
+let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]
+let samplep = v(adcp) - v(adcbp) - rp * (v(adcbp) - v(vcm))
+let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
+let vout = samplep - samplen
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
-let cm2 = (v(voutp) + v(voutn))/2 - v(vcm)
-let p1 = v(p1)
+let cm2 = (samplep + samplen)/2
+let pa = v(pa)
+let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout cm1 cm2 p1
+wrdata wave.txt vout cm1 cm2 pa p2
 .endc
 .end

@@ -7,17 +7,23 @@ vsp vsp vcm sin(0 0.2504 117.1875k)
 vsn vsn vcm sin(0 -0.2504 117.1875k)
 
 * keep only what the measurement reads
-.save v(voutp) v(voutn) v(vsp) v(vsn) v(p1)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
 
 .control
 * settle 4 us, then 256 samples
 tran 0.5n 29.7u 0 0.5n
-let vout = v(voutp) - v(voutn)
+* read the ADC's sample from the charge held on its bottom plates
+let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
+let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]
+let samplep = v(adcp) - v(adcbp) - rp * (v(adcbp) - v(vcm))
+let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
+let vout = samplep - samplen
 let vin = v(vsp) - v(vsn)
-let p1 = v(p1)
+let pa = v(pa)
+let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout vin p1
+wrdata wave.txt vout vin pa p2
 .endc
 .end

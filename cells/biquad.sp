@@ -1,11 +1,12 @@
 * gleam-biquad filter top
 .include integ2.sp
-.subckt biquad vinp vinn voutp voutn clk ibias vcm p1 p1b p2 p2b vdd vss
-* phi1 runs while clk is high. voutp - voutn is valid at the end of phi1: sample it just before
-* p1 falls. p1, p2 and complements are brought out for the ADC's sampling network.
+.subckt biquad vinp vinn voutp voutn clk ibias vcm pa pab p1 p1b p2 p2b vdd vss
+* phi1 runs while clk is high. voutp - voutn is valid at the end of phi1. The ADC must take its
+* sample on the fall of pa, which leads the fall of p1 that opens integrator 2's summing nodes:
+* its bottom-plate gate on pa, its top-plate gate on p1, and its reset on p2.
 
 * clocks and bias
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen
 xbias ibias vbn vbp vbcn vbcp vcmref vdd vss bias
 
 * integrators; each OTA output joins its capacitor side here

@@ -1,6 +1,8 @@
 * two-phase non-overlap clock generator
 * phi1 (p1, p1d) is high while clk is high, and phi2 (p2, p2d) while clk is low.
-.subckt clkgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+* pa is the ADC's sampling phase: it rises with p1 and falls straight from the clock edge,
+* so the ADC holds the output before integrator 2's summing-node gates open on p1.
+.subckt clkgen clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss
 
 * Every device is standard-threshold. All gates swing rail to rail, so the low-threshold devices
 * would add leakage and buy no needed speed.
@@ -146,5 +148,28 @@ xp2dbbn late2_c late2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xp2dbbp late2_c late2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
 xp2dbcn p2db late2_c vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xp2dbcp p2db late2_c vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
+
+* gate p1 with ck for the ADC phase, low while pa is asserted
+* The clock side falls through two small stages, about 1 ns ahead of p1 at every corner.
+xadcna adcb ck adcstack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadcnb adcstack p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadcpa adcb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadcpb adcb p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* drive pa in three stages
+xpaan adc_a adcb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpaap adc_a adcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpabn adc_b adc_a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpabp adc_b adc_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+* the ADC's two nmos gates and a pin come to about 40 fF
+xpacn pa adc_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpacp pa adc_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.58 ps=9.58
+
+* drive pab in two stages
+xpabbn adc_c adcb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpabbp adc_c adcb vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+* the ADC's two pmos gates and a pin come to about 80 fF
+xpabcn pab adc_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpabcp pab adc_c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 .ends

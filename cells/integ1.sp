@@ -62,24 +62,4 @@ xs31 s1p g1p p1 p1b vdd vss tg
 xs32 e1n s1n p2 p2b vdd vss tg
 xs33 e1n vcm p1 p1b vdd vss tg
 xs34 s1n g1n p1 p1b vdd vss tg
-
-* estimated wiring and bottom plates, about 2 fF per unit on met3
-cw_v1p v1p vss 190f
-cw_v1n v1n vss 190f
-cw_o1p o1p vss 10f
-cw_o1n o1n vss 10f
-cw_s1p s1p vss 32f
-cw_s1n s1n vss 32f
-cw_g1p g1p vss 10f
-cw_g1n g1n vss 10f
-cw_a1p a1p vss 43f
-cw_a1n a1n vss 43f
-cw_a4p a4p vss 43f
-cw_a4n a4n vss 43f
-cw_b1p b1p vss 9f
-cw_b1n b1n vss 9f
-cw_b4p b4p vss 9f
-cw_b4n b4n vss 9f
-cw_e1p e1p vss 51f
-cw_e1n e1n vss 51f
 .ends

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-SAMPLE_LEAD = 1e-9
+HOLD_LIMIT = 0.5
 EDGE_TOLERANCE = 0.01
 SETTLING_MARGIN = 10
 LAST_HARMONIC = 10
@@ -30,7 +30,7 @@ def _is_number(text):
     return True
 
 
-def read_wave(path, names=("time", "vout", "vin", "p1")):
+def read_wave(path, names=("time", "vout", "vin", "pa", "p2")):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -89,7 +89,7 @@ def read_wave(path, names=("time", "vout", "vin", "p1")):
 
 # Find the clock edges
 
-def high_level(time, clock):
+def high_level(time, clock, name="pa"):
     # Take the time-weighted median of the upper half, because the simulator packs its time
     # points into the edges and a plain median or maximum would follow ringing.
     middle = 0.5 * (clock.min() + clock.max())
@@ -98,44 +98,76 @@ def high_level(time, clock):
     weight[:-1] += 0.5 * np.diff(time)
     upper = clock > middle
     if not upper.any():
-        raise MeasureError("p1 never goes high")
+        raise MeasureError(f"{name} never goes high")
     values = clock[upper]
     order = np.argsort(values)
     cumulative = np.cumsum(weight[upper][order])
     return float(values[order][np.searchsorted(cumulative, 0.5 * cumulative[-1])])
 
 
-def falling_edges(time, clock):
+def crossings(time, clock, name, rising):
     if clock.max() - clock.min() <= 0:
-        raise MeasureError("p1 does not toggle")
-    threshold = 0.5 * high_level(time, clock)
+        raise MeasureError(f"{name} does not toggle")
+    threshold = 0.5 * high_level(time, clock, name)
     above = clock >= threshold
-    index = np.flatnonzero(above[:-1] & ~above[1:])
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
     start, stop = time[index], time[index + 1]
     before, after = clock[index], clock[index + 1]
     return start + (threshold - before) * (stop - start) / (after - before)
 
 
-def check_edges(edges, fs):
+def falling_edges(time, clock, name="pa"):
+    return crossings(time, clock, name, rising=False)
+
+
+def rising_edges(time, clock, name="p2"):
+    return crossings(time, clock, name, rising=True)
+
+
+def check_edges(edges, fs, name="pa"):
     if len(edges) < 2:
-        raise MeasureError(f"p1 has {len(edges)} falling edge(s), too few for a clock")
+        raise MeasureError(f"{name} has {len(edges)} falling edge(s), too few for a clock")
     period = 1.0 / fs
     spacing = np.diff(edges)
     bad = np.flatnonzero(np.abs(spacing - period) > EDGE_TOLERANCE * period)
     if bad.size:
         first = bad[0]
-        raise MeasureError(f"p1 falls at {edges[first] * 1e6:.6f} us and at "
+        raise MeasureError(f"{name} falls at {edges[first] * 1e6:.6f} us and at "
                            f"{edges[first + 1] * 1e6:.6f} us, {spacing[first] * 1e9:.3f} ns apart "
                            f"where {period * 1e9:.3f} ns within 1 % is expected "
                            "(a missing or extra clock edge)")
 
 
-def sample_at_edges(wave, fs, names=("vout", "vin"), lead=SAMPLE_LEAD):
+def hold_instants(time, sample, reset, fs, steady_from=None):
+    """Instants halfway between each fall of the ADC's sampling phase and the next rise of its
+    reset phase, where the ADC capacitor holds its sample."""
+    falls = falling_edges(time, sample, "pa")
+    steady = falls if steady_from is None else falls[falls >= steady_from]
+    check_edges(steady, fs, "pa")
+    rises = rising_edges(time, reset, "p2")
+    following = np.searchsorted(rises, falls, side="right")
+    instants = []
+    for fall, index in zip(falls, following):
+        if index == len(rises):
+            continue
+        gap = rises[index] - fall
+        if not 0 < gap < HOLD_LIMIT / fs:
+            if steady_from is not None and fall < steady_from:
+                continue
+            raise MeasureError(f"p2 rises {gap * 1e9:.3f} ns after pa falls at {fall * 1e6:.6f} us, "
+                               f"outside the hold window of 0 to {HOLD_LIMIT / fs * 1e9:.1f} ns")
+        instants.append(fall + 0.5 * gap)
+    if not instants:
+        raise MeasureError("p2 never rises after pa falls, so no sample is held")
+    return np.array(instants)
+
+
+def sample_held(wave, fs, names=("vout", "vin"), steady_from=None):
     time = wave["time"]
-    edges = falling_edges(time, wave["p1"])
-    check_edges(edges, fs)
-    instants = edges - lead
-    instants = instants[instants >= time[0]]
+    instants = hold_instants(time, wave["pa"], wave["p2"], fs, steady_from)
     samples = {name: np.interp(instants, time, wave[name]) for name in names}
     return instants, samples
 
@@ -291,11 +323,11 @@ def settle_time(instants, vout, common_modes, output_band=3e-3, common_band=25e-
 # Run a mode from the command line
 
 def load_record(path, fs, count, names):
-    wave = read_wave(path, ("time", "p1") + tuple(names))
+    wave = read_wave(path, ("time", "pa", "p2") + tuple(names))
     print(f"fft: read {len(wave['time'])} time points from {path}")
     try:
-        instants, samples = sample_at_edges(wave, fs, names)
-        print(f"fft: {len(instants)} samples at 1 ns before the falling edges of p1, "
+        instants, samples = sample_held(wave, fs, names)
+        print(f"fft: {len(instants)} samples held between the fall of pa and the rise of p2, "
               f"keeping the last {count}")
         return {name: last_record(values, count) for name, values in samples.items()}
     except MeasureError as error:
@@ -332,22 +364,25 @@ def run_thd(options, path):
 def run_atten(options, path):
     record = load_record(path, options.fs, options.samples, ("vout", "vin"))
     _check_tone_bin(options.bin, options.samples)
-    return {"atten_db": -gain_db(record["vout"], record["vin"], options.bin)}
+    figures = {"atten_db": -gain_db(record["vout"], record["vin"], options.bin)}
+
+    # An input tone near the sample rate folds onto its own bin in both records alike
+    if options.image_bin is not None:
+        _check_tone_bin(options.image_bin, options.samples)
+        if options.image_bin == options.bin:
+            raise MeasureError("the image and attenuation bins must differ")
+        figures["image_gain_db"] = gain_db(record["vout"], record["vin"], options.image_bin)
+    return figures
 
 
 def run_settle(options, path):
     names = ("vout", "cm1", "cm2")
-    wave = read_wave(path, ("time", "p1") + names)
+    wave = read_wave(path, ("time", "pa", "p2") + names)
     print(f"fft: read {len(wave['time'])} time points from {path}")
     try:
-        edges = falling_edges(wave["time"], wave["p1"])
-
         # Clock edges under the supply ramp may be irregular; hold the rest to the period
-        check_edges(edges[edges >= options.steady_from], options.fs)
-        instants = edges - SAMPLE_LEAD
-        instants = instants[instants >= wave["time"][0]]
-        samples = {name: np.interp(instants, wave["time"], wave[name]) for name in names}
-        print(f"fft: {len(instants)} samples at 1 ns before the falling edges of p1")
+        instants, samples = sample_held(wave, options.fs, names, options.steady_from)
+        print(f"fft: {len(instants)} samples held between the fall of pa and the rise of p2")
         settled = settle_time(instants, samples["vout"], (samples["cm1"], samples["cm2"]))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
@@ -363,7 +398,7 @@ MODES = {
     "f3db": (run_f3db, 200),
     "thd": (run_thd, 256),
     "atten": (run_atten, 32),
-    "offset": (run_offset, 16),
+    "offset": (run_offset, 8),
     "settle": (run_settle, 0),
 }
 
@@ -383,6 +418,7 @@ def parse_arguments(argv):
             sub.add_argument("--bin", type=int, default=3)
         elif mode == "atten":
             sub.add_argument("--bin", type=int, default=8)
+            sub.add_argument("--image-bin", type=int, help="bin of a folded input tone")
         elif mode == "settle":
             sub.add_argument("--steady-from", type=float, default=2e-6,
                              help="time in s after which the clock must be regular")

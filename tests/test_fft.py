@@ -23,7 +23,8 @@ VDD = 1.8
 HALF_POWER = 10 * math.log10(2)
 
 # Time points of one period in ns, uneven as a simulator leaves them
-OFFSETS_NS = [0.0, 0.4, 1.0, 2.0, 17.0, 48.2, 49.0, 49.2, 49.9, 50.0, 50.6, 51.0, 75.0, 99.0]
+OFFSETS_NS = [0.0, 0.4, 1.0, 2.0, 17.0, 46.2, 47.0, 47.2, 47.9, 48.0, 49.0, 50.6, 52.0, 52.3,
+              53.0, 75.0, 97.0, 97.6, 98.0, 99.0]
 
 
 def db(ratio):
@@ -31,13 +32,15 @@ def db(ratio):
 
 
 def clock_wave(periods, fs=FS, high=VDD):
-    # Build a p1 that rises over 0 to 1 ns and falls over 49 to 50 ns of each period
+    # Build a pa that rises over 0 to 1 ns and falls over 47 to 48 ns of each period, and a p2
+    # that rises over 52 to 53 ns and falls over 97 to 98 ns
     period = 1 / fs
     offsets = np.array(OFFSETS_NS) * 1e-9 * (period / PERIOD)
     time = (np.arange(periods)[:, None] * period + offsets[None, :]).ravel()
     phase = (time % period) / period * 100e-9
-    p1 = np.interp(phase, [0, 1e-9, 49e-9, 50e-9, 100e-9], [0, high, high, 0, 0])
-    return {"time": time, "p1": p1}
+    pa = np.interp(phase, [0, 1e-9, 47e-9, 48e-9, 100e-9], [0, high, high, 0, 0])
+    p2 = np.interp(phase, [0, 52e-9, 53e-9, 97e-9, 98e-9, 100e-9], [0, 0, high, high, 0, 0])
+    return {"time": time, "pa": pa, "p2": p2}
 
 
 def write_wave(path, columns):
@@ -56,54 +59,64 @@ def tone(amplitude, k, n, phase=0.0):
 
 # Clock edges and sampling instant
 
-def test_falling_edges_interpolated_at_half_the_high_level():
+def test_edges_interpolated_at_half_the_high_level():
     for high in (1.71, 1.8, 1.89):
         wave = clock_wave(12, high=high)
-        edges = fft.falling_edges(wave["time"], wave["p1"])
-        expected = np.arange(12) * PERIOD + 49.5e-9
-        print(f"high level {high} V: {len(edges)} edges")
-        assert len(edges) == 12
-        assert np.max(np.abs(edges - expected)) < 1e-15
+        falls = fft.falling_edges(wave["time"], wave["pa"])
+        rises = fft.rising_edges(wave["time"], wave["p2"])
+        print(f"high level {high} V: {len(falls)} falls of pa, {len(rises)} rises of p2")
+        assert len(falls) == 12 and len(rises) == 12
+        assert np.max(np.abs(falls - (np.arange(12) * PERIOD + 47.5e-9))) < 1e-15
+        assert np.max(np.abs(rises - (np.arange(12) * PERIOD + 52.5e-9))) < 1e-15
 
 
 def test_overshoot_does_not_move_the_threshold():
     wave = clock_wave(12)
     spike = np.isclose(wave["time"] % PERIOD, 2e-9, rtol=0, atol=1e-13)
-    wave["p1"][spike] = 2.6
-    edges = fft.falling_edges(wave["time"], wave["p1"])
-    assert np.max(np.abs(edges - (np.arange(12) * PERIOD + 49.5e-9))) < 1e-15
+    wave["pa"][spike] = 2.6
+    edges = fft.falling_edges(wave["time"], wave["pa"])
+    assert np.max(np.abs(edges - (np.arange(12) * PERIOD + 47.5e-9))) < 1e-15
 
 
-def test_samples_taken_1ns_before_the_falling_edge():
+def test_samples_taken_halfway_between_pa_falling_and_p2_rising():
     wave = clock_wave(30)
     wave["vout"] = wave["time"] * 1e6
     wave["vin"] = -2 * wave["time"] * 1e6
-    instants, samples = fft.sample_at_edges(wave, FS)
-    expected = np.arange(30) * PERIOD + 48.5e-9
+    instants, samples = fft.sample_held(wave, FS)
+    expected = np.arange(30) * PERIOD + 50e-9
     assert np.max(np.abs(instants - expected)) < 1e-15
     assert np.max(np.abs(samples["vout"] - expected * 1e6)) < 1e-9
     assert np.max(np.abs(samples["vin"] + 2 * expected * 1e6)) < 1e-9
 
 
-def test_held_output_read_before_the_edge_not_after_nor_at_the_rise():
+def test_held_value_read_after_pa_falls_and_before_the_reset():
     wave = clock_wave(30)
     phase = wave["time"] % PERIOD
-    held = (phase >= 1e-9 - 1e-15) & (phase <= 49e-9 + 1e-15)
+    held = (phase >= 48e-9 - 1e-15) & (phase <= 52e-9 + 1e-15)
     wave["vout"] = np.where(held, 0.25, -0.75)
     wave["vin"] = np.zeros_like(wave["time"])
-    _, samples = fft.sample_at_edges(wave, FS)
+    _, samples = fft.sample_held(wave, FS)
     assert np.all(samples["vout"] == 0.25)
 
 
-def test_edge_too_early_to_sample_is_dropped():
+def test_reset_half_a_period_late_fails():
+    wave = clock_wave(30)
+    wave["p2"] = np.interp((wave["time"] - 48e-9) % PERIOD, wave["time"] % PERIOD, wave["p2"],
+                           period=PERIOD)
+    print(f"p2 now rises {fft.rising_edges(wave['time'], wave['p2'])[0] * 1e9:.1f} ns in")
+    with pytest.raises(fft.MeasureError, match="outside the hold window"):
+        fft.sample_held(wave, FS, ("p2",))
+
+
+def test_fall_without_a_following_reset_is_dropped():
     wave = clock_wave(12)
-    late = wave["time"] >= 49.2e-9
-    wave = {name: values[late] for name, values in wave.items()}
+    early = wave["time"] <= 11 * PERIOD + 50.6e-9
+    wave = {name: values[early] for name, values in wave.items()}
     wave["vout"] = wave["time"] * 1e6
-    instants, samples = fft.sample_at_edges(wave, FS, ("vout",))
+    instants, samples = fft.sample_held(wave, FS, ("vout",))
     assert len(instants) == 11
-    assert abs(instants[0] - (PERIOD + 48.5e-9)) < 1e-15
-    assert abs(samples["vout"][0] - instants[0] * 1e6) < 1e-9
+    assert abs(instants[-1] - (10 * PERIOD + 50e-9)) < 1e-15
+    assert abs(samples["vout"][-1] - instants[-1] * 1e6) < 1e-9
 
 
 def test_record_is_the_last_samples():
@@ -117,9 +130,9 @@ def test_record_is_the_last_samples():
 def test_clock_off_frequency():
     slow = clock_wave(20, fs=10.2e6)
     with pytest.raises(fft.MeasureError, match="missing or extra"):
-        fft.check_edges(fft.falling_edges(slow["time"], slow["p1"]), FS)
+        fft.check_edges(fft.falling_edges(slow["time"], slow["pa"]), FS)
     close = clock_wave(20, fs=10.05e6)
-    fft.check_edges(fft.falling_edges(close["time"], close["p1"]), FS)
+    fft.check_edges(fft.falling_edges(close["time"], close["pa"]), FS)
 
 
 # Single-bin DFT and gain
@@ -318,21 +331,23 @@ def good_columns(periods=40):
     wave = clock_wave(periods)
     wave["vout"] = np.sin(wave["time"] * 1e6)
     wave["vin"] = np.cos(wave["time"] * 1e6)
-    return {"time": wave["time"], "vout": wave["vout"], "vin": wave["vin"], "p1": wave["p1"]}
+    return {"time": wave["time"], "vout": wave["vout"], "vin": wave["vin"], "pa": wave["pa"],
+            "p2": wave["p2"]}
 
 
 def test_good_file_reads_back(tmp_path):
     columns = good_columns()
     path = write_wave(tmp_path / "wave.txt", {"v(outp)": columns["vout"] / 2, **columns})
     wave = fft.read_wave(path)
-    assert set(wave) == {"time", "vout", "vin", "p1"}
+    assert set(wave) == {"time", "vout", "vin", "pa", "p2"}
     assert np.allclose(wave["vin"], columns["vin"], rtol=1e-8, atol=1e-12)
 
 
 def test_ngspice_file_reads():
-    wave = fft.read_wave(CASES / "offset.txt", ("time", "vout", "p1"))
+    wave = fft.read_wave(CASES / "offset.txt", ("time", "vout", "pa", "p2"))
     assert len(wave["time"]) > 100
-    assert wave["p1"].max() == pytest.approx(VDD)
+    assert wave["pa"].max() == pytest.approx(VDD)
+    assert wave["p2"].max() == pytest.approx(VDD)
 
 
 def test_missing_file(tmp_path):
@@ -345,9 +360,9 @@ def test_missing_file(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty file"),
     ("\n  \n", "empty file"),
-    (" time vout vin p1\n", "too few"),
-    (" time vout vin p1\n 0 0 0 0\n", "too few"),
-    (" 0.0 0.0 0.0 0.0\n 1e-9 0 0 0\n 2e-9 0 0 0\n", "wr_vecnames"),
+    (" time vout vin pa p2\n", "too few"),
+    (" time vout vin pa p2\n 0 0 0 0 0\n", "too few"),
+    (" 0.0 0.0 0.0 0.0 0.0\n 1e-9 0 0 0 0\n 2e-9 0 0 0 0\n", "wr_vecnames"),
 ])
 def test_empty_or_headerless_file(tmp_path, text, message):
     path = tmp_path / "wave.txt"
@@ -375,11 +390,11 @@ def test_duplicate_column(tmp_path):
 
 
 @pytest.mark.parametrize("bad, message", [
-    (" 1.00000000e-09  abc  0.0  1.8", "does not parse"),
-    (" 1.00000000e-09  0.0  0.0", "has 3 fields"),
-    (" 1.00000000e-09  nan  0.0  1.8", "nan"),
-    (" 1.00000000e-09  -nan  0.0  1.8", "nan"),
-    (" 1.00000000e-09  0.0  inf  1.8", "inf"),
+    (" 1.00000000e-09  abc  0.0  1.8  0.0", "does not parse"),
+    (" 1.00000000e-09  0.0  0.0  1.8", "has 4 fields"),
+    (" 1.00000000e-09  nan  0.0  1.8  0.0", "nan"),
+    (" 1.00000000e-09  -nan  0.0  1.8  0.0", "nan"),
+    (" 1.00000000e-09  0.0  inf  1.8  0.0", "inf"),
 ])
 def test_garbled_line(tmp_path, bad, message):
     path = write_wave(tmp_path / "wave.txt", good_columns())
@@ -402,8 +417,8 @@ def test_time_not_increasing(tmp_path):
 def test_clock_with_a_missing_edge(tmp_path):
     columns = good_columns()
     time = columns["time"]
-    stuck = (time >= 5 * PERIOD + 49e-9) & (time <= 6 * PERIOD + 1e-9)
-    columns["p1"][stuck] = VDD
+    stuck = (time >= 5 * PERIOD + 47e-9) & (time <= 6 * PERIOD + 1e-9)
+    columns["pa"][stuck] = VDD
     path = write_wave(tmp_path / "wave.txt", columns)
     with pytest.raises(fft.MeasureError, match="missing or extra") as error:
         fft.load_record(path, FS, 16, ("vout", "vin"))
@@ -413,7 +428,7 @@ def test_clock_with_a_missing_edge(tmp_path):
 def test_clock_with_an_extra_edge(tmp_path):
     columns = good_columns()
     glitch = np.isclose(columns["time"], 7 * PERIOD + 17e-9, rtol=0, atol=1e-13)
-    columns["p1"][glitch] = 0.0
+    columns["pa"][glitch] = 0.0
     path = write_wave(tmp_path / "wave.txt", columns)
     with pytest.raises(fft.MeasureError, match="missing or extra"):
         fft.load_record(path, FS, 16, ("vout", "vin"))
@@ -421,7 +436,7 @@ def test_clock_with_an_extra_edge(tmp_path):
 
 def test_clock_that_never_toggles(tmp_path):
     columns = good_columns()
-    columns["p1"][:] = VDD
+    columns["pa"][:] = VDD
     path = write_wave(tmp_path / "wave.txt", columns)
     with pytest.raises(fft.MeasureError, match="does not toggle"):
         fft.load_record(path, FS, 16, ("vout", "vin"))
@@ -487,16 +502,18 @@ def test_settle_command_line(tmp_path):
     # Output steps to 0.2 V at 3.05 us; the clock is missing before 1 us, as under a ramp
     wave = clock_wave(80)
     time = wave["time"]
-    wave["p1"][time < 1e-6] = 0.0
+    wave["pa"][time < 1e-6] = 0.0
+    wave["p2"][time < 1e-6] = 0.0
     vout = np.where(time < 3.05e-6, 0.0, 0.2)
     cm1 = np.where(time < 2.0e-6, -0.3, 0.001)
-    columns = {"time": time, "vout": vout, "cm1": cm1, "cm2": np.zeros_like(time), "p1": wave["p1"]}
+    columns = {"time": time, "vout": vout, "cm1": cm1, "cm2": np.zeros_like(time),
+               "pa": wave["pa"], "p2": wave["p2"]}
     path = write_wave(tmp_path / "wave.txt", columns)
     result = run_cli("settle", "--file", str(path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    # samples lie 1 ns before the 49.5 ns fall of each period: the first inside is at 3.1485 us
-    assert found["settle_us"] == pytest.approx(3.1485, abs=1e-6)
+    # samples lie at 50 ns of each period, so the first inside is at 3.15 us
+    assert found["settle_us"] == pytest.approx(3.15, abs=1e-6)
     assert found["vout_final_mv"] == pytest.approx(200.0, abs=1e-6)
 
 
@@ -541,13 +558,14 @@ CLI_CASES = [
         "h3_dbc": (-65.0, 1e-3),
     }),
     ("atten", "atten.txt", {"atten_db": (31.5, 1e-4)}),
+    ("atten --image-bin 1", "atten.txt", {"atten_db": (31.5, 1e-4), "image_gain_db": (-0.7, 1e-4)}),
     ("offset", "offset.txt", {"vos_mv": (2.5, 1e-5)}),
 ]
 
 
 @pytest.mark.parametrize("mode, case, expected", CLI_CASES)
 def test_command_line(mode, case, expected):
-    result = run_cli(mode, "--file", str(CASES / case))
+    result = run_cli(*mode.split(), "--file", str(CASES / case))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert set(found) == set(expected)
@@ -599,3 +617,9 @@ def test_command_line_options():
     found = figures(result.stdout)
     assert set(found) == {"f3db_khz", "gain_ref_db", "spur_dbc", "gain_bin9_db", "gain_bin11_db"}
     assert abs(found["f3db_khz"] - (450 + (F3DB_TARGET + 2.0) / (-2.5) * 100)) < 1e-3
+
+
+def test_image_on_the_attenuation_bin_fails():
+    result = run_cli("atten", "--file", str(CASES / "atten.txt"), "--image-bin", "8")
+    assert result.returncode == 1
+    assert "must differ" in result.stderr

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Command-line cases for the output measurement"""
 
-# This script generated f3db.txt, thd.txt and atten.txt in this folder. Each file holds
-# three time points a clock period in the layout ngspice's wrdata writes: p1 falls between 49 ns
-# and 50 ns, the signals hold their sample up to 49 ns and take a wrong value after p1 falls, and
-# the first samples carry a settling tail that the record must leave out.
+# This script generated f3db.txt, thd.txt and atten.txt in this folder. Each file holds seven
+# time points a clock period in the layout ngspice's wrdata writes: pa falls between 47 and 48 ns
+# and p2 rises between 52 and 53 ns, the signals hold their sample from 48 to 52 ns and take a
+# wrong value elsewhere, and the first samples carry a settling tail that the record must leave
+# out.
 
 import math
 from pathlib import Path
@@ -21,14 +22,17 @@ def tone(amplitude, k, n, phase_deg, m):
 def write_case(name, periods, columns):
     # Write one wrdata file from per-period sample values
     period = 1 / FS
-    names = ["time"] + list(columns) + ["p1"]
+    names = ["time"] + list(columns) + ["pa", "p2"]
     lines = [" " + " ".join(column.ljust(15) for column in names)]
+    steps = ((0.0, False, VDD, 0.0), (0.47, False, VDD, 0.0), (0.48, True, 0.0, 0.0),
+             (0.52, True, 0.0, 0.0), (0.53, False, 0.0, VDD), (0.97, False, 0.0, VDD),
+             (0.98, False, 0.0, 0.0))
     for m in range(periods):
         start = m * period
         held = [columns[column](m) for column in columns]
         wrong = [0.3 - value for value in held]
-        for offset, values, clock in ((0.0, held, VDD), (0.49, held, VDD), (0.50, wrong, 0.0)):
-            row = [start + offset * period] + values + [clock]
+        for offset, holding, sample, reset in steps:
+            row = [start + offset * period] + (held if holding else wrong) + [sample, reset]
             lines.append("".join(f"{value: .8e} " for value in row))
     (HERE / name).write_text("\n".join(lines) + "\n")
     print(f"wrote {name}: {periods} periods")
@@ -70,14 +74,15 @@ def make_thd():
 
 
 def make_atten():
-    # Tone at bin 8 of 32 attenuated by 31.5 dB
+    # Tone at bin 8 of 32 attenuated by 31.5 dB, and an image at bin 1 passed at -0.7 dB
     n, skip = 32, 11
 
     def vin(m):
-        return tone(0.5, 8, n, 30, m)
+        return tone(0.5, 8, n, 30, m) + tone(0.25, 1, n, 50, m)
 
     def vout(m):
-        return tone(0.5 * 10 ** (-31.5 / 20), 8, n, -100, m) + settling(m, skip)
+        return (tone(0.5 * 10 ** (-31.5 / 20), 8, n, -100, m)
+                + tone(0.25 * 10 ** (-0.7 / 20), 1, n, 20, m) + settling(m, skip))
 
     write_case("atten.txt", n + skip, {"vout": vout, "vin": vin})
 

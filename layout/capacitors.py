@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Integrator 1 capacitor array"""
+
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+from layers import GRID, LABELS, LAYERS, rect, snap
+
+ROOT = Path(__file__).resolve().parent.parent
+ARRAYS = ROOT / "cells" / "arrays1.sp"
+CMFB = ROOT / "cells" / "cmfb.sp"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+# unit cell
+UNIT = 4.5
+PITCH_X = 6.40
+PITCH_Y = 6.00
+PICKUP = 0.50
+ENCLOSURE = 0.14
+PLATE_W = UNIT + PICKUP + ENCLOSURE
+PLATE_H = UNIT + 2 * ENCLOSURE
+PICKUP_X = 0.26
+TOP_VIAS_X = (1.0, 2.0, 3.0, 4.0)
+
+# Tracks sit over the capm so that every unit can drop a via3 onto its own one. The last track
+# of every row is kept for the vss pickups of the dummies.
+TRACK_FIRST = ENCLOSURE + 0.25
+TRACK_PITCH = 0.64
+TRACKS = 7
+VSS_TRACK = TRACKS - 1
+
+# buses and margins
+BUS_W = 0.60
+BUS_PITCH = 1.00
+BAND_EDGE = 0.50
+BAND_GAP = 0.90
+ARRAY_GAP = 2.40
+STRAP_H = 2.00
+EDGE = 1.00
+
+CAPACITORS = [
+    # subckt in arrays1.sp, top p, top n, bottom p, bottom n
+    ("array_ca", "s1p", "s1n", "v1p", "v1n"),
+    ("array_k1", "b1p", "b1n", "a1p", "a1n"),
+    ("array_k4", "b4p", "b4n", "a4p", "a4n"),
+    ("array_ce1", "g1p", "g1n", "e1p", "e1n"),
+]
+CMFB_CAPACITORS = [
+    # plates of the p and n units in cmfb.sp, then the nets here
+    ("sense", ("cmc", "outp"), ("cmc", "outn"), "cmc", "cmc", "v1p", "v1n"),
+    ("refresh", ("rtp", "rbp"), ("rtn", "rbn"), "rtp", "rtn", "rbp", "rbn"),
+]
+TOP_NETS = ["s1p", "s1n", "b1p", "b1n", "b4p", "b4n", "g1p", "g1n", "cmc", "rtp", "rtn"]
+BOTTOM_NETS = ["v1p", "v1n", "a1p", "a1n", "a4p", "a4n", "e1p", "e1n", "rbp", "rbn"]
+
+
+
+
+def via(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def mim_units(path, subckt):
+    """Plates (top, bottom) of every MIM unit in one subcircuit."""
+    units, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == subckt
+        elif keyword == ".ends":
+            inside = False
+        elif inside and MIM in words:
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            if float(sizes["w"]) != UNIT or float(sizes["l"]) != UNIT:
+                raise SystemExit(f"{path}: {words[0]} is not a {UNIT} um unit")
+            units.append((words[1], words[2]))
+    if not units:
+        raise SystemExit(f"{path}: no {MIM} units in {subckt}")
+    return units
+
+
+def capacitors():
+    """Every capacitor with its units a side and its nets, matched ones first."""
+    found = []
+    for subckt, top_p, top_n, bottom_p, bottom_n in CAPACITORS:
+        count = len(mim_units(ARRAYS, subckt))
+        found.append({"name": subckt, "count": count, "edge": False,
+                      "top": (top_p, top_n), "bottom": (bottom_p, bottom_n)})
+
+    cmfb_units = mim_units(CMFB, "cmfb")
+    for name, plates_p, plates_n, top_p, top_n, bottom_p, bottom_n in CMFB_CAPACITORS:
+        count = cmfb_units.count(plates_p)
+        if count != cmfb_units.count(plates_n):
+            raise SystemExit(f"{CMFB}: the {name} units differ between the two sides")
+        found.append({"name": name, "count": count, "edge": True,
+                      "top": (top_p, top_n), "bottom": (bottom_p, bottom_n)})
+    return found
+
+
+def place(caps):
+    """Grid size and a map of active positions (column, row) to (capacitor, side).
+
+    Units go in quads: a column pair mirrored about the vertical centre line, in a row pair
+    mirrored about the horizontal one. Side p takes one diagonal of a quad and side n the other,
+    so both sides of every capacitor have their centroid on the array centre. An odd count leaves
+    one unit pair, which is placed next to the centre (at the edge for the CMFB) and shares its
+    quad with another such pair or a dummy pair. Positions left out of the map hold dummies.
+    """
+    singles = [cap for cap in caps if cap["count"] % 2 and not cap["edge"]]
+    edge_singles = [cap for cap in caps if cap["count"] % 2 and cap["edge"]]
+    quads = (sum(cap["count"] // 2 for cap in caps) + math.ceil(len(singles) / 2)
+             + len(edge_singles))
+    slots = math.ceil(math.sqrt(quads * PITCH_Y / PITCH_X))
+    pairs = math.ceil(quads / slots)
+    positions = [(pair, slot) for pair in range(pairs) for slot in range(slots)]
+
+    # fill singles, then matched capacitors from the centre out, and the CMFB from the edge in
+    owners = {}
+    for index in range(0, len(singles), 2):
+        owners[positions.pop(0)] = singles[index:index + 2]
+    for cap in sorted((cap for cap in caps if not cap["edge"]), key=lambda cap: -cap["count"]):
+        for _ in range(cap["count"] // 2):
+            owners[positions.pop(0)] = [cap, cap]
+    for cap in (cap for cap in caps if cap["edge"]):
+        for _ in range(cap["count"] // 2):
+            owners[positions.pop()] = [cap, cap]
+        if cap in edge_singles:
+            owners[positions.pop()] = [cap]
+
+    grid = {}
+    for (pair, slot), (upper, *lower) in owners.items():
+        row_up, row_down = pairs + pair, pairs - 1 - pair
+        right, left = slots + slot, slots - 1 - slot
+        if (pair + slot) % 2:
+            left, right = right, left
+        grid[(right, row_up)] = (upper, 0)
+        grid[(left, row_up)] = (upper, 1)
+        if lower:
+            grid[(left, row_down)] = (lower[0], 0)
+            grid[(right, row_down)] = (lower[0], 1)
+    return 2 * slots, 2 * pairs, grid
+
+
+def track_y(index):
+    return TRACK_FIRST + index * TRACK_PITCH
+
+
+def draw(lib, name):
+    caps = capacitors()
+    columns, rows, grid = place(caps)
+    kind_order = [(cap["top"][side], cap["bottom"][side]) for cap in caps for side in (0, 1)]
+    cell = gdstk.Cell(name)
+    lib.add(cell)
+
+    # floor plan
+    top_bus = {net: BAND_EDGE + index * BUS_PITCH for index, net in enumerate(TOP_NETS)}
+    band2 = BAND_EDGE + len(TOP_NETS) * BUS_PITCH + BAND_GAP
+    bottom_bus = {net: band2 + index * BUS_PITCH for index, net in enumerate(BOTTOM_NETS)}
+    array_x = band2 + len(BOTTOM_NETS) * BUS_PITCH + ARRAY_GAP
+    array_y = STRAP_H + EDGE
+    units_x, units_y = columns + 2, rows + 2
+    width = snap(array_x + units_x * PITCH_X - (PITCH_X - PLATE_W) + EDGE)
+    height = snap(array_y + units_y * PITCH_Y - (PITCH_Y - PLATE_H) + EDGE)
+    join_x = array_x - 1.3
+
+    # shield and vss strap
+    rect(cell, "met1", 0, 0, width, STRAP_H)
+    rect(cell, "met1", array_x - ARRAY_GAP + 0.5, 0, width, height)
+
+    # vertical buses
+    pins = {}
+    for net, x in top_bus.items():
+        rect(cell, "met3", x, 0, x + BUS_W, height)
+        pins[net] = [("met3", snap(x), 0, snap(x + BUS_W), height)]
+    for net, x in bottom_bus.items():
+        rect(cell, "met2", x, 0, x + BUS_W, height)
+        pins[net] = [("met2", snap(x), 0, snap(x + BUS_W), height)]
+    pins["vss"] = [("met1", 0, 0, width, STRAP_H)]
+
+    # units, row by row
+    for j in range(units_y):
+        y = array_y + j * PITCH_Y
+        plates = []
+        for i in range(units_x):
+            owner = grid.get((i - 1, j - 1))
+            if owner:
+                cap, side = owner
+                plates.append((cap["top"][side], cap["bottom"][side]))
+            else:
+                plates.append(("vss", "vss"))
+
+        # Give the top and bottom plates of one capacitor side the same track and spread the
+        # tracks apart, so that most coupling is across each capacitor itself. The order flips
+        # on every row, so that tracks of one net face each other across the row gaps.
+        kinds = sorted(set(plates) - {("vss", "vss")}, key=kind_order.index)
+        if j % 2:
+            kinds.reverse()
+        if len(kinds) > VSS_TRACK:
+            raise SystemExit(f"row {j} needs more than {VSS_TRACK} tracks")
+        top_track, bottom_track = {}, {}
+        for index, (top, bottom) in enumerate(kinds):
+            track = round(index * (VSS_TRACK - 1) / max(len(kinds) - 1, 1))
+            top_track.setdefault(top, track)
+            bottom_track.setdefault(bottom, track)
+        last_x = {}
+
+        for i, (top, bottom) in enumerate(plates):
+            x = array_x + i * PITCH_X
+            rect(cell, "met3", x, y, x + PLATE_W, y + PLATE_H)
+            rect(cell, "capm", x + PICKUP, y + ENCLOSURE, x + PICKUP + UNIT, y + ENCLOSURE + UNIT)
+            if top == "vss":
+                # tie both plates to the shield through one stack on the pickup strip
+                ty = y + track_y(VSS_TRACK)
+                for vx in TOP_VIAS_X:
+                    via(cell, "via3", x + vx, ty, 0.2)
+                via(cell, "via3", x + PICKUP_X, ty, 0.2)
+                rect(cell, "met4", x + PICKUP_X - 0.17, ty - 0.17,
+                     x + TOP_VIAS_X[-1] + 0.17, ty + 0.17)
+                via(cell, "via2", x + PICKUP_X, ty, 0.2)
+                rect(cell, "met2", x + PICKUP_X - 0.2, ty - 0.15, x + PICKUP_X + 0.2, ty + 0.15)
+                via(cell, "via", x + PICKUP_X, ty, 0.15)
+                continue
+            for vx in TOP_VIAS_X:
+                via(cell, "via3", x + vx, y + track_y(top_track[top]), 0.2)
+            via(cell, "via2", x + PICKUP_X, y + track_y(bottom_track[bottom]), 0.2)
+            last_x[top] = last_x[bottom] = x
+
+        # top plates on met4 to the met3 buses
+        for net, index in top_track.items():
+            ty = y + track_y(index)
+            bus = top_bus[net] + BUS_W / 2
+            rect(cell, "met4", bus - 0.17, ty - 0.17,
+                 last_x[net] + TOP_VIAS_X[-1] + 0.17, ty + 0.17)
+            via(cell, "via3", bus, ty, 0.2)
+
+        # bottom plates on met2, lifted to met3 to cross the met2 band
+        for net, index in bottom_track.items():
+            ty = y + track_y(index)
+            bus = bottom_bus[net] + BUS_W / 2
+            rect(cell, "met2", join_x - 0.2, ty - 0.15, last_x[net] + PICKUP_X + 0.2, ty + 0.15)
+            via(cell, "via2", join_x, ty, 0.2)
+            rect(cell, "met3", bus - 0.17, ty - 0.17, join_x + 0.17, ty + 0.17)
+            via(cell, "via2", bus, ty, 0.2)
+
+    return cell, pins
+
+
+def centroids(caps):
+    """Centroid of every capacitor side, in um from the array centre."""
+    columns, rows, grid = place(caps)
+    offsets = {}
+    for (column, row), (cap, side) in grid.items():
+        key = (cap["name"], side)
+        x = (column - (columns - 1) / 2) * PITCH_X
+        y = (row - (rows - 1) / 2) * PITCH_Y
+        sum_x, sum_y, count = offsets.get(key, (0.0, 0.0, 0))
+        offsets[key] = (sum_x + x, sum_y + y, count + 1)
+    return {key: (sx / n, sy / n, n) for key, (sx, sy, n) in offsets.items()}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="GDS file to write")
+    parser.add_argument("--name", default="integ1_caps")
+    args = parser.parse_args()
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell, pins = draw(lib, args.name)
+
+    # label every pin inside its metal
+    for net, shapes in pins.items():
+        for layer, x0, y0, x1, y1 in shapes:
+            layer_no, texttype = LABELS[layer]
+            cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                 layer=layer_no, texttype=texttype))
+
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(args.out)
+
+    caps = capacitors()
+    columns, rows, grid = place(caps)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{args.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {columns} x {rows} active units "
+          f"and a ring of dummies, {len(grid)} active")
+    for (name, side), (x, y, count) in sorted(centroids(caps).items()):
+        print(f"  {name:9s} {'pn'[side]}  {count:3d} units, centroid {x:+.3f} {y:+.3f} um")
+    for net, shapes in pins.items():
+        for layer, px0, py0, px1, py1 in shapes:
+            print(f"  pin {net:4s} {layer} {px0:.2f} {py0:.2f} {px1:.2f} {py1:.2f}")
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Block benches at the crossings of the supply, temperature and process ranges"""
+
+import argparse
+import csv
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "gleam_biquad.toml"
+LIMITS = ROOT / "signoff" / "gleam_biquad.limits.toml"
+
+# The corners of the sign-off hold each extreme with its own supply and passives; these cross them.
+CROSSINGS = [
+    ("ss_cold_lowcap", "ss", 1.71, -40, "low", "Slow and cold at the low supply, with low passives"),
+    ("ff_hot_lowvdd", "ff", 1.71, 85, None, "Fast and hot at the low supply"),
+    ("ff_hot_highcap", "ff", 1.89, 85, "high", "Fast and hot at the high supply, with high passives"),
+    ("tt_cold", "tt", 1.8, -40, None, "Typical at -40 C"),
+    ("tt_hot", "tt", 1.8, 85, None, "Typical at 85 C"),
+]
+BENCHES = ["tg", "clkgen", "ota", "pm_ota", "pm_cmfb", "atten"]
+
+
+def strip_blocks(text, header):
+    # Drop every [[header]] table, up to the next table header
+    out, skipping = [], False
+    for line in text.splitlines():
+        if line.startswith("["):
+            skipping = line.strip() == f"[[{header}]]"
+        if not skipping:
+            out.append(line)
+    return "\n".join(out)
+
+
+def crossing_config():
+    limits = strip_blocks(LIMITS.read_text(), "corner")
+    config = strip_blocks(CONFIG.read_text(), "fault")
+    config = "\n".join(line for line in config.splitlines() if not line.startswith("include"))
+    corners = []
+    for name, process, vdd, temp, passives, _ in CROSSINGS:
+        lines = ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
+                 f"temp = {temp}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        corners.append("\n".join(lines))
+
+    # Rows limited to one corner of the sign-off hold nowhere here
+    text = limits + "\n\n" + "\n\n".join(corners) + "\n\n" + config + "\n"
+    return re.sub(r'^corners = \["tt"\]\n', "", text, flags=re.M)
+
+
+def run(jobs, out):
+    out.mkdir(parents=True, exist_ok=True)
+    config = out / "crossings.toml"
+    config.write_text(crossing_config())
+    runs = out / "runs"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES,
+               "--corner", ",".join(c[0] for c in CROSSINGS), "-j", str(jobs),
+               "--out", str(runs.relative_to(ROOT))]
+    print("crossings:", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "sim.log").write_text(result.stdout + result.stderr)
+    print(result.stdout[-3000:], result.stderr[-2000:], sep="\n")
+    values = runs / "spec" / "values.csv"
+    table = runs / "spec" / "table.md"
+    if not values.is_file() or not table.is_file():
+        raise SystemExit(f"crossings: signoff sim left no {values.name} or {table.name} "
+                         f"(exit {result.returncode})")
+    with values.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"crossings: {values} holds no figure")
+    return command, rows, table.read_text(), result.returncode
+
+
+def write_report(path, command, rows, table, returncode):
+    corners = [c[0] for c in CROSSINGS]
+    names = list(dict.fromkeys(row["row"] for row in rows))
+    figures = {(row["row"], row["where"]): f"{float(row['value']):.5g}" for row in rows}
+    units = {row["row"]: row["unit"] for row in rows}
+    lines = ["# Crossings", "",
+             "The block benches and one short filter record (the attenuation record) were run once",
+             f"on {datetime.date.today().isoformat()} at the crossings below, outside CI, with "
+             "integrator 1 extracted from its layout:", "", "```", " ".join(command), "```", "",
+             f"signoff sim exited with {returncode}.", "",
+             "| corner | process | supply | temperature | passives |", "|---|---|---|---|---|"]
+    for name, process, vdd, temp, passives, _ in CROSSINGS:
+        lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives or 'typical'} |")
+    lines += ["", "Every figure, by row and crossing, as signoff sim wrote it to values.csv:", "",
+              "| row | unit | " + " | ".join(corners) + " |",
+              "|---|---|" + "---|" * len(corners)]
+    for name in names:
+        cells = [figures.get((name, corner), "not run") for corner in corners]
+        lines.append(f"| {name} | {units[name]} | " + " | ".join(cells) + " |")
+    lines += ["", "The verdict of each row over the crossings, as signoff sim wrote it to table.md:", "",
+              table.strip(), ""]
+    misses = [line for line in table.splitlines()[2:]
+              if line.startswith("|") and not line.strip(" |").split("|")[-1].strip().startswith("met")]
+    lines += ["## What failed", ""]
+    lines += [f"- {line.strip()}" for line in misses] or ["Nothing: every row was met at every crossing."]
+    path.write_text("\n".join(lines) + "\n")
+    print(f"crossings: wrote {path}, {len(misses)} rows not met")
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--report", type=Path, default=ROOT / "doc" / "crossings.md")
+    args = parser.parse_args()
+    command, rows, table, returncode = run(args.jobs, args.out.resolve())
+    write_report(args.report, command, rows, table, returncode)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
