@@ -23,13 +23,13 @@ xcpb cpt vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 p
 xcpn vbcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * vbp: one folding-source finger (23 uA, gm/ID 11) under two pmos cascode fingers, pulled by two
-* tail fingers, so the ota sources carry 13 times the tail finger pair
+* tail fingers, so the ota sources carry 16 times the tail finger pair
 xbp bpm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20.7 l=0.75 nf=1 ad=6.003 as=6.003 pd=41.98 ps=41.98
 xbpc vbp vbcp bpm vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.35 nf=2 ad=1.914 as=3.828 pd=13.78 ps=27.56
 xbpnc vbp vbcn bpn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xbpn bpn vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.5 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
 
-* vcmref: a 1/13 replica of one ota half (a source finger, a tail finger for the input current,
+* vcmref: a 1/16 replica of one ota half (a source finger, a tail finger for the input current,
 * one cascode and one sink finger each), closed through the sink gate, so vcmref is the cmc
 * voltage at which the sinks balance the folding current at every corner
 xrs rfold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20.7 l=0.75 nf=1 ad=6.003 as=6.003 pd=41.98 ps=41.98

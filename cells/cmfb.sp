@@ -1,7 +1,7 @@
 * switched-capacitor common-mode feedback
 .subckt cmfb outp outn cmc vcm vcmref ch chb sh shb vdd vss
 
-* sense capacitors, four units a side, large against the 46 fF cmc gate load and the charge
+* sense capacitors, four units a side, large against the 57 fF cmc gate load and the charge
 * the refresh gates leave on cmc
 xsp1 cmc outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xsp2 cmc outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5

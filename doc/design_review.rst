@@ -124,9 +124,13 @@ failing cases below are the review's; they were not run again here.
        capacitor holds after its gate opens on that edge, when integrator 2's summing-node gates
        open too. The held value is 1.0109 (tt), 1.0054 (ss_cold) and 1.0146 (ff_hot) times the
        value read, a gain of up to +0.13 dB, and THD -66.9 dBc at tt.
-     - Open. The ADC's gate must open before integrator 2's summing-node gates, and every sampled
-       figure must be read from the ADC capacitor. Listed in signoff/pending.
-     - Every filter bench, at every corner, once changed.
+     - The clock generator brings out pa, which falls 1.2 to 1.6 ns before p1. The ADC network
+       of the benches samples on its bottom plate, whose gate to vcm opens on pa; the top-plate
+       gate follows on p1, and p2 resets both plates. design/fft.py reads each sample midway
+       between the fall of pa and the next rise of p2, as the charge held between the plates
+       (see the failure note "ADC sample moved by its own gate"). The README names the ports.
+     - Every sampled row (f3db, gain_50k, thd, atten_2m5, offset, startup) at every corner on the
+       extracted integrator 1; rows clk_adc_lead and clk_adc_gap on the clkgen bench.
    * - F2
      - serious
      - `make test` on a fresh machine found no pytest.
@@ -137,27 +141,33 @@ failing cases below are the review's; they were not run again here.
      - CI used 143 of its 150 CPU minutes before any extraction.
      - Row gain_50k reads the 50 kHz tone of the f3db record, and the separate gain record is gone
        (26 CPU minutes in the review's run). The CI run of d8a2529 still took 141.4 CPU minutes
-       (the f3db record at tt alone 494.5 s), so records must be shortened before the layout
-       checks fit in.
+       (the f3db record at tt alone 494.5 s). The records were then shortened where the figure
+       allows (atten settles 2 us, offset reads 8 samples per run, start-up runs 6 us, supply
+       4 us), the extraction is simulated with its parallel fingers merged (failure note
+       "Extracted fingers doubling the simulation time"), and the layout fault is caught by LVS.
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious
      - The filter samples its input, so 9.6875 MHz at 1 Vpp comes out at 312.5 kHz at -0.73 dB.
-     - Open. An image bench and the pre-filter a user needs are listed in signoff/pending.
-     - The image bench, once written.
+     - The atten record adds a 9.6875 MHz tone of 0.5 Vpp and prints its image at 312.5 kHz as
+       the project's stretch row image_gain. The README names a continuous-time pre-filter.
+     - Row image_gain (stretch) at every corner.
    * - F5
      - minor
      - The OTA block bench loads the OTA with a network that matches no version of integrator 2.
        On the real one the crossover is 49 to 56 MHz, below the 55 MHz of row ota_ugf.
-     - Open. The bench must build its network from benches/units.sp. Listed in signoff/pending.
-     - Rows ota_gain, ota_ugf, ota_slew and ota_settle.
+     - The ota bench builds both phases' networks from the unit counts of integrator 2. On them
+       ota_ugf failed (50.6 MHz at ss_hot), so the OTA grew from 13 to 16 fingers a side (failure
+       notes "OTA bandwidth on integrator 2's real network" and "OTA common mode after the scaling
+       and the layout").
+     - Rows ota_gain, ota_ugf, ota_slew and ota_settle at every corner.
    * - F6
      - minor
      - THD moves with reltol on the floating CDS nodes: -72.5 dBc at 3e-4 and -73.3 at 1e-4
        (ff_hot).
-     - A check at two tolerances is to be recorded for the final circuit, and the configuration
-       tightened if a figure moves by more than 1 dB.
-     - A recorded run.
+     - The check was run again on the final circuit with integrator 1 extracted (see the
+       README's section on tolerances).
+     - signoff sim of the thd bench at ff_hot at reltol 3e-4 and 1e-4.
    * - F7
      - minor
      - The k3_same_side fault patch applied only with fuzz.
@@ -167,5 +177,5 @@ failing cases below are the review's; they were not run again here.
      - minor
      - Each phi1 opens with the output falling 50 to 70 % toward vcm, and OTA 2 slews back for
        about 20 ns of the 46 ns phase.
-     - None on the schematic. The extracted core adds load there.
-     - The filter rows at ss_hot on the extracted core.
+     - None needed: the OTA's 23 % more current also shortens the slewing.
+     - The filter rows at ss_hot and every other corner on the extracted integrator 1.

@@ -54,8 +54,11 @@ CMFB_CAPACITORS = [
     ("sense", ("cmc", "outp"), ("cmc", "outn"), "cmc", "cmc", "v1p", "v1n"),
     ("refresh", ("rtp", "rbp"), ("rtn", "rbn"), "rtp", "rtn", "rbp", "rbn"),
 ]
-TOP_NETS = ["s1p", "s1n", "b1p", "b1n", "b4p", "b4n", "g1p", "g1n", "cmc", "rtp", "rtn"]
-BOTTOM_NETS = ["v1p", "v1n", "a1p", "a1n", "a4p", "a4n", "e1p", "e1n", "rbp", "rbn"]
+# Each band of buses mirrors side p onto side n about its middle, so every net of one side has the
+# other side's twin as its neighbours' twin: the summing nodes g1p and g1n both face cmc and their
+# own s1, and no coupling between buses reaches one side alone.
+TOP_NETS = ["rtp", "b4p", "b1p", "s1p", "g1p", "cmc", "g1n", "s1n", "b1n", "b4n", "rtn"]
+BOTTOM_NETS = ["rbp", "a4p", "a1p", "v1p", "e1p", "e1n", "v1n", "a1n", "a4n", "rbn"]
 
 
 
@@ -148,6 +151,20 @@ def place(caps):
     return 2 * slots, 2 * pairs, grid
 
 
+def track_key(index, row, rows):
+    """Sort key of a capacitor side's track in a row, from its place in the capacitor list.
+
+    In the lower half the order flips on every row, so that tracks of one net face each other
+    across the row gaps. The row mirrored about the array's middle holds the other side's units
+    at the same columns, so it takes its twin's order upside down with p and n swapped (index ^ 1
+    turns side p into side n): whatever a track of side p lies beside, in its row or across a gap,
+    its twin of side n lies beside the twin.
+    """
+    if 2 * row >= rows:
+        return -track_key(index ^ 1, rows - 1 - row, rows)
+    return index if row % 2 == 0 else -index
+
+
 def track_y(index):
     return TRACK_FIRST + index * TRACK_PITCH
 
@@ -197,11 +214,9 @@ def draw(lib, name):
                 plates.append(("vss", "vss"))
 
         # Give the top and bottom plates of one capacitor side the same track and spread the
-        # tracks apart, so that most coupling is across each capacitor itself. The order flips
-        # on every row, so that tracks of one net face each other across the row gaps.
-        kinds = sorted(set(plates) - {("vss", "vss")}, key=kind_order.index)
-        if j % 2:
-            kinds.reverse()
+        # tracks apart, so that most coupling is across each capacitor itself.
+        kinds = sorted(set(plates) - {("vss", "vss")},
+                       key=lambda kind: track_key(kind_order.index(kind), j, units_y))
         if len(kinds) > VSS_TRACK:
             raise SystemExit(f"row {j} needs more than {VSS_TRACK} tracks")
         top_track, bottom_track = {}, {}

@@ -23,16 +23,18 @@ TRACK = 0.4
 TRUNK = 0.6
 PAD = 0.37
 
-# fingers and widths per row
-TAIL_FINGERS, TAIL_WIDTH = 22, 8.125
+# fingers and widths per row, as in the schematic: tail, sink, pmos cascode and folding source
+# fingers repeat the bias replica's finger
+TAIL_FINGERS, TAIL_WIDTH = 32, 5.5
 PAIR_UNITS, PAIR_WIDTH = 12, 8.335
-SINK_FINGERS, SINK_WIDTH = 6, 3.575
-NCASC_FINGERS, NCASC_WIDTH = 6, 10.835
-PCASC_FINGERS, PCASC_WIDTH = 22, 4.875
-SOURCE_UNITS, SOURCE_WIDTH = 20, 16.82
+SINK_FINGERS, SINK_WIDTH = 16, 1.32
+NCASC_FINGERS, NCASC_WIDTH = 8, 8.0
+PCASC_FINGERS, PCASC_WIDTH = 16, 6.6
+SOURCE_UNITS, SOURCE_WIDTH = 16, 20.7
 
-# floorplan
-WIDTH = 49.84
+# floorplan: the sinks sit left and right of the tail on the bottom row
+WIDTH = 56.4
+SIDE = 2.6
 CENTER = WIDTH / 2
 RAIL = 2.0
 EDGE = 1.2
@@ -205,7 +207,10 @@ def draw(lib, name="ota"):
     ncasc_y = low_tap - 1.3 - NCASC_WIDTH
     high_tap = low_tap + 1.15
     pcasc_y = high_tap + 1.2
-    source_y = pcasc_y + PCASC_WIDTH + 0.915
+    # An n tap between the pmos cascodes and the folding sources keeps every point of the tall
+    # source fingers within 15 um of a tap (latch-up).
+    mid_tap = pcasc_y + PCASC_WIDTH + 0.6
+    source_y = pcasc_y + PCASC_WIDTH + 1.5
     height = source_y + SOURCE_WIDTH + 2.235
 
     # draw rails and body ties
@@ -216,6 +221,8 @@ def draw(lib, name="ota"):
     rect(cell, "met1", 0, low_tap - 0.2, WIDTH, low_tap + 0.2)
     tap_strip(cell, "n", 1.6, WIDTH - 1.6, high_tap)
     rect(cell, "met1", 0, high_tap - 0.2, WIDTH, high_tap + 0.2)
+    tap_strip(cell, "n", 1.6, WIDTH - 1.6, mid_tap)
+    rect(cell, "met1", 0, mid_tap - 0.2, WIDTH, mid_tap + 0.2)
     tap_strip(cell, "n", 1.6, WIDTH - 1.6, height - 1.0)
     for x in (0, WIDTH - EDGE):
         rect(cell, "met1", x, 0, x + EDGE, low_tap + 0.2)
@@ -225,9 +232,9 @@ def draw(lib, name="ota"):
     pins["vdd"] = [("met1", 0, height - RAIL, WIDTH, height)]
 
     # place tail and sinks on vss
-    # Align the sinks with the right end of the nmos cascodes to let the lown straps rise straight.
-    ncasc_x = CENTER - pair_span / 2 - 2.2 - ncasc_span
-    sink_x = ncasc_x + ncasc_span - sink_span
+    # Align the sinks with the left end of the nmos cascodes to let the lown straps rise straight.
+    ncasc_x = SIDE
+    sink_x = SIDE
     to_vss = {"vss": (RAIL - 0.1, BASE + TAIL_WIDTH)}
     tail = Row(cell, CENTER - tail_span / 2, BASE, TAIL_WIDTH, 0.5,
                alternate(TAIL_FINGERS, "vss", "tail"), "top", to_vss)
@@ -308,7 +315,7 @@ def draw(lib, name="ota"):
         trunk(cell, mirror(x), [BASE + 1.07, ncasc_low])
 
     # cover the nmos rows with n implant
-    rect(cell, "nsdm", 3.2, BASE - 0.125, WIDTH - 3.2, max(pair.y1, ncn.y1) + 0.125)
+    rect(cell, "nsdm", SIDE - 0.2, BASE - 0.125, WIDTH - SIDE + 0.2, max(pair.y1, ncn.y1) + 0.125)
 
     # place pmos cascodes
     pcn = Row(cell, CENTER - 0.7 - pcasc_span, pcasc_y, PCASC_WIDTH, 0.35,
@@ -332,16 +339,20 @@ def draw(lib, name="ota"):
     sources.bus(cell, "foldp", source_foldp)
     sources.gate_track(cell, 0)
     pins["vbp"] = [("met2", 0, sources.line - LINE / 2, 1.0, sources.line + LINE / 2)]
-    rect(cell, "psdm", min(pcn.x0, sources.x0) - 0.4, pcn.y0 - 0.125,
-         max(pcp.x1, sources.x1) + 0.4, sources.y1 + 0.125)
+    for row in (pcn, sources):
+        rect(cell, "psdm", min(pcn.x0, sources.x0) - 0.4, row.y0 - 0.125,
+             max(pcp.x1, sources.x1) + 0.4, row.y1 + 0.125)
 
     # join the folding nodes
     for x in (CENTER - 8, CENTER - 4):
         trunk(cell, x, [pair_foldn, pcasc_fold, source_foldn])
         trunk(cell, mirror(x), [pair_foldp, pcasc_fold, source_foldp])
 
-    # bring the outputs down
-    out_x = snap((pcn.x0 + cmc_x - 0.6) / 2)
+    # bring the outputs down, past the right end of the nmos cascodes, with the pmos cascode bus
+    # carried out to them
+    out_x = snap(ncn.x1 - 1.0)
+    rect(cell, "met2", out_x - 0.3, pcasc_out - TRACK / 2, pcn.x0 + 0.3, pcasc_out + TRACK / 2)
+    rect(cell, "met2", pcp.x1 - 0.3, pcasc_out - TRACK / 2, mirror(out_x) + 0.3, pcasc_out + TRACK / 2)
     for net, x in (("outn", out_x), ("outp", mirror(out_x))):
         trunk(cell, x, [1.0, ncasc_out, pcasc_out])
         rect(cell, "met2", x - 0.2, 0, x + 0.2, 1.3)

@@ -76,31 +76,37 @@ def run(jobs, out):
     return command, rows, table.read_text(), result.returncode
 
 
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
 def write_report(path, command, rows, table, returncode):
     corners = [c[0] for c in CROSSINGS]
     names = list(dict.fromkeys(row["row"] for row in rows))
     figures = {(row["row"], row["where"]): f"{float(row['value']):.5g}" for row in rows}
     units = {row["row"]: row["unit"] for row in rows}
-    lines = ["# Crossings", "",
+    lines = ["Crossings", "=========", "",
              "The block benches and one short filter record (the attenuation record) were run once",
              f"on {datetime.date.today().isoformat()} at the crossings below, outside CI, with "
-             "integrator 1 extracted from its layout:", "", "```", " ".join(command), "```", "",
-             f"signoff sim exited with {returncode}.", "",
-             "| corner | process | supply | temperature | passives |", "|---|---|---|---|---|"]
-    for name, process, vdd, temp, passives, _ in CROSSINGS:
-        lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives or 'typical'} |")
-    lines += ["", "Every figure, by row and crossing, as signoff sim wrote it to values.csv:", "",
-              "| row | unit | " + " | ".join(corners) + " |",
-              "|---|---|" + "---|" * len(corners)]
-    for name in names:
-        cells = [figures.get((name, corner), "not run") for corner in corners]
-        lines.append(f"| {name} | {units[name]} | " + " | ".join(cells) + " |")
-    lines += ["", "The verdict of each row over the crossings, as signoff sim wrote it to table.md:", "",
-              table.strip(), ""]
+             "integrator 1 extracted from its layout:", "", ".. code-block:: sh", "",
+             "   " + " ".join(command), "", f"signoff sim exited with {returncode}.", ""]
+    lines += list_table(["corner", "process", "supply", "temperature", "passives"],
+                        [[name, process, f"{vdd} V", f"{temp} C", passives or "typical"]
+                         for name, process, vdd, temp, passives, _ in CROSSINGS])
+    lines += ["Every figure, by row and crossing, as signoff sim wrote it to values.csv:", ""]
+    lines += list_table(["row", "unit"] + corners,
+                        [[name, units[name] or "-"] + [figures.get((name, corner), "not run")
+                                                       for corner in corners] for name in names])
+    lines += ["The verdict of each row over the crossings, as signoff sim wrote it to table.md:", "",
+              ".. code-block:: text", ""] + ["   " + line for line in table.strip().splitlines()]
     misses = [line for line in table.splitlines()[2:]
               if line.startswith("|") and not line.strip(" |").split("|")[-1].strip().startswith("met")]
-    lines += ["## What failed", ""]
-    lines += [f"- {line.strip()}" for line in misses] or ["Nothing: every row was met at every crossing."]
+    lines += ["", "What failed", "-----------", ""]
+    lines += [f"- ``{line.strip()}``" for line in misses] or ["Nothing: every row was met at every crossing."]
     path.write_text("\n".join(lines) + "\n")
     print(f"crossings: wrote {path}, {len(misses)} rows not met")
     return misses
@@ -110,7 +116,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
-    parser.add_argument("--report", type=Path, default=ROOT / "doc" / "crossings.md")
+    parser.add_argument("--report", type=Path, default=ROOT / "doc" / "crossings.rst")
     args = parser.parse_args()
     command, rows, table, returncode = run(args.jobs, args.out.resolve())
     write_report(args.report, command, rows, table, returncode)

@@ -18,16 +18,17 @@ vin +--> k1 --> [integrator 1] --v1--> k5 --> [integrator 2, damped by k6] --+--
             ^   OTA1, C_A, C_E, CMFB           OTA2, C_B, C_E, CMFB           |
             +------------------------- k4, cross-coupled <-------------------+
 
-clk ---> [clkgen] ---> p1 p1d p2 p2d and complements
+clk ---> [clkgen] ---> p1 p1d p2 p2d pa and complements
 ibias -> [bias] -----> vbn vbp vbcn vbcp vcmref
 ```
 
 ## Results
 
 The table below is the last whole sign-off run of this checkout (`make test` in a fresh clone),
-written by tools/results_table.py from that run's spec/values.csv and spec/table.md. Every figure
-comes from transistor schematics with estimated wiring (source: schematic), because no block is
-drawn yet. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
+written by tools/results_table.py from that run's spec/values.csv and spec/table.md. Every filter
+row (f3db to noise) is simulated with integrator 1 extracted from its layout (source: extracted)
+and the other blocks as transistor schematics; the block rows (tg, clkgen, ota) run on their
+schematics (source: schematic). Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
 ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
 names fewer. The offset row is the mean plus and minus three sigma of 30 fixed-seed mismatch
 samples at tt. The noise row is a stretch row and an estimate from .noise plus kT/C, because
@@ -77,12 +78,10 @@ Verdict: SIGNOFF OPEN gleam_biquad (not signed off): 2 passed; open: spec; not a
 
 <!-- results end -->
 
-The sampled figures (f3db, gain_50k, thd, atten_2m5, offset and startup) are read from the filter
-output 1 ns before p1 falls, not yet from the ADC's sampling capacitor. The design review,
-section "Review of the first landing" (finding F1), measured the capacitor after its gate opens
-at 0.5 to 1.5 % above that reading, which would take gain_50k to +0.13 dB at ff_hot, so these
-figures flatter the filter until the phasing and the benches are changed. signoff/pending lists
-this with the other open items.
+The sampled figures (f3db, gain_50k, thd, atten_2m5, image_gain, offset and startup) are read
+where an ADC reads them: from the charge held on the benches' ADC sampling capacitor, midway
+between the fall of pa, when the sample is taken, and the next rise of p2, when it is reset
+(design/fft.py; see "Using the filter" and the failure note "ADC sample moved by its own gate").
 
 ngspice takes about 1.8 s of one core per clock period of the whole filter: the f3db record at tt
 is 241 periods and took 424.1 s in the run named above the table, with eight runs sharing the
@@ -95,17 +94,54 @@ machine's eight cores.
 | vinp, vinn | in | differential input, common mode at vcm, driven through about 100 ohm a side |
 | voutp, voutn | out | differential output, valid at the end of phi1 |
 | clk | in | 10 MHz sample clock; phi1 runs while clk is high |
+| pa, pab | out | the ADC's sampling phase and its complement: pa falls before p1 |
 | p1, p1b, p2, p2b | out | the early phases and their complements, for the ADC's sampling network |
 | ibias | in | 10 uA sunk from this pin |
 | vcm | in | common-mode reference at vdd/2 |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
-The output carries the OTA offset of integrator 2 during phi2, so your ADC must sample at the end
-of phi1, on the falling edge of p1. Its sampling capacitor (1 pF a side in the testbenches) is
-connected on p1 and reset to vcm on p2. At tt, p1 rises 4.63 ns after clk rises and falls 1.69 ns
-after clk falls (clkgen bench in the run named above the table); row clk_phase1 holds that fall
-within 5 ns at every corner (1.49 to 2.23 ns in that run), so an ADC timed from clk alone also
-samples at the end of phi1.
+The output carries the OTA offset of integrator 2 during phi2, and integrator 2's summing-node
+gates open on the fall of p1, so your ADC must take its sample on the falling edge of pa. The
+benches' ADC network (benches/harness.sp, 1 pF a side) samples on the capacitor's bottom plate:
+the bottom plate's gate to vcm is driven by pa and pab, the top plate's gate to the output by p1
+and p1b, and p2 and p2b reset both plates to vcm. Once pa has fallen the bottom plate floats, so
+the top gate's charge, when it opens on p1, no longer changes the sample. Row clk_adc_lead holds
+the fall of pa at least 0.5 ns before the fall of p1 and row clk_adc_gap holds 1 ns between pa and
+p2 at every corner. Row clk_phase1 holds the fall of p1 within 5 ns after the fall of clk.
+
+### Images and the pre-filter
+
+The filter samples its input at 10 MHz, so a tone near a multiple of 10 MHz folds into the
+passband with little loss: row image_gain (a stretch row of the project's own, which gates
+nothing) prints the gain from 9.6875 MHz at the input to 312.5 kHz at the output, about -0.8 dB
+(see the table). A user needs a continuous-time lowpass ahead of the filter. A second-order
+Butterworth at 2 MHz gives 27.4 dB at 9.6875 MHz, 27.1 dB at 9.5 MHz and 39.6 dB at 19.5 MHz,
+and costs 0.017 dB at 500 kHz; this follows from |H|^2 = 1 / (1 + (f / 2 MHz)^4) and was not
+simulated here. With it, an image near 10 MHz comes out about 28 dB below the tone that makes it.
+
+## Layout
+
+Integrator 1 is drawn (layout/): its OTA, the CDS and branch gates with the CMFB's, and one
+common-centroid array holding the units of C_A, k1, k4, C_E and the CMFB's capacitors of both
+sides, with a ring of dummy units over a grounded met1 shield. `make gds` writes
+build/gds/integ1.gds (214.9 x 122.8 um); no GDS is committed. signoff/integ1.toml runs Magic's and
+KLayout's DRC, Netgen's LVS and Magic's extraction (capacitance only) on it, and holds the
+project's row integ1_area. Every filter row then runs with that extraction in place of integrator
+1's schematic; tools/merge_fingers.py first merges the parallel fingers of each transistor into
+one instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves
+the simulation time (failure note "Extracted fingers doubling the simulation time"). Integrator 2,
+the clock generator and the bias are not drawn yet, so the filter's figures hold their estimated
+wiring only where their schematics carry it.
+
+The planted layout fault tests/faults/dummy_top_plate.patch drops the dummy units' top-plate
+vias on the first track of their row instead of the shield track, so a dummy under a live track
+joins that net; LVS catches it.
+
+![Integrator 1](doc/integ1_layout.png)
+
+doc/integ1_layout.png is drawn from build/gds/integ1.gds by tools/layout_png.py, which needs
+KLayout's Python module (`$PYTHON_EXE tools/layout_png.py build/gds/integ1.gds
+doc/integ1_layout.png`); it is not part of CI.
 
 ## Commands
 
@@ -113,7 +149,8 @@ You need ngspice 45, Python 3 with its venv module, GNU make, the sky130A PDK un
 and the sign-off command `signoff`, which judges every figure against the specification. Only a
 last line of SIGNOFF PASS means the design is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in signoff/pending. Each make target first sets up its own Python
-environment in build/venv, with the packages of requirements.txt (numpy and pytest) from PyPI.
+environment in build/venv, with the packages of requirements.txt (numpy, pytest and gdstk) from
+PyPI. The layout checks use Magic, KLayout and Netgen through `signoff`.
 
 Run the whole filter at the typical corner on its multitone stimulus and print its main figures:
 
@@ -127,8 +164,11 @@ The whole run took 134 CPU minutes, 19 min 22 s on 8 cores (the run named above 
 prints the CPU time of every bench and corner, and then signoff/pending.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
-builds the gm/ID tables, and `make budget CORNER=tt` prints the error budget from the OTA and gate
-benches at a corner.
+builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
+benches at a corner, `make gds` draws integrator 1 into build/gds/integ1.gds, `make crossings`
+runs the blocks' shortest benches at the crossings of the specification's ranges (outside CI,
+doc/crossings.rst), and `make mismatch` runs one f3db record with mismatch beside the budget's
+prediction (outside CI, doc/mismatch.rst).
 
 ## Layout of the project
 
@@ -137,7 +177,8 @@ benches at a corner.
 | cells/ | one SPICE subcircuit per block: ota, cmfb, tg, clkgen, bias, integ1, integ2, biquad; arrays1.sp and arrays2.sp are generated by design/synth.py |
 | benches/ | ngspice testbenches, one per row of the specification and per block |
 | design/ | gm/ID tables, coefficient synthesis, error budget, and the measurements that turn waveforms into figures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk scripts that draw integrator 1: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array) and integ1.py, which joins them |
+| signoff/ | the sign-off configurations (gleam_biquad.toml for the filter, integ1.toml for the drawn integrator 1), the locked limits and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review and the notes on design failures |
-| tools/ | the CPU-time report of a sign-off run and the writer of the results table above |
+| doc/ | the design review, the notes on design failures, the crossings and mismatch records, and the layout plot |
+| tools/ | the CPU-time report of a sign-off run, the writer of the results table above, the finger merger of the extracted netlist, the crossings and mismatch runners, and the layout plot's script |
