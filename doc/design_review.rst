@@ -165,8 +165,9 @@ failing cases below are the review's; they were not run again here.
      - minor
      - THD moves with reltol on the floating CDS nodes: -72.5 dBc at 3e-4 and -73.3 at 1e-4
        (ff_hot).
-     - The check was run again on the final circuit with integrator 1 extracted (see the
-       README's section on tolerances).
+     - Run again on the final circuit with integrator 1 extracted: -72.28 dBc at 3e-4 and -73.09
+       at 1e-4, 0.80 dB apart, so the configuration stays at 3e-4 (README, "Simulator
+       tolerance").
      - signoff sim of the thd bench at ff_hot at reltol 3e-4 and 1e-4.
    * - F7
      - minor

@@ -73,7 +73,7 @@ def run(jobs, out):
         rows = list(csv.DictReader(handle))
     if not rows:
         raise SystemExit(f"crossings: {values} holds no figure")
-    return command, rows, table.read_text(), result.returncode
+    return command, rows, table.read_text(), result.returncode, result.stdout + result.stderr
 
 
 def list_table(header, rows):
@@ -84,7 +84,25 @@ def list_table(header, rows):
     return lines + [""]
 
 
-def write_report(path, command, rows, table, returncode):
+def table_verdicts(table):
+    # The status column of table.md, one line per row in the order of values.csv
+    lines = [line for line in table.splitlines()[2:] if line.startswith("|")]
+    return [line.strip(" |").split("|")[-1].strip() for line in lines]
+
+
+def values_of(rows, name):
+    return [float(row["value"]) for row in rows if row["row"] == name]
+
+
+def simulated_as_schematic(log):
+    found = re.search(r"Schematic of ([^;]+);", log)
+    if not found:
+        raise SystemExit("crossings: signoff sim's log does not name the blocks it simulated as "
+                         "schematics")
+    return found.group(1)
+
+
+def write_report(path, command, rows, table, returncode, log):
     corners = [c[0] for c in CROSSINGS]
     names = list(dict.fromkeys(row["row"] for row in rows))
     figures = {(row["row"], row["where"]): f"{float(row['value']):.5g}" for row in rows}
@@ -101,12 +119,18 @@ def write_report(path, command, rows, table, returncode):
     lines += list_table(["row", "unit"] + corners,
                         [[name, units[name] or "-"] + [figures.get((name, corner), "not run")
                                                        for corner in corners] for name in names])
-    lines += ["The verdict of each row over the crossings, as signoff sim wrote it to table.md:", "",
+    lines += ["The verdict of each row over the crossings, as signoff sim wrote it to table.md. signoff",
+              "sim is not a sign-off, so it says \"on the schematic\" of every row; its log names the",
+              "blocks simulated as schematics (" + simulated_as_schematic(log) + "), so integrator 1 ran",
+              "as its extraction:", "",
               ".. code-block:: text", ""] + ["   " + line for line in table.strip().splitlines()]
-    misses = [line for line in table.splitlines()[2:]
-              if line.startswith("|") and not line.strip(" |").split("|")[-1].strip().startswith("met")]
+    verdicts = table_verdicts(table)
+    misses = [(name, verdict) for name, verdict in zip(names, verdicts)
+              if not verdict.startswith("met")]
     lines += ["", "What failed", "-----------", ""]
-    lines += [f"- ``{line.strip()}``" for line in misses] or ["Nothing: every row was met at every crossing."]
+    lines += [f"- {name}: {verdict}, from {min(values_of(rows, name)):.5g} to "
+              f"{max(values_of(rows, name)):.5g} {units[name]} over the crossings"
+              for name, verdict in misses] or ["Nothing: every row was met at every crossing."]
     path.write_text("\n".join(lines) + "\n")
     print(f"crossings: wrote {path}, {len(misses)} rows not met")
     return misses
@@ -118,8 +142,10 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--report", type=Path, default=ROOT / "doc" / "crossings.rst")
     args = parser.parse_args()
-    command, rows, table, returncode = run(args.jobs, args.out.resolve())
-    write_report(args.report, command, rows, table, returncode)
+    command, rows, table, returncode, log = run(args.jobs, args.out.resolve())
+    if len(table_verdicts(table)) != len(dict.fromkeys(row["row"] for row in rows)):
+        raise SystemExit("crossings: table.md and values.csv hold different numbers of rows")
+    write_report(args.report, command, rows, table, returncode, log)
     return 0
 
 

@@ -18,3 +18,9 @@ down with p and n swapped. g1p to b1n and g1n to b1p are now 10.4 and 10.7 fF, g
 to cmc 14.3 and 18.1 fF in the whole integrator (the rest from the switch block and the channel),
 and the offset with mismatch turned off fell to 0.002 mV (signoff sim of the offset bench with
 --samples 0 at tt).
+
+Over the 30 fixed-seed samples at tt the 3 sigma band is now -1.53 to +1.68 mV (sigma 0.535 mV;
+signoff sim of the offset bench at tt, run y_offset_tt, with the OTA as now drawn). The band that
+the README's table shows is that of its own run. What is left of the two sides' difference is the
+switch block's coupling to cmc (3.26 fF on g1p against 0.25 fF on g1n) and the OTA's vbn line near
+g1p (3.1 against 0.78 fF).

@@ -83,6 +83,13 @@ where an ADC reads them: from the charge held on the benches' ADC sampling capac
 between the fall of pa, when the sample is taken, and the next rise of p2, when it is reset
 (design/fft.py; see "Using the filter" and the failure note "ADC sample moved by its own gate").
 
+Simulator tolerance: the CDS nodes float for a whole phase, so the configuration runs ngspice at
+reltol 3e-4 (at the default 1e-3 the DC gain moved by 0.4 to 0.6 %). The check of this on the final
+circuit, with integrator 1 extracted: the thd record at ff_hot gave -72.28 dBc at reltol 3e-4 and
+-73.09 dBc at 1e-4, 0.80 dB apart, under the 1 dB at which the configuration would be tightened
+(signoff sim of the thd bench at ff_hot, once with the configuration and once with a copy of it at
+reltol 1e-4, runs y_thd_ff_hot and y_thd_ff_hot_tol).
+
 ngspice takes about 1.8 s of one core per clock period of the whole filter: the f3db record at tt
 is 241 periods and took 424.1 s in the run named above the table, with eight runs sharing the
 machine's eight cores.
@@ -126,7 +133,11 @@ common-centroid array holding the units of C_A, k1, k4, C_E and the CMFB's capac
 sides, with a ring of dummy units over a grounded met1 shield. `make gds` writes
 build/gds/integ1.gds (214.9 x 122.8 um); no GDS is committed. signoff/integ1.toml runs Magic's and
 KLayout's DRC, Netgen's LVS and Magic's extraction (capacitance only) on it, and holds the
-project's row integ1_area. Every filter row then runs with that extraction in place of integrator
+project's rows integ1_area (at most 30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the
+extracted integrator on itself through k4 and steps its input, so that its DC gain k1/k4 = 20/20
+must come out within 0.995 to 1.005 at every corner (the clock generator and the bias are fixtures
+of the deck). In the run of signoff/integ1.toml during this work it read 0.9964 (ff_hot) to 1.0028
+(tt), area 26,390 um2, SIGNOFF PASS. Every filter row then runs with that extraction in place of integrator
 1's schematic; tools/merge_fingers.py first merges the parallel fingers of each transistor into
 one instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves
 the simulation time (failure note "Extracted fingers doubling the simulation time"). Integrator 2,
