@@ -30,8 +30,12 @@ build/gds/integ1.gds: $(VENV)/ready $(wildcard layout/*.py) cells/arrays1.sp cel
 	$(PYTHON) layout/integ1.py --out $@
 
 # Magic's extraction of integrator 1, with its parallel fingers merged for simulation
+# (the configuration names the merged netlist as integ1's extraction, so Magic's own is asked for
+# through a copy without that line)
 build/extracted/integ1.spice: build/gds/integ1.gds signoff/integ1.toml $(wildcard cells/*.sp)
-	signoff extract signoff/integ1.toml integ1
+	mkdir -p build
+	grep -v '^extracted = ' signoff/integ1.toml > build/integ1_magic.toml
+	signoff extract build/integ1_magic.toml integ1
 
 build/extracted/integ1_merged.spice: build/extracted/integ1.spice tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py $< $@
@@ -70,7 +74,7 @@ budget: $(VENV)/ready
 crossings: $(VENV)/ready build/extracted/integ1_merged.spice
 	$(PYTHON) tools/crossings.py -j 4
 
-# one f3db record with mismatch at typical, beside the budget's prediction
+# two f3db records with mismatch at typical, beside the budget's prediction
 mismatch: $(VENV)/ready build/extracted/integ1_merged.spice
 	mkdir -p build
 	$(MAKE) -s budget CORNER=tt > build/budget.log

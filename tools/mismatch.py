@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""One f3db record with mismatch at typical, beside the error budget's prediction"""
+"""Two f3db records with mismatch at typical, beside the error budget's prediction
+
+signoff sim takes no single sample (--samples is 0, or 2 or more), so two draws are run.
+"""
 
 import argparse
 import csv
@@ -19,9 +22,9 @@ figure = "f3db.f3db_khz"
 min = 485
 max = 515
 unit = "kHz"
-samples = 1
+samples = 2
 corners = ["tt"]
-reason = "one record with mismatch, beside the budget's prediction"
+reason = "two records with mismatch, beside the budget's prediction"
 
 [[spec]]
 name = "gain_mismatch"
@@ -30,9 +33,9 @@ figure = "f3db.gain_ref_db"
 min = -0.1
 max = 0.1
 unit = "dB"
-samples = 1
+samples = 2
 corners = ["tt"]
-reason = "one record with mismatch, beside the budget's prediction"
+reason = "two records with mismatch, beside the budget's prediction"
 """
 
 
@@ -54,7 +57,7 @@ def main():
     config = out / "mismatch.toml"
     config.write_text(mismatch_config())
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "f3db", "--corner", "tt",
-               "--samples", "1", "--seed", str(SEED), "-j", "2",
+               "--samples", "2", "--seed", str(SEED), "-j", "3",
                "--out", str((out / "runs").relative_to(ROOT))]
     print("mismatch:", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -68,31 +71,35 @@ def main():
     with values.open() as handle:
         found = {}
         for row in csv.DictReader(handle):
-            found.setdefault(row["row"], (float(row["value"]), row["unit"]))
-    needed = ["f3db_tt", "gain_50k", "f3db_mismatch", "gain_mismatch"]
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise SystemExit(f"mismatch: no figure for {', '.join(missing)} (exit {result.returncode})")
+            found.setdefault(row["row"], []).append(float(row["value"]))
+    needed = {"f3db_tt": 1, "gain_50k": 1, "f3db_mismatch": 2, "gain_mismatch": 2}
+    wrong = [f"{name} ({len(found.get(name, []))} values, {count} expected)"
+             for name, count in needed.items() if len(found.get(name, [])) != count]
+    if wrong:
+        raise SystemExit(f"mismatch: {', '.join(wrong)} (exit {result.returncode})")
     budget = [line for line in args.budget_log.read_text().splitlines()
               if "mismatch" in line.lower() or "source" in line]
     if not budget:
         raise SystemExit(f"mismatch: {args.budget_log} holds no mismatch line")
 
-    fc_shift = 100 * (found["f3db_mismatch"][0] / found["f3db_tt"][0] - 1)
-    gain_shift = found["gain_mismatch"][0] - found["gain_50k"][0]
+    fc_nominal, gain_nominal = found["f3db_tt"][0], found["gain_50k"][0]
     lines = ["Mismatch", "========", "",
              f"Run on {datetime.date.today().isoformat()} at tt, integrator 1 extracted, with the",
              f"kit's mismatch models and seed {SEED}:", "", ".. code-block:: sh", "",
              "   " + " ".join(command), "",
              ".. list-table::", "   :header-rows: 1", "",
-             "   * - figure", "     - nominal", "     - with mismatch", "     - shift",
-             "   * - -3 dB frequency", f"     - {found['f3db_tt'][0]:.3f} kHz",
-             f"     - {found['f3db_mismatch'][0]:.3f} kHz", f"     - {fc_shift:+.3f} %",
-             "   * - gain at 50 kHz", f"     - {found['gain_50k'][0]:+.4f} dB",
-             f"     - {found['gain_mismatch'][0]:+.4f} dB", f"     - {gain_shift:+.4f} dB", "",
+             "   * - record", "     - -3 dB frequency", "     - shift", "     - gain at 50 kHz",
+             "     - shift",
+             "   * - nominal", f"     - {fc_nominal:.3f} kHz", "     - ",
+             f"     - {gain_nominal:+.4f} dB", "     - "]
+    for draw, (fc, gain) in enumerate(zip(found["f3db_mismatch"], found["gain_mismatch"]), 1):
+        lines += [f"   * - draw {draw}", f"     - {fc:.3f} kHz",
+                  f"     - {100 * (fc / fc_nominal - 1):+.3f} %", f"     - {gain:+.4f} dB",
+                  f"     - {gain - gain_nominal:+.4f} dB"]
+    lines += ["",
              "The error budget (`make budget`) predicts from the units' mismatch:", "",
              ".. code-block:: text", ""] + ["   " + line for line in budget] + [
-             "", "One draw is one sample of the spread, not a measure of it; the budget's 3 sigma",
+             "", "Two draws are two samples of the spread, not a measure of it; the budget's 3 sigma",
              "bounds what a draw may show."]
     args.report.write_text("\n".join(lines) + "\n")
     print(f"mismatch: wrote {args.report}")

@@ -176,10 +176,10 @@ prints the CPU time of every bench and corner, and then signoff/pending.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
-benches at a corner, `make gds` draws integrator 1 into build/gds/integ1.gds, `make crossings`
-runs the blocks' shortest benches at the crossings of the specification's ranges (outside CI,
-doc/crossings.rst), and `make mismatch` runs one f3db record with mismatch beside the budget's
-prediction (outside CI, doc/mismatch.rst).
+benches at a corner, `make gds` draws integrator 1 into build/gds/integ1.gds, `make crossings` runs
+the blocks' shortest benches at the crossings of the specification's ranges (outside CI,
+doc/crossings.rst), and `make mismatch` runs two f3db records with mismatch (and one without) beside
+the budget's prediction (outside CI, doc/mismatch.rst).
 
 ## Layout of the project
 
