@@ -45,9 +45,42 @@ def read_totals(path):
     return {re.sub(r"^v\((.*)\)$", r"\1", name): value for name, value in zip(names, values)}
 
 
-def ota_variance(totals, stage):
+def ota_pattern(cells, stage):
+    """Names of one OTA's devices in the noise totals, from the netlist that the run simulated.
+
+    On the schematic the OTA is instance xota of integrator STAGE, whether the integrator is a cell
+    of the run's netlist or comes from the deck's includes. An extraction is flat: its OTA devices
+    are those with a terminal on one of the OTA's inner nets (xota_tail, xota_foldp, ...).
+    """
+    try:
+        lines = Path(cells).read_text().lower().splitlines()
+    except FileNotFoundError:
+        raise NoiseError(f"{cells}: no such file") from None
+    schematic = re.compile(rf"^onoise_total\.(m\.xi{stage}\.xota\.[^.]+\.[^.]+)$")
+    start = next((i for i, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", f"integ{stage}"]), None)
+    if start is None:
+        # not a cell of the configuration: the deck includes its schematic
+        return schematic
+    body = []
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        body.append(line.split())
+    if any(fields and fields[0] == "xota" for fields in body):
+        return schematic
+    names = [fields[0] for fields in body
+             if len(fields) > 5 and fields[0].startswith("x") and "fet" in fields[5]
+             and any(node.startswith("xota_") for node in fields[1:5])]
+    if not names:
+        raise NoiseError(f"{cells}: integ{stage} holds neither an instance xota nor devices on "
+                         "the OTA's inner nets")
+    alternatives = "|".join(re.escape(name) for name in names)
+    return re.compile(rf"^onoise_total\.(m\.xi{stage}\.(?:{alternatives})\.[^.]+)$")
+
+
+def ota_variance(totals, stage, pattern):
     """Thermal output noise (V^2) of one OTA's devices; CDS removes their flicker noise."""
-    pattern = re.compile(rf"^onoise_total\.(m\.xi{stage}\.xota\.[^.]+\.[^.]+)$")
     variance = 0.0
     devices = 0
     for name, value in totals.items():
@@ -108,8 +141,11 @@ def main():
         units = synth.unit_counts()
         ktc = synth.ktc_noise(units, temp=temp)
         ktc_total = math.sqrt(sum(value**2 for value in ktc.values()))
-        ota1 = ota_noise(units, 1, ota_variance(read_totals(folder / "totals1.raw"), 1))
-        ota2 = ota_noise(units, 2, ota_variance(read_totals(folder / "totals2.raw"), 2))
+        cells = folder / "cells.spice"
+        ota1 = ota_noise(units, 1, ota_variance(read_totals(folder / "totals1.raw"), 1,
+                                                ota_pattern(cells, 1)))
+        ota2 = ota_noise(units, 2, ota_variance(read_totals(folder / "totals2.raw"), 2,
+                                                ota_pattern(cells, 2)))
     except NoiseError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1

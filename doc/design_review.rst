@@ -145,6 +145,9 @@ failing cases below are the review's; they were not run again here.
        allows (atten settles 2 us, offset reads 8 samples per run, start-up runs 6 us, supply
        4 us), the extraction is simulated with its parallel fingers merged (failure note
        "Extracted fingers doubling the simulation time"), and the layout fault is caught by LVS.
+       Not met: the CI run of ac942d9 took 446.8 + 8.4 CPU minutes on this machine, the records
+       of fixed length (f3db, thd, offset) 362 of them, with eight runs slowing each other; it
+       stands as the pending row ci_cpu (README, "Commands").
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious

@@ -65,6 +65,37 @@ def read_values(run):
     return values
 
 
+def integ1_source(cells):
+    # What a run simulated for integrator 1, read from the netlist it was given: its schematic
+    # holds the OTA as instance xota, its extraction is flat
+    try:
+        lines = cells.read_text().lower().splitlines()
+    except OSError as error:
+        raise TableError(f"{cells}: {error}") from None
+    start = next((i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", "integ1"]),
+                 None)
+    if start is None:
+        return "schematic"
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        if line.split()[:1] == ["xota"]:
+            return "schematic"
+    return "extracted integ1"
+
+
+def read_sources(run, rows):
+    # The source of each row from the netlists of its bench's runs; signoff's values.csv says
+    # "schematic" for every row of a configuration of kind models, with integrator 1 extracted too
+    sources = {}
+    for name, spec in rows.items():
+        bench = spec["figure"].split(".")[0]
+        runs = sorted((run / "spec" / bench).glob("*/cells.spice"))
+        if runs:
+            sources[name] = sorted({integ1_source(cells) for cells in runs})
+    return sources
+
+
 def read_status(run, rows):
     # Take each row's status from the run's own table, matched by its description
     path = run / "spec" / "table.md"
@@ -101,7 +132,7 @@ def number(value):
     return f"{value:.5g}" if abs(value) < 1e5 else f"{value:.0f}"
 
 
-def table(rows, values, status):
+def table(rows, values, status, sources):
     lines = ["| row | limit | unit | tt | least | greatest | corners | source | status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
@@ -113,10 +144,11 @@ def table(rows, values, status):
         typical = [value for where, value, _ in found if where == "tt"]
         numbers = [value for _, value, _ in found]
         corners = sorted({where for where, _, _ in found})
-        sources = sorted({netlist for _, _, netlist in found})
+        if name not in sources:
+            raise TableError(f"row {name} has values but its bench left no run folder")
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      f"{number(typical[0]) if typical else ''} | {number(min(numbers))} | "
-                     f"{number(max(numbers))} | {' '.join(corners)} | {' '.join(sources)} | "
+                     f"{number(max(numbers))} | {' '.join(corners)} | {', '.join(sources[name])} | "
                      f"{status.get(name, '')} |")
     return lines
 
@@ -134,6 +166,7 @@ def main():
         rows = read_rows(root)
         values = read_values(options.run)
         status = read_status(options.run, rows)
+        sources = read_sources(options.run, rows)
         unknown = sorted(set(values) - set(rows))
         if unknown:
             raise TableError(f"values of unknown rows: {' '.join(unknown)}")
@@ -141,7 +174,7 @@ def main():
         pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
         if not pattern.search(text):
             raise TableError(f"{options.readme}: no results markers")
-        block = [BEGIN, "", options.title, "", *table(rows, values, status), "",
+        block = [BEGIN, "", options.title, "", *table(rows, values, status, sources), "",
                  f"Verdict: {verdict(options.log)}", "", END]
         options.readme.write_text(pattern.sub(lambda _: "\n".join(block), text))
     except TableError as error:

@@ -1,0 +1,60 @@
+"""Finding each OTA's devices in the noise totals, on the schematic and on an extraction"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
+
+import noise  # noqa: E402
+
+EXTRACTED = """* flat extraction, OTA devices on the OTA's inner nets
+.subckt integ1 vinp vinn o1p o1n g1p g1n cmc vbn vss vdd
+X0 xota_tail g1p xota_foldp vss sky130_fd_pr__nfet_01v8_lvt w=8.335 l=0.35 m=12 mult=12
+X14 o1p vbcp xota_foldp vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.35 m=16 mult=16
+X25 vcm p2 xcmfb_rbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X1 s1p v1p sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5
+.ends integ1
+"""
+
+SCHEMATIC = """.subckt integ1 vinp vinn o1p o1n
+xota g1n g1p o1p o1n cmc vbn vbp vbcn vbcp vdd vss ota
+.ends
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_extracted_devices_on_inner_nets(tmp_path):
+    pattern = noise.ota_pattern(write(tmp_path, EXTRACTED), 1)
+    assert pattern.match("onoise_total.m.xi1.x0.msky130_fd_pr__nfet_01v8_lvt")
+    assert pattern.match("onoise_total.m.xi1.x14.msky130_fd_pr__pfet_01v8")
+    assert not pattern.match("onoise_total.m.xi1.x25.msky130_fd_pr__nfet_01v8_lvt")
+    assert not pattern.match("onoise_total.m.xi1.x0.msky130_fd_pr__nfet_01v8_lvt.1overf")
+
+
+def test_schematic_instance(tmp_path):
+    pattern = noise.ota_pattern(write(tmp_path, SCHEMATIC), 1)
+    assert pattern.match("onoise_total.m.xi1.xota.xpairp.msky130_fd_pr__nfet_01v8_lvt")
+    assert not pattern.match("onoise_total.m.xi1.xs1.xn.msky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_integrator_from_the_deck_is_a_schematic(tmp_path):
+    pattern = noise.ota_pattern(write(tmp_path, SCHEMATIC), 2)
+    assert pattern.match("onoise_total.m.xi2.xota.xtail.msky130_fd_pr__nfet_01v8")
+
+
+def test_integrator_without_an_ota_fails(tmp_path):
+    text = ".subckt integ1 a b\nX3 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    with pytest.raises(noise.NoiseError):
+        noise.ota_pattern(write(tmp_path, text), 1)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.ota_pattern(tmp_path / "cells.spice", 1)

@@ -26,53 +26,66 @@ ibias -> [bias] -----> vbn vbp vbcn vbcp vcmref
 
 The table below is the last whole sign-off run of this checkout (`make test` in a fresh clone),
 written by tools/results_table.py from that run's spec/values.csv and spec/table.md. Every filter
-row (f3db to noise) is simulated with integrator 1 extracted from its layout (source: extracted)
-and the other blocks as transistor schematics; the block rows (tg, clkgen, ota) run on their
-schematics (source: schematic). Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
-ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
-names fewer. The offset row is the mean plus and minus three sigma of 30 fixed-seed mismatch
-samples at tt. The noise row is a stretch row and an estimate from .noise plus kT/C, because
-ngspice has no periodic noise analysis.
+row (f3db to noise, and the loop rows) is simulated with integrator 1 extracted from its layout and
+the other blocks as transistor schematics (source: extracted integ1); the block rows (tg, clkgen,
+ota) run on their schematics (source: schematic). The source column is read from the netlist each
+run was given; the status column is signoff's, which says "on the schematic" of every row of this
+configuration (kind models) whatever it simulated. Each row is judged at tt, ss_cold (ss, 1.71 V,
+-40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same
+corner, except where the corners column names fewer. The offset row is the mean plus and minus
+three sigma of 30 fixed-seed mismatch samples at tt. The noise row is a stretch row and an estimate
+from .noise plus kT/C, because ngspice has no periodic noise analysis.
+
+In this run the noise row was not measured: its script looked for the OTA's devices under the
+schematic's instance names, which the extraction does not keep (failure note "Noise script blind
+to the extracted OTA"). With the script mended, its run over this run's own .noise results gave
+189.3 (tt), 186.5 (ss_cold), 214.1 (ss_hot) and 214.4 uVrms (ff_hot): the stretch limit of 200
+uVrms is missed at the hot corners. The drawn integrator's own configuration, signoff/integ1.toml,
+passed in the same run (SIGNOFF PASS): integ1_dc_gain 0.9964 (ff_hot) to 1.0028 (tt) within 0.995
+to 1.005, area 26,390 um2, DRC clean in both decks, LVS matched, its layout fault caught.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 2a59695 with an empty HOME, 2026-12-24, 8 cores: SIGNOFF OPEN, 134 CPU minutes, 19 min 22 s
+Run: `bash .ci/run` on a fresh clone of ac942d9 with an empty HOME, 2026-12-24, 8 cores: SIGNOFF OPEN; 446.8 CPU minutes for this configuration and 8.4 for integ1, 64 min wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 499.05 | 499.05 | 499.05 | tt | schematic | met on the schematic |
-| f3db | 485 to 515 | kHz | 499.05 | 499 | 499.26 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | -0.001375 | -0.002158 | 0.001024 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| thd | at most -60 | dBc | -72.891 | -83.938 | -72.464 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| atten_2m5 | at least 26 | dB | 33.96 | 33.96 | 33.994 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| offset | -3 to 3 | mV |  | -0.90622 | 0.96115 | tt, 3sigma of 30 samples | schematic | met on the schematic |
-| pm_ota | at least 60 | deg | 94.351 | 90.106 | 102.68 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.782 | 94.945 | 118.16 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| power | at most 4.5 | mW | 2.3612 | 2.3612 | 2.3612 | tt | schematic | met on the schematic |
-| startup | at most 10 | us | 2.5608 | 2.5606 | 2.7611 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| f3db_tt | 485 to 515 | kHz | 498.66 | 498.66 | 498.66 | tt | extracted integ1 | met on the schematic |
+| f3db | 485 to 515 | kHz | 498.66 | 498.56 | 498.9 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| gain_50k | -0.1 to 0.1 | dB | 0.001005 | -0.010222 | 0.006817 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| thd | at most -60 | dBc | -71.18 | -81.519 | -71.18 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| atten_2m5 | at least 26 | dB | 34.071 | 33.888 | 34.121 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| offset | -3 to 3 | mV |  | -1.5284 | 1.6817 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
+| pm_ota | at least 60 | deg | 87.516 | 86.612 | 89.735 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_cmfb | at least 45 | deg | 99.263 | 95.209 | 113.8 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| power | at most 4.5 | mW | 2.8598 | 2.8598 | 2.8598 | tt | extracted integ1 | met on the schematic |
+| startup | at most 10 | us | 2.6626 | 2.5623 | 2.7631 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | model_f3db | -1 to 1 | % | | | | | | not measured |
-| noise | at most 200 | uVrms | 204.78 | 204.78 | 237.75 | ff_hot ss_cold ss_hot tt | schematic | missed on the schematic (stretch) |
+| noise | at most 200 | uVrms | | | | | | not measured (stretch) |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12 | at least 1 | ns | 1.8901 | 1.6254 | 2.4468 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21 | at least 1 | ns | 1.8904 | 1.6241 | 2.4477 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12b | at least 1 | ns | 1.8352 | 1.5657 | 2.3921 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21b | at least 1 | ns | 1.8353 | 1.5641 | 2.3928 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag1 | 0.5 to 2 | ns | 1.0849 | 0.9369 | 1.4411 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag2 | 0.5 to 2 | ns | 1.0849 | 0.9374 | 1.4414 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_phase1 | 0 to 5 | ns | 1.6861 | 1.4924 | 2.2267 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_edge | at most 0.5 | ns | 0.22546 | 0.20561 | 0.27226 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_skew | at most 0.3 | ns | 0.0335 | 0.0289 | 0.0538 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_gain | at least 60 | dB | 65.748 | 64.371 | 66.186 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_slew | at least 50 | V/us | 98.867 | 81.152 | 107.79 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_ugf | at least 55 | MHz | 75.091 | 65.811 | 131.01 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_settle | at most 40 | ns | 24.989 | 23.13 | 31.238 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 81.904 | 72.413 | 83.238 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_ota2 | at least 60 | deg | 94.678 | 91.436 | 111.07 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 70.072 | 65.622 | 71.458 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.0893 | 0.0039 | 0.0893 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 100.1 | 79.778 | 100.1 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 100.24 | 95.135 | 123.12 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 81.289 | 74.308 | 81.289 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap12 | at least 1 | ns | 1.8904 | 1.6241 | 2.4473 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap21 | at least 1 | ns | 1.8918 | 1.6254 | 2.4487 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap12b | at least 1 | ns | 1.8352 | 1.5642 | 2.3928 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap21b | at least 1 | ns | 1.8353 | 1.5641 | 2.3927 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_lag1 | 0.5 to 2 | ns | 1.0839 | 0.9363 | 1.4396 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_lag2 | 0.5 to 2 | ns | 1.085 | 0.9373 | 1.4411 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_phase1 | 0 to 5 | ns | 1.6968 | 1.5 | 2.2403 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_adc_lead | at least 0.5 | ns | 1.3832 | 1.2416 | 1.845 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_adc_gap | at least 1 | ns | 3.2063 | 2.7482 | 4.1919 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_edge | at most 0.5 | ns | 0.22543 | 0.20631 | 0.27239 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_skew | at most 0.3 | ns | 0.0337 | 0.0337 | 0.0539 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_gain | at least 60 | dB | 66.253 | 64.938 | 66.692 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_slew | at least 50 | V/us | 93.322 | 78.037 | 98.456 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_ugf | at least 55 | MHz | 65.268 | 58.522 | 105.79 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_settle | at most 40 | ns | 25.242 | 24.232 | 31.224 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.141 | 66.009 | 75.727 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_ota2 | at least 60 | deg | 94.849 | 91.556 | 109.47 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 66.325 | 59.219 | 67.447 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_ota_dc_paths | at most 1 | deg | 0.0508 | 0.0024 | 0.0508 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_cmfb_hold | at least 45 | deg | 97.34 | 86.516 | 97.34 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_cmfb2 | at least 45 | deg | 101.61 | 95.97 | 121.76 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_cmfb2_hold | at least 45 | deg | 78.359 | 70.624 | 78.359 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| image_gain | at most -26 | dB | -0.74744 | -0.85918 | -0.72984 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
 
 Verdict: SIGNOFF OPEN gleam_biquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
@@ -90,9 +103,8 @@ circuit, with integrator 1 extracted: the thd record at ff_hot gave -72.28 dBc a
 (signoff sim of the thd bench at ff_hot, once with the configuration and once with a copy of it at
 reltol 1e-4, runs y_thd_ff_hot and y_thd_ff_hot_tol).
 
-ngspice takes about 1.8 s of one core per clock period of the whole filter: the f3db record at tt
-is 241 periods and took 424.1 s in the run named above the table, with eight runs sharing the
-machine's eight cores.
+ngspice took 1880.7 s for the f3db record at tt (241 clock periods, about 7.8 s a period) in the
+run named above the table, with eight runs sharing the machine's eight cores.
 
 ## Using the filter
 
@@ -128,21 +140,20 @@ simulated here. With it, an image near 10 MHz comes out about 28 dB below the to
 
 ## Layout
 
-Integrator 1 is drawn (layout/): its OTA, the CDS and branch gates with the CMFB's, and one
-common-centroid array holding the units of C_A, k1, k4, C_E and the CMFB's capacitors of both
-sides, with a ring of dummy units over a grounded met1 shield. `make gds` writes
-build/gds/integ1.gds (214.9 x 122.8 um); no GDS is committed. signoff/integ1.toml runs Magic's and
-KLayout's DRC, Netgen's LVS and Magic's extraction (capacitance only) on it, and holds the
-project's rows integ1_area (at most 30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the
-extracted integrator on itself through k4 and steps its input, so that its DC gain k1/k4 = 20/20
-must come out within 0.995 to 1.005 at every corner (the clock generator and the bias are fixtures
-of the deck). In the run of signoff/integ1.toml during this work it read 0.9964 (ff_hot) to 1.0028
-(tt), area 26,390 um2, SIGNOFF PASS. Every filter row then runs with that extraction in place of integrator
-1's schematic; tools/merge_fingers.py first merges the parallel fingers of each transistor into
-one instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves
-the simulation time (failure note "Extracted fingers doubling the simulation time"). Integrator 2,
-the clock generator and the bias are not drawn yet, so the filter's figures hold their estimated
-wiring only where their schematics carry it.
+Integrator 1 is drawn (layout/): its OTA, the CDS and branch gates with the CMFB's, and one common-
+centroid array holding the units of C_A, k1, k4, C_E and the CMFB's capacitors of both sides, with a
+ring of dummy units over a grounded met1 shield. `make gds` writes build/gds/integ1.gds (214.9 x
+122.8 um); no GDS is committed. signoff/integ1.toml runs Magic's and KLayout's DRC, Netgen's LVS and
+Magic's extraction (capacitance only) on it, and holds the project's rows integ1_area (at most
+30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the extracted integrator on itself through
+k4 and steps its input, so that its DC gain k1/k4 = 20/20 must come out within 0.995 to 1.005 at
+every corner (the clock generator and the bias are fixtures of the deck; figures of the run named
+above the results table). Every filter row then runs with that extraction in place of integrator 1's
+schematic; tools/merge_fingers.py first merges the parallel fingers of each transistor into one
+instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves the
+simulation time (failure note "Extracted fingers doubling the simulation time"). Integrator 2, the
+clock generator and the bias are not drawn yet, so the filter's figures hold their estimated wiring
+only where their schematics carry it.
 
 The planted layout fault tests/faults/dummy_top_plate.patch drops the dummy units' top-plate
 vias on the first track of their row instead of the shield track, so a dummy under a live track
@@ -171,8 +182,17 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
     make test
 
-The whole run took 134 CPU minutes, 19 min 22 s on 8 cores (the run named above the table). It
-prints the CPU time of every bench and corner, and then signoff/pending.
+The run named above the results table took 446.8 CPU minutes for signoff/gleam_biquad.toml and
+8.4 for signoff/integ1.toml, 64 min wall on 8 cores: three times the 150 CPU minutes allowed, so
+it stands as the pending row ci_cpu. The run prints the CPU time of every bench and corner, and
+then signoff/pending. The records whose length the specification fixes take most of it: f3db 123
+CPU minutes, thd 155, the 30 offset samples 84; then atten 29, start-up 21 and the two circuit
+faults 22. What was measured of the cause, on this machine: the first 2 us of the f3db deck took
+41.7 s alone and 68.4 s with two other runs going, so the runs slow each other; run three at a
+time, the decks of 2a59695 (schematic), of this commit with integrator 1 schematic and of this
+commit with it extracted took 58.6, 65.2 and 68.4 s, so this work's circuit and extraction added
+11 and 17 %. The f3db deck of 2a59695 at tt took 424.1 s in that commit's CI run (eight runs
+sharing another machine) and 832 s here with up to three other runs going.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
