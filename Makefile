@@ -5,9 +5,6 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
-# ngspice runs at once during sign-off: eight on this machine's eight cores took 4.7 times as long
-# each as one alone, four 1.1 to 1.5 times (the first 2 us of the f3db deck), so at most four
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 # post scripts of the benches call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -48,7 +45,7 @@ signoff: $(VENV)/ready build/extracted/integ1_merged.spice
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  mkdir -p build; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  $(PYTHON) tools/runtimes.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \

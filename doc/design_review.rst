@@ -147,9 +147,8 @@ failing cases below are the review's; they were not run again here.
        "Extracted fingers doubling the simulation time"), and the layout fault is caught by LVS.
        Not met: the CI run of ac942d9 took 446.8 + 8.4 CPU minutes on this machine, the records
        of fixed length (f3db, thd, offset) 362 of them, with eight runs slowing each other; it
-       stands as the pending row ci_cpu (README, "Commands"). Eight runs at once took 4.7
-       times as long each as one alone, four at once 1.1 to 1.5 times, so `make test` now runs
-       signoff on at most four cores; no whole CI run has measured that yet.
+       stands as the pending row ci_cpu (README, "Commands"). Four runs at a time the f3db
+       records took 1482 to 1533 s against 1750 to 1978 s eight at a time: not enough alone.
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious

@@ -192,11 +192,10 @@ faults 22. What was measured of the cause, on this machine: the first 2 us of th
 time, the decks of 2a59695 (schematic), of this commit with integrator 1 schematic and of this
 commit with it extracted took 58.6, 65.2 and 68.4 s, so this work's circuit and extraction added
 11 and 17 %. The f3db deck of 2a59695 at tt took 424.1 s in that commit's CI run (eight runs
-sharing another machine) and 832 s here with up to three other runs going. Measured after that
-run: the first 2 us of the f3db deck took 41.7 s alone, 46.0 to 46.9 s two at a time, 47.7 to
-64.3 s four at a time and 192.8 to 199.9 s eight at a time. `make test` therefore now runs signoff
-with at most four cores (SIGNOFF_JOBS, fewer where the machine has fewer); no whole CI run has been
-made with that setting yet, so its CPU time is not known and ci_cpu stays open.
+sharing another machine) and 832 s here with up to three other runs going. A CI run of
+ee7a3c4 with signoff on four cores (a setting since taken back) took 1482 to 1533 s for three of
+the four f3db records, against 1750.3 to 1977.8 s eight at a time, so fewer cores alone do not
+bring the run near the budget; that run was ended before its end.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
