@@ -9,6 +9,7 @@ gleam-biquad integrator 1 alone, closed on itself as a lossy integrator
 .include cells/integ1.sp
 .include cells/clkgen.sp
 .include cells/bias.sp
+.include cells/arrays2.sp
 
 vvss vss 0 0
 vvdd vdd 0 {vdd}
@@ -33,10 +34,12 @@ rsn vsn vinn 100
 xdut vinp vinn v1p v1n v1p v1n v1p v1n s1p s1n g1p g1n cmc vcm
 + p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ1
 
-* integrator 2's k5 branch, 15 units of 45 fF, samples v1 on p2 in the filter; here its load is
-* held on v1 in both phases, which only slows the settling that the reads wait out
-cl1p v1p vss 0.68p
-cl1n v1n vss 0.68p
+* integrator 2's k5 branch, its 15 MIM units, samples v1 on p2 in the filter; here the array is
+* held on v1 in both phases, its bottom plate on v1 as in the filter and its top plate at vcm (no
+* gates, which would be the library cell tg without a layout); it only slows the settling that the
+* reads wait out
+xk5p vcm v1p array_k5
+xk5n vcm v1n array_k5
 
 .save v(v1p) v(v1n) v(p2) v(vcm)
 .control

@@ -42,7 +42,10 @@ to the extracted OTA"). With the script mended, its run over this run's own .noi
 189.3 (tt), 186.5 (ss_cold), 214.1 (ss_hot) and 214.4 uVrms (ff_hot): the stretch limit of 200
 uVrms is missed at the hot corners. The drawn integrator's own configuration, signoff/integ1.toml,
 passed in the same run (SIGNOFF PASS): integ1_dc_gain 0.9964 (ff_hot) to 1.0028 (tt) within 0.995
-to 1.005, area 26,390 um2, DRC clean in both decks, LVS matched, its layout fault caught.
+to 1.005, area 26,390 um2, DRC clean in both decks, LVS matched, its layout fault caught. Its bench
+then had an ideal 0.68 pF on each output for integrator 2's k5 branch; with that branch's 15 MIM
+units of the kit in their place, `signoff run signoff/integ1.toml` alone (after the CI run, not in
+it) gave SIGNOFF PASS again, 0.99638 (ff_hot) to 1.00277 (tt).
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
