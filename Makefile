@@ -9,7 +9,7 @@ CORNER ?= tt
 # post scripts of the benches call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff gds run synth gmid budget crossings mismatch clean
+.PHONY: test pytest signoff gds model model-records datasheet run synth gmid budget crossings mismatch clean
 
 # set up the Python environment on first use
 $(VENV)/ready: requirements.txt
@@ -20,7 +20,7 @@ $(VENV)/ready: requirements.txt
 # everything CI checks: the measurement tests, then every sign-off configuration whole
 test: pytest signoff
 
-pytest: $(VENV)/ready
+pytest: $(VENV)/ready build/model/tb_biquad
 	$(PYTHON) -m pytest -q tests
 
 # layout of integrator 1, drawn by its script
@@ -40,7 +40,16 @@ build/extracted/integ1.spice: build/gds/integ1.gds signoff/integ1.toml $(wildcar
 build/extracted/integ1_merged.spice: build/extracted/integ1.spice tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py $< $@
 
-signoff: $(VENV)/ready build/extracted/integ1_merged.spice
+# the real-number model, built by Verilator with its default optimisation (no -march=native)
+MODEL_SOURCES := model/biquad.sv model/tb_biquad.sv
+model: build/model/tb_biquad
+
+build/model/tb_biquad: $(MODEL_SOURCES)
+	mkdir -p build/model/obj
+	verilator --binary -O2 -Wall -Wno-DECLFILENAME --build-jobs 1 --top-module tb_biquad \
+	  -Mdir build/model/obj -o ../tb_biquad $(MODEL_SOURCES)
+
+signoff: $(VENV)/ready build/extracted/integ1_merged.spice build/model/tb_biquad
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -79,6 +88,18 @@ mismatch: $(VENV)/ready build/extracted/integ1_merged.spice
 	mkdir -p build
 	$(MAKE) -s budget CORNER=tt > build/budget.log
 	$(PYTHON) tools/mismatch.py --budget-log build/budget.log
+
+# records too long for CI, on the model, with the parameters that the last sign-off run's model
+# bench took from its block benches; RUN names that run in the report and on the plots
+model-records: $(VENV)/ready build/model/tb_biquad
+	@[ -n "$(RUN)" ] || { echo "make model-records: name the sign-off run, RUN=\"...\""; exit 2; }
+	$(PYTHON) tools/model_records.py --run build/signoff/gleam_biquad --title "$(RUN)" --plots doc/plots
+
+# the datasheet's figures table and curves from the last sign-off run (make test), and the model's
+datasheet: model-records
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/gleam_biquad --title "$(RUN)" --out doc/plots
+	$(PYTHON) tools/results_table.py build/signoff/gleam_biquad --log build/signoff-gleam_biquad.log \
+	  --title "$(RUN)" --readme doc/datasheet.md
 
 clean:
 	rm -rf build

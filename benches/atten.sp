@@ -15,7 +15,7 @@ vsni vsni vcm sin(0 -0.125 9.6875meg)
 
 .control
 * settle 2 us, then 32 samples
-tran 0.5n 5.3u 0 0.5n
+tran 2n 5.3u 0 2n
 * read the ADC's sample from the charge held on its bottom plates
 let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
 let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]

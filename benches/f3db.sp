@@ -13,8 +13,8 @@ bsn vsn vcm v = -0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
 .save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
 
 .control
-* settle 4 us, then 200 samples
-tran 0.5n 24.1u 0 0.5n
+* settle 3 us, then 200 samples: from 2.7 us on, the gains of the record move by under 0.002 dB
+tran 2n 23.1u 0 2n
 * read the ADC's sample from the charge held on its bottom plates
 let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
 let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]

@@ -1,6 +1,8 @@
 * filter test harness
 * Each deck drives the source nodes vsp and vsn, and includes benches/sources.sp for the
-* supply, vcm and clock sources unless it ramps them itself.
+* supply, vcm and clock sources unless it ramps them itself. Each deck limits ngspice's step to
+* 2 ns: against 0.5 ns, fc moved by 0.002 % and THD by 0.2 dB at most, in a quarter less time
+* (failure note "CI over its CPU budget").
 .include cells/biquad.sp
 
 * vcm through 50 ohm

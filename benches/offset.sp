@@ -15,8 +15,8 @@ vsn vsn vcm 0
 .save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(pa) v(p2)
 
 .control
-* settle 2 us, then 8 samples
-tran 0.5n 2.91u 0 0.5n
+* settle 2 us, then 8 samples: the samples still move by 0.02 to 0.09 mV from 2.1 to 2.8 us
+tran 2n 2.91u 0 2n
 * read the ADC's sample from the charge held on its bottom plates
 let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
 let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]

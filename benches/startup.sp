@@ -15,7 +15,7 @@ vsn vsn vcm -0.1
 .save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(pa) v(p2)
 
 .control
-tran 0.5n 6u 0 0.5n
+tran 2n 6u 0 2n
 * read the ADC's sample from the charge held on its bottom plates
 let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
 let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]

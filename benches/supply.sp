@@ -11,7 +11,7 @@ vsn vsn vcm sin(0 -0.2504 117.1875k)
 
 .control
 * average over 40 whole periods after 4 us of settling
-tran 0.5n 4.01u 0 0.5n
+tran 2n 4.01u 0 2n
 let pvdd = -v(vdd)*i(vvdd)
 meas tran pavg avg pvdd from=2.01u to=4.01u
 meas tran ivcm avg i(vvcm) from=2.01u to=4.01u

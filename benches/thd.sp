@@ -10,8 +10,8 @@ vsn vsn vcm sin(0 -0.2504 117.1875k)
 .save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
 
 .control
-* settle 4 us, then 256 samples
-tran 0.5n 29.7u 0 0.5n
+* settle 4 us, then 256 samples: started at 3.2 us, the record reads h2 17 dB higher at ff_hot
+tran 2n 29.7u 0 2n
 * read the ADC's sample from the charge held on its bottom plates
 let rp = @cadcbp[capacitance] / @c.xcadcp.c1[capacitance]
 let rn = @cadcbn[capacitance] / @c.xcadcn.c1[capacitance]

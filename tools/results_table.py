@@ -91,8 +91,15 @@ def read_sources(run, rows):
     for name, spec in rows.items():
         bench = spec["figure"].split(".")[0]
         runs = sorted((run / "spec" / bench).glob("*/cells.spice"))
-        if runs:
-            sources[name] = sorted({integ1_source(cells) for cells in runs})
+        if not runs:
+            continue
+        found = sorted({integ1_source(cells) for cells in runs})
+        if bench == "model":
+            # the model bench prints the model's figures, and its agreement with the transistor
+            # record that it simulates on the same netlists
+            found = ([f"model against {source}" for source in found]
+                     if spec["figure"].endswith("_err_pct") else ["model"])
+        sources[name] = found
     return sources
 
 

@@ -1,0 +1,70 @@
+CI over its CPU budget
+======================
+
+The specification's CI allows 150 CPU minutes for the whole run. The CI run of ac942d9 took 446.8
+CPU minutes for the filter's configuration and 8.4 for integrator 1's (64 min wall on 8 cores).
+The records whose length the specification or the lock fixes took most of it: f3db 123 CPU
+minutes, thd 155, the 30 offset samples 84, then atten 29, start-up 21 and the two circuit
+faults 22.
+
+Analysis
+--------
+
+The records cannot be shortened much. THD is a coherent 256-point FFT at 117.1875 kHz (25.6 us);
+gain_50k reads the 50 kHz tone of the f3db record, so that record holds 200 samples (20 us); both
+settle 4 us first; the offset is 30 mismatch samples, each settling 2 us from an initial condition
+and averaging 8 samples, and the samples of the CI run of ac942d9 still moved by 0.02 to 0.09 mV
+between 2.1 and 2.8 us, so its settling is not slack. Four corners each: about 370 us of simulated
+time in all.
+
+The whole filter costs about 55 s of one core per simulated us on this machine, 5.5 s a clock
+period, against the 0.5 to 1 s a period of the architecture's estimate. One us of the f3db deck at
+tt (``rusage all``): 1,676 circuit equations, 5,174 time points of which 1,014 rejected, 4
+iterations a point, 2.5 ms of device evaluation and 0.7 ms of factoring an iteration. The
+equations are four times the circuit's nodes because the kit's MOSFET models use rbodymod = 1
+(three body nodes a device). The time points, about 500 a period against the 200 that the 0.5 ns
+step limit forces, follow the clock generator's edges, which ripple through its delay chains
+(102 of the filter's 330 MOSFETs) and the switches every half period.
+
+Runs do not slow each other much: the f3db record at tt took 1,328 s with one to seven other runs
+going and 1,298 s with five, against 1,750 to 1,978 s in the CI run with eight at a time. So the
+run needs about 320 CPU minutes however it is spread over the cores.
+
+Attempts
+--------
+
+1. Fewer runs at a time (ee7a3c4, taken back in 625dc06): signoff on four cores. The f3db records
+   took 1,482 to 1,533 s against 1,750 to 1,978 s; a run that needs 320 CPU minutes alone cannot
+   fit in 150 on any number of cores.
+
+2. Simulator options, each on the f3db and thd records at tt against the run of ac942d9 (f3db
+   498.664 kHz, spur -79.2 dBc; THD -71.18 dBc, h2 -109.1, h3 -71.27 dBc):
+
+   - time step limit 1 ns, 2 ns and 4 ns instead of 0.5 ns: f3db took 1,182, 1,108 and 1,087 s
+     against 1,298 s (six runs at a time), and read 498.671, 498.662 and 498.667 kHz; THD at 1 ns
+     and 2 ns took 1,397 and 1,336 s and read -71.32 and -71.17 dBc. At 2 ns the f3db record at
+     ss_cold read 498.909 kHz against 498.898 (1,474 s against 1,978 s in the CI run), THD at
+     ff_hot -72.45 against -72.28 dBc (1,547 s against 2,247 s), the third offset sample 0.6747
+     against 0.6751 mV and start-up at ss_cold 2.763 us as before. Taken: every filter bench now
+     steps at most 2 ns.
+   - reltol 5e-4 with the 2 ns limit: f3db 498.214 kHz, THD -72.00 dBc with h2 at -89.2 dBc, in
+     1,078 and 1,250 s. Not taken: the CDS nodes need 3e-4 (failure note "Charge lost by the
+     simulator on floating nodes") and the gain it buys is small.
+   - trtol 14 (default 7) with the 2 ns limit: f3db took 849 s and read 498.301 kHz, spur
+     -72.3 dBc; THD took 1,019 s and read -66.79 dBc (h3 -67.58): 4.4 dB worse. Not taken.
+   - the same with KLU: THD -66.66 dBc in 785 s. trtol 20, 4 ns and KLU: f3db 497.691 kHz in 673
+     s, THD -70.98 dBc but h2 -85.1 dBc and h3 -73.50 dBc in 651 s. Not taken.
+   - Gear integration: 3 % slower over the first us. KLU alone: 8 % faster over the first us, and
+     changes the numerics. Not taken.
+
+3. Shorter records, each window read again from a record of full length (tt, and ff_hot for THD,
+   2 ns steps): the f3db record's 200 samples taken from 2.66 us instead of 4.16 us moved its
+   gains by 0.002 dB at most, so it now settles 3 us (23.1 us instead of 24.1 us). THD's 256
+   samples taken from 3.16 us read -72.97 dBc at ff_hot against -72.45 dBc, with h2 at -94.5
+   against -111.4 dBc, so THD keeps its 4 us. The offset samples keep their 2 us (above). The
+   model bench's step record starts its steps after 0.4 us (2.71 us in all).
+
+Result
+------
+
+STATUS

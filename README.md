@@ -141,6 +141,39 @@ Butterworth at 2 MHz gives 27.4 dB at 9.6875 MHz, 27.1 dB at 9.5 MHz and 39.6 dB
 and costs 0.017 dB at 500 kHz; this follows from |H|^2 = 1 / (1 + (f / 2 MHz)^4) and was not
 simulated here. With it, an image near 10 MHz comes out about 28 dB below the tone that makes it.
 
+## Model
+
+model/biquad.sv is a real-number SystemVerilog model of the whole filter. It follows the charge
+equations of the two CDS integrators phase by phase, as design/synth.py writes them: the
+capacitance of every branch is its unit count read from the generated arrays, each OTA has a
+finite DC gain, and each OTA output settles within its phase, slew-limited first and then
+exponentially with the time constant of that phase's loop; the switches' on-resistance times the
+largest branch adds to the integrating phases' time constants. Verilator builds it (`make model`,
+build/model/tb_biquad, Verilator's default optimisation); model/tb_biquad.sv runs it on a record
+of input samples. tests/test_model.py checks it against known answers: with ideal parameters it
+gives the H(z) of design/synth.py within 0.001 dB at 50 kHz, 500 kHz and 2.5 MHz and the charge
+equations' samples within 1e-12 V; a finite gain, a halved gain and incomplete settling move it
+exactly as the charge equations do.
+
+The model bench (model/bench.py, bench `model` of signoff/gleam_biquad.toml) runs at each corner
+the OTA bench and the transmission-gate bench, then a short record of the whole filter on
+transistors (benches/model_step.sp: four input steps in 2.71 us, 27 samples), and then the model,
+with the OTA's DC gain, slew rate and loop crossovers and the gates' on-resistance from the block
+benches, never from the filter's own figures. It fits a second-order H(z) to the transistors'
+samples and to the model's in the same way and prints the -3 dB frequency of each
+(model.f3db_tr_khz, model.f3db_khz) and their difference, model.f3db_err_pct, which row
+model_f3db holds within 1 %. The project's row model_fc holds the model's fc to the specification's
+485 to 515 kHz. The planted fault tests/faults/k6_extra_units.patch gives the damping array of
+integrator 2 three units too many, as a hand edit of the generated array would; the model, which
+counts the units, moves to about 410 kHz and row model_fc fails.
+
+Records too long for CI run on the model with the parameters that a sign-off run's model bench
+took at each corner: `make model-records RUN="..."` writes doc/model_records.rst (the response
+from 1 kHz to 5 MHz and the images near 10 and 20 MHz, THD against amplitude, fc and the 50 kHz
+gain over 1,000 draws of unit mismatch, and two filters in cascade) and the response plot of the
+datasheet. The model's only nonlinearity is the OTA's slew limit, so its THD against amplitude
+shows where slewing starts, not the transistors' distortion.
+
 ## Layout
 
 Integrator 1 is drawn (layout/): its OTA, the CDS and branch gates with the CMFB's, and one common-
@@ -174,8 +207,8 @@ You need ngspice 45, Python 3 with its venv module, GNU make, the sky130A PDK un
 and the sign-off command `signoff`, which judges every figure against the specification. Only a
 last line of SIGNOFF PASS means the design is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in signoff/pending. Each make target first sets up its own Python
-environment in build/venv, with the packages of requirements.txt (numpy, pytest and gdstk) from
-PyPI. The layout checks use Magic, KLayout and Netgen through `signoff`.
+environment in build/venv, with the packages of requirements.txt (numpy, pytest, gdstk and
+matplotlib) from PyPI. Verilator builds the model. The layout checks use Magic, KLayout and Netgen through `signoff`.
 
 Run the whole filter at the typical corner on its multitone stimulus and print its main figures:
 
@@ -185,37 +218,37 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
     make test
 
-The run named above the results table took 446.8 CPU minutes for signoff/gleam_biquad.toml and
-8.4 for signoff/integ1.toml, 64 min wall on 8 cores: three times the 150 CPU minutes allowed, so
-it stands as the pending row ci_cpu. The run prints the CPU time of every bench and corner, and
-then signoff/pending. The records whose length the specification fixes take most of it: f3db 123
-CPU minutes, thd 155, the 30 offset samples 84; then atten 29, start-up 21 and the two circuit
-faults 22. What was measured of the cause, on this machine: the first 2 us of the f3db deck took
-41.7 s alone and 68.4 s with two other runs going, so the runs slow each other; run three at a
-time, the decks of 2a59695 (schematic), of this commit with integrator 1 schematic and of this
-commit with it extracted took 58.6, 65.2 and 68.4 s, so this work's circuit and extraction added
-11 and 17 %. The f3db deck of 2a59695 at tt took 424.1 s in that commit's CI run (eight runs
-sharing another machine) and 832 s here with up to three other runs going. A CI run of
-ee7a3c4 with signoff on four cores (a setting since taken back) took 1482 to 1533 s for three of
-the four f3db records, against 1750.3 to 1977.8 s eight at a time, so fewer cores alone do not
-bring the run near the budget; that run was ended before its end.
+CI's CPU time: the run prints the CPU time of every bench and corner, and then signoff/pending.
+The run named above the results table took more than the 150 CPU minutes that the specification
+allows, and the pending row ci_cpu keeps it open as out of reach with its best figure. The records
+whose length the specification fixes (f3db, thd and the 30 offset samples, about 370 us of
+simulated time over the corners) cost about 55 s of one core a simulated us on this machine, and
+runs hardly slow each other, so no spread over cores brings the run within the budget. The
+failure note "CI over its CPU budget" records the analysis and the three attempts: fewer runs at a
+time, simulator options (every filter bench now steps at most 2 ns, which took a quarter off the
+long records; a looser truncation tolerance took 4.4 dB off THD and was not taken) and shorter
+records (the f3db record settles 3 us instead of 4).
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
 benches at a corner, `make gds` draws integrator 1 into build/gds/integ1.gds, `make crossings` runs
 the blocks' shortest benches at the crossings of the specification's ranges (outside CI,
 doc/crossings.rst), and `make mismatch` runs two f3db records with mismatch (and one without) beside
-the budget's prediction (outside CI, doc/mismatch.rst).
+the budget's prediction (outside CI, doc/mismatch.rst). `make model` builds the model,
+`make model-records RUN="..."` runs its long records (doc/model_records.rst), and
+`make datasheet RUN="..."` writes the datasheet's table and curves (doc/datasheet.md) from the
+last sign-off run and the model.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block: ota, cmfb, tg, clkgen, bias, integ1, integ2, biquad; arrays1.sp and arrays2.sp are generated by design/synth.py |
-| benches/ | ngspice testbenches, one per row of the specification and per block |
+| benches/ | ngspice testbenches, one per row of the specification and per block, and the model bench's step record |
+| model/ | the real-number model (biquad.sv), its Verilator test bench (tb_biquad.sv) and the model bench (bench.py) |
 | design/ | gm/ID tables, coefficient synthesis, error budget, and the measurements that turn waveforms into figures |
 | layout/ | the gdstk scripts that draw integrator 1: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array) and integ1.py, which joins them |
 | signoff/ | the sign-off configurations (gleam_biquad.toml for the filter, integ1.toml for the drawn integrator 1), the locked limits and the pending list |
-| tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review, the notes on design failures, the crossings and mismatch records, and the layout plot |
-| tools/ | the CPU-time report of a sign-off run, the writer of the results table above, the finger merger of the extracted netlist, the crossings and mismatch runners, and the layout plot's script |
+| tests/ | pytest tests of the measurements and the model, their cases, and the planted faults |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossings, mismatch and model records, and the layout plot |
+| tools/ | the CPU-time report of a sign-off run, the writer of the results tables, the finger merger of the extracted netlist, the crossings, mismatch and model-record runners, and the plots' scripts |
