@@ -145,10 +145,12 @@ failing cases below are the review's; they were not run again here.
        allows (atten settles 2 us, offset reads 8 samples per run, start-up runs 6 us, supply
        4 us), the extraction is simulated with its parallel fingers merged (failure note
        "Extracted fingers doubling the simulation time"), and the layout fault is caught by LVS.
-       Not met: the CI run of ac942d9 took 446.8 + 8.4 CPU minutes on this machine, the records
-       of fixed length (f3db, thd, offset) 362 of them, with eight runs slowing each other; it
-       stands as the pending row ci_cpu (README, "Commands"). Four runs at a time the f3db
-       records took 1482 to 1533 s against 1750 to 1978 s eight at a time: not enough alone.
+       Not met: the CI run of ac942d9 took 446.8 + 8.4 CPU minutes on this machine. Every
+       filter bench then stepped at most 2 ns and the f3db record settled 3 us; the CI run of
+       805626e took 393.2 + 7.7, the records of fixed length (f3db, thd, offset) 297 of them.
+       The whole filter costs about 55 s of one core a simulated us and runs hardly slow each
+       other, so the row ci_cpu stands as out of reach with that figure, after three recorded
+       attempts (failure note "CI over its CPU budget").
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious

@@ -109,7 +109,7 @@ def cascade(units, params, work, length=1 << 17, amplitude=1e-3):
     return np.fft.rfft(second / amplitude), np.fft.rfftfreq(length, 1 / FS)
 
 
-def plots(run, results, out):
+def plots(run, title, results, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -127,13 +127,17 @@ def plots(run, results, out):
             points = [(50e3, float(figures["gain_ref_db"]))]
             points += [(f, float(figures[f"gain_bin{b}_db"]) + float(figures["gain_ref_db"]))
                        for b, f in ((9, 450e3), (10, 500e3), (11, 550e3))]
+            atten = Path(run) / "spec" / "atten" / corner / "post.log"
+            if atten.exists():
+                figures = dict(line.split(" = ") for line in atten.read_text().splitlines() if " = " in line)
+                points.append((2.5e6, -float(figures["atten_db"])))
             ax.plot(*zip(*points), "o", ms=4, label=f"transistors {corner}")
     ax.set_ylim(-60, 5)
     ax.set_xlabel("input frequency (Hz)")
     ax.set_ylabel("gain (dB)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=2)
-    ax.set_title(f"Magnitude response, {Path(run).name} run", fontsize=9)
+    ax.set_title(f"Magnitude response: model lines, transistor points; {title}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response.png")
     plt.close(fig)
@@ -222,7 +226,7 @@ def main():
     if args.plots:
         out = Path(args.plots)
         out.mkdir(parents=True, exist_ok=True)
-        plots(args.run, results, out)
+        plots(args.run, args.title, results, out)
         print(f"model_records: wrote the curves in {out}")
     return 0
 

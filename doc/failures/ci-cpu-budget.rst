@@ -67,4 +67,10 @@ Attempts
 Result
 ------
 
-STATUS
+The CI run of 805626e, with the 2 ns step, the 3 us f3db settling, the model bench and its fault,
+took 393.2 + 7.7 CPU minutes (57 min wall on 8 cores), against 446.8 + 8.4 at ac942d9: thd 114.6,
+f3db 94.5, the offset samples 87.4, the three faults 30.3, start-up 20.9, atten 20.7, the model
+bench 12.5. That is the best figure, still 2.7 times the budget; the pending row ci_cpu keeps it
+open as out of reach. What would meet it lies outside this project's reach in this issue: fewer
+or shorter records than the specification and the lock fix, or a clock generator with far fewer
+edges a period, which is a redesign of a block that meets its rows.

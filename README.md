@@ -25,46 +25,47 @@ ibias -> [bias] -----> vbn vbp vbcn vbcp vcmref
 ## Results
 
 The table below is the last whole sign-off run of this checkout (`make test` in a fresh clone),
-written by tools/results_table.py from that run's spec/values.csv and spec/table.md. Every filter
-row (f3db to noise, and the loop rows) is simulated with integrator 1 extracted from its layout and
-the other blocks as transistor schematics (source: extracted integ1); the block rows (tg, clkgen,
-ota) run on their schematics (source: schematic). The source column is read from the netlist each
-run was given; the status column is signoff's, which says "on the schematic" of every row of this
-configuration (kind models) whatever it simulated. Each row is judged at tt, ss_cold (ss, 1.71 V,
--40 C), ss_hot (ss, 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same
-corner, except where the corners column names fewer. The offset row is the mean plus and minus
-three sigma of 30 fixed-seed mismatch samples at tt. The noise row is a stretch row and an estimate
-from .noise plus kT/C, because ngspice has no periodic noise analysis.
+written by tools/results_table.py from that run's spec/values.csv and spec/table.md; the datasheet,
+[doc/datasheet.md](doc/datasheet.md), shows the same run with its curves. Every filter row (f3db
+to noise, and the loop rows) is simulated with integrator 1 extracted from its layout and the
+other blocks as transistor schematics (source: extracted integ1); the block rows (tg, clkgen, ota)
+run on their schematics (source: schematic); model_fc is the model's figure (source: model) and
+model_f3db compares it with a short transistor record of the whole filter (source: model against
+extracted integ1). The source column is read from the netlist each run was given; the status
+column is signoff's, which says "on the schematic" of every row of this configuration (kind
+models) whatever it simulated. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
+1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where
+the corners column names fewer. The offset row is the mean minus and plus three sigma of 30
+fixed-seed mismatch samples at tt (mean +0.076 mV, sigma 0.536 mV). The noise row is a stretch row
+and an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis; it misses
+its 200 uVrms at the hot corners.
 
-In this run the noise row was not measured: its script looked for the OTA's devices under the
-schematic's instance names, which the extraction does not keep (failure note "Noise script blind
-to the extracted OTA"). With the script mended, its run over this run's own .noise results gave
-189.3 (tt), 186.5 (ss_cold), 214.1 (ss_hot) and 214.4 uVrms (ff_hot): the stretch limit of 200
-uVrms is missed at the hot corners. The drawn integrator's own configuration, signoff/integ1.toml,
-passed in the same run (SIGNOFF PASS): integ1_dc_gain 0.9964 (ff_hot) to 1.0028 (tt) within 0.995
-to 1.005, area 26,390 um2, DRC clean in both decks, LVS matched, its layout fault caught. Its bench
-then had an ideal 0.68 pF on each output for integrator 2's k5 branch; with that branch's 15 MIM
-units of the kit in their place, `signoff run signoff/integ1.toml` alone (after the CI run, not in
-it) gave SIGNOFF PASS again, 0.99638 (ff_hot) to 1.00277 (tt).
+The drawn integrator's own configuration, signoff/integ1.toml, passed in the same run (SIGNOFF
+PASS): DRC clean in both decks, LVS matched, its layout fault caught, area 26,390 um2, and
+integ1_dc_gain 0.99638 (ff_hot) to 1.00277 (tt) within 0.995 to 1.005, with integrator 2's k5
+branch of kit MIM units on its output. All three
+planted faults of the filter's configuration were caught: clkgen_early_feedback by clk_gap12,
+k3_same_side by atten_2m5 and k6_extra_units by model_fc.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of ac942d9 with an empty HOME, 2026-12-24, 8 cores: SIGNOFF OPEN; 446.8 CPU minutes for this configuration and 8.4 for integ1, 64 min wall
+Run: `bash .ci/run` on a fresh clone of 805626e with an empty HOME, 2026-12-25, 8 cores: SIGNOFF PASS; 393.2 CPU minutes for this configuration and 7.7 for integ1, 57 min wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 498.66 | 498.66 | 498.66 | tt | extracted integ1 | met on the schematic |
-| f3db | 485 to 515 | kHz | 498.66 | 498.56 | 498.9 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | 0.001005 | -0.010222 | 0.006817 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| thd | at most -60 | dBc | -71.18 | -81.519 | -71.18 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| atten_2m5 | at least 26 | dB | 34.071 | 33.888 | 34.121 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| offset | -3 to 3 | mV |  | -1.5284 | 1.6817 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
+| f3db_tt | 485 to 515 | kHz | 498.73 | 498.73 | 498.73 | tt | extracted integ1 | met on the schematic |
+| f3db | 485 to 515 | kHz | 498.73 | 498.63 | 498.97 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| gain_50k | -0.1 to 0.1 | dB | 0.000292 | -0.010564 | 0.006426 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| thd | at most -60 | dBc | -71.171 | -82.135 | -71.171 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| atten_2m5 | at least 26 | dB | 34.075 | 33.884 | 34.12 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| offset | -3 to 3 | mV |  | -1.531 | 1.6836 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
 | pm_ota | at least 60 | deg | 87.516 | 86.612 | 89.735 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_cmfb | at least 45 | deg | 99.263 | 95.209 | 113.8 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | power | at most 4.5 | mW | 2.8598 | 2.8598 | 2.8598 | tt | extracted integ1 | met on the schematic |
 | startup | at most 10 | us | 2.6626 | 2.5623 | 2.7631 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| model_f3db | -1 to 1 | % | | | | | | not measured |
-| noise | at most 200 | uVrms | | | | | | not measured (stretch) |
+| model_f3db | -1 to 1 | % | -0.015414 | -0.015414 | 0.17703 | ff_hot ss_cold ss_hot tt | model against extracted integ1 | met on the schematic |
+| noise | at most 200 | uVrms | 189.31 | 186.52 | 214.44 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_gap12 | at least 1 | ns | 1.8904 | 1.6241 | 2.4473 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_gap21 | at least 1 | ns | 1.8918 | 1.6254 | 2.4487 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
@@ -88,9 +89,9 @@ Run: `bash .ci/run` on a fresh clone of ac942d9 with an empty HOME, 2026-12-24, 
 | pm_cmfb_hold | at least 45 | deg | 97.34 | 86.516 | 97.34 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_cmfb2 | at least 45 | deg | 101.61 | 95.97 | 121.76 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_cmfb2_hold | at least 45 | deg | 78.359 | 70.624 | 78.359 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| image_gain | at most -26 | dB | -0.74744 | -0.85918 | -0.72984 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| image_gain | at most -26 | dB | -0.74695 | -0.85895 | -0.72977 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
 
-Verdict: SIGNOFF OPEN gleam_biquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 <!-- results end -->
 
@@ -106,7 +107,7 @@ circuit, with integrator 1 extracted: the thd record at ff_hot gave -72.28 dBc a
 (signoff sim of the thd bench at ff_hot, once with the configuration and once with a copy of it at
 reltol 1e-4, runs y_thd_ff_hot and y_thd_ff_hot_tol).
 
-ngspice took 1880.7 s for the f3db record at tt (241 clock periods, about 7.8 s a period) in the
+ngspice took 1271.3 s for the f3db record at tt (231 clock periods, about 5.5 s a period) in the
 run named above the table, with eight runs sharing the machine's eight cores.
 
 ## Using the filter
@@ -219,8 +220,11 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
     make test
 
 CI's CPU time: the run prints the CPU time of every bench and corner, and then signoff/pending.
-The run named above the results table took more than the 150 CPU minutes that the specification
-allows, and the pending row ci_cpu keeps it open as out of reach with its best figure. The records
+The run named above the results table took 393.2 CPU minutes for signoff/gleam_biquad.toml and
+7.7 for signoff/integ1.toml, 57 min wall on 8 cores (446.8 and 8.4 in the run of ac942d9): more
+than the 150 CPU minutes that the specification allows, and the pending row ci_cpu keeps it open
+as out of reach with this best figure. Per bench: thd 114.6 CPU minutes, f3db 94.5, the offset
+samples 87.4, atten 20.7, start-up 20.9, the model bench 12.5, the three faults 30.3. The records
 whose length the specification fixes (f3db, thd and the 30 offset samples, about 370 us of
 simulated time over the corners) cost about 55 s of one core a simulated us on this machine, and
 runs hardly slow each other, so no spread over cores brings the run within the budget. The
