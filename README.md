@@ -105,7 +105,10 @@ reltol 3e-4 (at the default 1e-3 the DC gain moved by 0.4 to 0.6 %). The check o
 circuit, with integrator 1 extracted: the thd record at ff_hot gave -72.28 dBc at reltol 3e-4 and
 -73.09 dBc at 1e-4, 0.80 dB apart, under the 1 dB at which the configuration would be tightened
 (signoff sim of the thd bench at ff_hot, once with the configuration and once with a copy of it at
-reltol 1e-4, runs y_thd_ff_hot and y_thd_ff_hot_tol).
+reltol 1e-4, runs y_thd_ff_hot and y_thd_ff_hot_tol). Every filter bench now steps at most 2 ns;
+the check again with that step: -72.45 dBc at reltol 3e-4 (the thd record at ff_hot of the run
+named above the table) and -73.04 dBc at 1e-4 (that record's deck run by ngspice with reltol 1e-4,
+run f6_tol), 0.59 dB apart, so reltol stays at 3e-4.
 
 ngspice took 1271.3 s for the f3db record at tt (231 clock periods, about 5.5 s a period) in the
 run named above the table, with eight runs sharing the machine's eight cores.
