@@ -10,7 +10,7 @@ vsn vsn vcm sin(0 -0.2504 117.1875k)
 .save v(vdd) i(vvdd) i(vvcm)
 
 .control
-* average over 40 whole periods after 4 us of settling
+* average over the 20 clock periods from 2.01 to 4.01 us, after 2 us of settling
 tran 2n 4.01u 0 2n
 let pvdd = -v(vdd)*i(vvdd)
 meas tran pavg avg pvdd from=2.01u to=4.01u
