@@ -61,8 +61,8 @@ signoff: $(VENV)/ready build/extracted/integ1_merged.spice build/model/tb_biquad
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# the whole filter at typical on its multitone stimulus
-run: $(VENV)/ready
+# the whole filter at typical on its multitone stimulus, with integrator 1 from its extraction
+run: $(VENV)/ready build/extracted/integ1_merged.spice
 	signoff sim signoff/gleam_biquad.toml f3db --corner $(CORNER)
 
 # capacitor arrays from the coefficient synthesis
