@@ -1,15 +1,16 @@
 gleam-biquad integrator 1 alone, closed on itself as a lossy integrator
 * v2 is tied to integrator 1's own output, so k4 feeds v1 back and the DC gain is k1/k4 = 20/20,
 * whatever the integrating capacitor. After 14 periods at zero input, for the CDS stores to settle
-* from the operating point, the input steps to +0.2 V in phi2. The output is read 1 ns before p2
-* falls, where integrator 2's k5 takes its sample, once before the step and 30 periods after it.
-* The step left unsettled is (1 - 20/89)^30 = 5e-4 of it, so the gain reads 0.05 % low; the offset
-* cancels. The clock generator and the bias are fixtures here, their schematics read as plain
-* decks, so that integrator 1 is the only cell of the row.
+* from the operating point, the input steps to +0.2 V in phi2. The output is read where integrator
+* 2's k5 branch takes its sample, on the fall of p2 that opens its top-plate gate, once before the
+* step and 30 periods after it. The step left unsettled is (1 - 20/89)^30 = 5e-4 of it, so the gain
+* reads 0.05 % low; the offset cancels. The clock generator and the bias are fixtures here, their
+* schematics read as plain decks, so that integrator 1 is the only cell of the row.
 .include cells/integ1.sp
 .include cells/clkgen.sp
 .include cells/bias.sp
 .include cells/arrays2.sp
+.include cells/tg.sp
 
 vvss vss 0 0
 vvdd vdd 0 {vdd}
@@ -34,23 +35,44 @@ rsn vsn vinn 100
 xdut vinp vinn v1p v1n v1p v1n v1p v1n s1p s1n g1p g1n cmc vcm
 + p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ1
 
-* integrator 2's k5 branch, its 15 MIM units, samples v1 on p2 in the filter; here the array is
-* held on v1 in both phases, its bottom plate on v1 as in the filter and its top plate at vcm (no
-* gates, which would be the library cell tg without a layout); it only slows the settling that the
-* reads wait out
-xk5p vcm v1p array_k5
-xk5n vcm v1n array_k5
+* integrator 2's k5 branch as in cells/integ2.sp, on its own gates and phases, with its summing
+* node held at vcm in place of integrator 2's virtual ground
+xk5p b5p a5p array_k5
+xs1 a5p v1p p2d p2db vdd vss tg
+xs2 a5p v1p p2d p2db vdd vss tg
+xs3 a5p vcm p1d p1db vdd vss tg
+xs4 a5p vcm p1d p1db vdd vss tg
+xs5 b5p vcm p2 p2b vdd vss tg
+xs6 b5p vcm p1 p1b vdd vss tg
+xs7 b5p vcm p1 p1b vdd vss tg
+xk5n b5n a5n array_k5
+xs8 a5n v1n p2d p2db vdd vss tg
+xs9 a5n v1n p2d p2db vdd vss tg
+xs10 a5n vcm p1d p1db vdd vss tg
+xs11 a5n vcm p1d p1db vdd vss tg
+xs12 b5n vcm p2 p2b vdd vss tg
+xs13 b5n vcm p1 p1b vdd vss tg
+xs14 b5n vcm p1 p1b vdd vss tg
 
-.save v(v1p) v(v1n) v(p2) v(vcm)
+* estimated wiring of the branch and of the run from integrator 1 (cells/integ2.sp, biquad.sp)
+cw_a5p a5p vss 35f
+cw_a5n a5n vss 35f
+cw_b5p b5p vss 7f
+cw_b5n b5n vss 7f
+cw_v1p v1p vss 20f
+cw_v1n v1n vss 20f
+
+.save v(v1p) v(v1n) v(p2) v(vdd)
 .control
 tran 0.5n 4.42u 0 0.5n
 let vd = v(v1p) - v(v1n)
-meas tran tbefore when v(p2)=v(vcm) fall=1 td=1.39u
-meas tran tafter when v(p2)=v(vcm) fall=1 td=4.39u
-let tbefore_read = tbefore - 1n
-let tafter_read = tafter - 1n
-meas tran vbefore find vd at=$&tbefore_read
-meas tran vafter find vd at=$&tafter_read
+
+* read at the fall of p2 through half its level, as design/fft.py finds the edges
+let vh = 0.5 * v(vdd)[0]
+meas tran tbefore when v(p2)=$&vh fall=1 td=1.39u
+meas tran tafter when v(p2)=$&vh fall=1 td=4.39u
+meas tran vbefore find vd at=$&tbefore
+meas tran vafter find vd at=$&tafter
 let dc_gain = (vafter - vbefore) / 0.2
 print dc_gain
 .endc
