@@ -13,6 +13,9 @@ dc va 0.5 1.2 0.01
 let ron = 1m/abs(i(vdrop))
 meas dc ron_max_ohm max ron
 meas dc ron_min_ohm min ron
-meas dc ron_vcm_ohm find ron at=0.9
+
+* read at the corner's vcm
+let vcm = 0.5 * v(vdd)[0]
+meas dc ron_vcm_ohm find ron at=$&vcm
 .endc
 .end
