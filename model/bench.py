@@ -2,11 +2,12 @@
 """The model bench: block benches and a short transistor record at one corner, then the model.
 
 Run by signoff as a command bench from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER and
-SIGNOFF_NETLIST set. It simulates the OTA bench, the transmission-gate bench and the input-step
-record (benches/model_step.sp) at the corner, turns the blocks' figures into the model's
-parameters, runs the real-number model on the record's input samples, fits a second-order H(z) to
-the transistors' samples and to the model's in the same way, and prints the -3 dB frequency of
-each. Figures: model.f3db_khz, model.f3db_tr_khz (the transistors' fit) and model.f3db_err_pct.
+SIGNOFF_NETLIST set. It simulates the OTA bench, the transmission-gate bench, the clock generator
+bench and the input-step record (benches/model_step.sp) at the corner, turns the blocks' figures
+into the model's parameters, runs the real-number model on the record's input samples, fits a
+second-order H(z) to the transistors' samples and to the model's in the same way, and prints the
+-3 dB frequency of each. Figures: model.f3db_khz, model.f3db_tr_khz (the transistors' fit) and
+model.f3db_err_pct.
 """
 
 import argparse
@@ -35,9 +36,6 @@ ADC_UNITS = 2.0 * 22.2**2 / synth.UNIT_FF      # the ADC's 22.2 um square MIM ca
 GATE_UNITS = 200.0 / synth.UNIT_FF             # input pair, 100 um by 0.35 um in saturation
 WIRE_O2_UNITS = 95.0 / synth.UNIT_FF           # integrator 2's output wiring (cells/integ2.sp, biquad.sp)
 WIRE_O1_UNITS = 40.0 / synth.UNIT_FF           # integrator 1's output wiring, estimated
-# Each phase settles for the high time of its clock, 46.0 to 47.5 ns over the corners in the
-# clock generator's bench; the shortest is taken.
-T_PHASE = 46e-9
 
 
 class BenchError(Exception):
@@ -104,14 +102,16 @@ def loop_share(feedback, summing, load):
     return beta / (load + feedback * (1.0 - beta))
 
 
-def parameters(units, ota, tg):
-    """The model's OTA and switch parameters from the OTA and transmission-gate benches.
+def parameters(units, ota, tg, clock):
+    """The model's OTA, switch and phase parameters from the OTA, transmission-gate and clock
+    generator benches.
 
     The OTA bench measures the loop crossover of integrator 2 in its integrating phase (ugf_mhz)
     and in its holding phase (ugf_hold_mhz). Integrator 1 has the same OTA in other networks, so
     its crossovers are these scaled by feedback factor over effective load. In each integrating
     phase the switches add the charging time of the largest branch (two gates in parallel at each
-    plate, Ron in all) to the loop's time constant, to first order.
+    plate, Ron in all) to the loop's time constant, to first order. Each phase settles for the
+    high time of its early clock (p1, p2) at the mid-rail crossings.
     """
     u = units
     gate2 = u["ce2"] * GATE_UNITS / (u["ce2"] + GATE_UNITS)
@@ -138,8 +138,8 @@ def parameters(units, ota, tg):
         "tau1_hold": 1 / (2 * math.pi * f1_hold),
         "tau2_int": 1 / (2 * math.pi * f2_int) + switch2,
         "tau2_hold": 1 / (2 * math.pi * f2_hold),
-        "t_phi1": T_PHASE,
-        "t_phi2": T_PHASE,
+        "t_phi1": need(clock, "high1_ns", "the clock generator bench") * 1e-9,
+        "t_phi2": need(clock, "high2_ns", "the clock generator bench") * 1e-9,
     }
 
 
@@ -214,10 +214,11 @@ def main(argv=None):
         units = synth.unit_counts()
         ota = simulate("benches/ota.sp", folder / "ota", header, netlist)
         tg = simulate("benches/tg.sp", folder / "tg", header, netlist)
+        clock = simulate("benches/clkgen.sp", folder / "clkgen", header, netlist)
         simulate("benches/model_step.sp", folder / "step", header, netlist)
         wave = fft.read_wave(folder / "step" / "wave.txt")
         _, samples = fft.sample_held(wave, FS)
-        params = parameters(units, ota, tg)
+        params = parameters(units, ota, tg, clock)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         y_model = run_model(units, params, samples["vin"], folder / "model")
 
