@@ -139,6 +139,7 @@ def main():
           "every branch; ngspice has no periodic noise analysis")
     try:
         units = synth.unit_counts()
+        samples = synth.ktc_samples(synth.Biquad(units))
         ktc = synth.ktc_noise(units, temp=temp)
         ktc_total = math.sqrt(sum(value**2 for value in ktc.values()))
         cells = folder / "cells.spice"
@@ -146,12 +147,14 @@ def main():
                                                 ota_pattern(cells, 1)))
         ota2 = ota_noise(units, 2, ota_variance(read_totals(folder / "totals2.raw"), 2,
                                                 ota_pattern(cells, 2)))
-    except NoiseError as error:
+    except synth.SynthError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
     total = math.sqrt(ktc_total**2 + ota1**2 + ota2**2)
     for branch, value in ktc.items():
-        print(f"noise: kT/C of {branch}: {value * 1e6:.1f} uVrms")
+        count = sum(samples[branch].values())
+        plural = "" if count == 1 else "s"
+        print(f"noise: kT/C of {branch}: {value * 1e6:.1f} uVrms from {count} sample{plural} a period")
     figures = {"vn_uvrms": total * 1e6, "ktc_uvrms": ktc_total * 1e6,
                "ota1_uvrms": ota1 * 1e6, "ota2_uvrms": ota2 * 1e6}
     for name, value in figures.items():

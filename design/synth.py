@@ -86,23 +86,23 @@ class Biquad:
         vs = {1: "vcm", 2: "vcm"}
 
         # plates: (units, island-side node per phase, driven-side node per phase)
-        caps = [
-            (u["ca"], {1: "S1", 2: "S1"}, {1: "O1", 2: "O1"}),
-            (u["k1"], {1: "vcm", 2: "S1"}, {1: "vin", 2: "vcm"}),
-            (u["k4"], {1: "vcm", 2: "S1"}, {1: "-O2", 2: "vcm"}),
-            (u["cb"], {1: "S2", 2: "S2"}, {1: "O2", 2: "O2"}),
-            (u["k5"], {1: "S2", 2: "vcm"}, {1: "vcm", 2: "O1"}),
-            (u["k6"], {1: "S2", 2: "vcm"}, {1: "O2", 2: "vcm"}),
-            (u["k3"], {1: "S2", 2: "S2"}, {1: "-vin", 2: "-vin"}),
-        ]
+        plates = {
+            "ca": (u["ca"], {1: "S1", 2: "S1"}, {1: "O1", 2: "O1"}),
+            "k1": (u["k1"], {1: "vcm", 2: "S1"}, {1: "vin", 2: "vcm"}),
+            "k4": (u["k4"], {1: "vcm", 2: "S1"}, {1: "-O2", 2: "vcm"}),
+            "cb": (u["cb"], {1: "S2", 2: "S2"}, {1: "O2", 2: "O2"}),
+            "k5": (u["k5"], {1: "S2", 2: "vcm"}, {1: "vcm", 2: "O1"}),
+            "k6": (u["k6"], {1: "S2", 2: "vcm"}, {1: "O2", 2: "vcm"}),
+            "k3": (u["k3"], {1: "S2", 2: "S2"}, {1: "-vin", 2: "-vin"}),
+        }
         if cds:
-            caps += [
-                (u["ce1"], {1: "G1", 2: "G1"}, {1: "vcm", 2: "S1"}),
-                (u["ce2"], {1: "G2", 2: "G2"}, {1: "S2", 2: "vcm"}),
-            ]
+            plates["ce1"] = (u["ce1"], {1: "G1", 2: "G1"}, {1: "vcm", 2: "S1"})
+            plates["ce2"] = (u["ce2"], {1: "G2", 2: "G2"}, {1: "S2", 2: "vcm"})
             self.alias = {1: {"G1": "S1"}, 2: {"G2": "S2"}}
         else:
             self.alias = {phase: {"G1": "S1", "G2": "S2"} for phase in (1, 2)}
+        self.plates = plates
+        caps = list(plates.values())
         for node, value in (parasitic or {}).items():
             caps.append((value, {1: node, 2: node}, dict(vs)))
         self.caps = caps
@@ -262,24 +262,64 @@ def swing(u, points=4000):
     return spectrum(v1).max(), spectrum(v2).max()
 
 
+def ktc_samples(model):
+    """kT/C samples of every capacitor at the end of each phase, from its charge islands.
+
+    The edge that ends a phase samples a capacitor when it moves one of its plates to another node,
+    so that the charge the switches left on it is frozen. A capacitor that is alone on an island
+    during the phase is not sampled at its end, because the island has held its charge since it
+    was formed, and the next short of that island sets the charge again.
+    """
+
+    # find the nodes of both plates, shorts included
+    def nodes(name, phase):
+        _, top, bottom = model.plates[name]
+        return model._node(top[phase], phase), model._node(bottom[phase].lstrip("-"), phase)
+
+    # find an island that holds this capacitor and no other
+    def alone(name, phase):
+        islands = {model._node(node, phase) for node in ("S1", "G1", "S2", "G2")}
+        for island in islands.intersection(nodes(name, phase)):
+            sharing = [other for other in model.plates if island in nodes(other, phase)]
+            if sharing == [name]:
+                return True
+        return False
+
+    # count each edge that moves a plate of a capacitor whose charge the switches set
+    samples = {}
+    for name in model.plates:
+        samples[name] = {}
+        for phase, after in ((1, 2), (2, 1)):
+            moved = nodes(name, phase) != nodes(name, after)
+            samples[name][phase] = int(moved and not alone(name, phase))
+    return samples
+
+
 def ktc_noise(u, temp=300.15, band=(1e3, 500e3), fs=FS):
-    """Output noise of every switched branch from sampled kT/C, two samples a period."""
+    """Output noise of every switched branch from sampled kT/C, counted from its charge islands."""
     kt = 1.380649e-23 * temp
     unit = UNIT_FF * 1e-15
     freqs = np.linspace(band[0], band[1], 2000)
     length = 4000
     result = {}
 
+    # every sampled capacitor needs the island its noise charge lands on
+    samples = ktc_samples(Biquad(u))
+    islands = {"k1": "S1", "k4": "S1", "ce1": "S1", "k5": "S2", "k6": "S2", "ce2": "S2"}
+    sampled = {name for name, count in samples.items() if sum(count.values())}
+    if sampled != set(islands):
+        raise SynthError(f"kT/C samples on {', '.join(sorted(sampled))}, "
+                         f"noise islands for {', '.join(sorted(islands))}")
+
     # inject a unit charge into one island each period and follow it to the output
-    for branch, island, parent in (("k1", "S1", "ca"), ("k4", "S1", "ca"), ("ce1", "S1", "ca"),
-                                   ("k5", "S2", "cb"), ("k6", "S2", "cb"), ("ce2", "S2", "cb")):
+    for branch, island in islands.items():
         model = Biquad(u)
         gain = charge_response(model, island, length)
         transfer = np.abs(np.fft.rfft(gain, 16 * length))
         grid = np.fft.rfftfreq(16 * length, 1 / fs)
         band_gain = np.interp(freqs, grid, transfer) ** 2
-        # a branch of C units carries two independent kT/C samples a period, charge variance 2 kT C
-        variance = 2 * kt * u[branch] * unit / (unit**2)
+        # each kT/C sample of a branch of C units adds a charge variance of kT C
+        variance = sum(samples[branch].values()) * kt * u[branch] * unit / (unit**2)
         psd = variance / (fs / 2)
         # a differential output of two sides with independent noise doubles the variance
         result[branch] = math.sqrt(2 * psd * np.trapezoid(band_gain, freqs))

@@ -58,3 +58,28 @@ def test_integrator_without_an_ota_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.ota_pattern(tmp_path / "cells.spice", 1)
+
+
+UNITS = {"ca": 89, "k1": 20, "k4": 20, "cb": 27, "k5": 15, "k6": 15, "k3": 1, "ce1": 24, "ce2": 8}
+
+
+def test_ktc_samples_from_charge_islands():
+    samples = noise.synth.ktc_samples(noise.synth.Biquad(UNITS))
+
+    # switched branches, sampled at the end of both phases
+    for branch in ("k1", "k4", "k5", "k6"):
+        assert samples[branch] == {1: 1, 2: 1}, branch
+
+    # CDS capacitors, sampled only when the short of S and G opens
+    assert samples["ce1"] == {1: 1, 2: 0}
+    assert samples["ce2"] == {1: 0, 2: 1}
+
+    # capacitors that no edge moves
+    for name in ("ca", "cb", "k3"):
+        assert samples[name] == {1: 0, 2: 0}, name
+
+
+def test_ktc_samples_without_cds():
+    samples = noise.synth.ktc_samples(noise.synth.Biquad(UNITS, cds=False))
+    assert "ce1" not in samples and "ce2" not in samples
+    assert samples["k1"] == {1: 1, 2: 1}

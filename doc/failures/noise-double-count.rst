@@ -9,3 +9,48 @@ DC-path resistors and the OTA's flicker noise, which CDS removes.
 design/noise.py now takes the integrated output noise of each OTA device from the per-device totals
 of .noise, drops its flicker part, and refers the sampled OTA noise to the output through the charge
 equations. The estimate is 210 uVrms at tt, with 93 uVrms of kT/C.
+
+kT/C samples of the CDS capacitors
+----------------------------------
+
+The estimate then gave every switched capacitor two kT/C samples a period, the CDS capacitors
+C_E included, and the review of the second landing (F15) read C_E as sampled once. The count of
+each capacitor is now derived from its charge islands (ktc_samples in design/synth.py, checked by
+tests/test_noise.py), and the kT/C of each branch is the count times kT C.
+
+The edge that ends a phase samples a capacitor when it moves one of its plates to another node,
+because the charge that the switches left on the capacitor is then frozen. A branch capacitor is
+sampled at the end of both phases. At the end of its sampling phase it freezes the charge that it
+carries into the integrating island, and at the end of the integrating phase it freezes the charge
+that it takes back out, whose complement stays on the integrating capacitor. C_E is sampled when
+the short of S and G opens. Through the integrating phase the island G holds the top plate of C_E
+alone, and the OTA holds the voltage of G, so the charge of C_E stays what it was when the island
+was formed. When S and the bottom plate of C_E part at the end of that phase, no charge moves on
+C_E, and the next short of S and G sets it again. The integrating capacitors and k3 are never
+moved by an edge, and their charge changes only by what the branches bring and take.
+
+.. list-table:: kT/C samples at the end of each phase
+   :header-rows: 1
+
+   * - capacitor
+     - end of phi1
+     - end of phi2
+   * - k1, k4, k5, k6
+     - 1
+     - 1
+   * - C_E of integrator 1
+     - 1
+     - 0
+   * - C_E of integrator 2
+     - 0
+     - 1
+   * - C_A, C_B, k3
+     - 0
+     - 0
+
+At 27 C the kT/C of C_E falls from 45.0 to 31.8 uVrms in integrator 1 and from 25.9 to 18.3 uVrms
+in integrator 2, and the kT/C total from 92.6 to 85.1 uVrms (ktc_noise of design/synth.py before
+and after the change, on the same arrays). The noise row (signoff sim of the noise
+bench at each corner, this issue's work) moved from 189.31 to 185.71 uVrms at tt, and from 186.52
+to 214.44 uVrms over the corners to 183.69 (ss_cold) to 210.65 uVrms (ff_hot). It is still missed
+at ss_hot (210.31 uVrms) and ff_hot against the stretch limit of 200 uVrms.
