@@ -303,18 +303,22 @@ def ktc_noise(u, temp=300.15, band=(1e3, 500e3), fs=FS):
     length = 4000
     result = {}
 
-    # every sampled capacitor needs the island its noise charge lands on
-    samples = ktc_samples(Biquad(u))
-    islands = {"k1": "S1", "k4": "S1", "ce1": "S1", "k5": "S2", "k6": "S2", "ce2": "S2"}
-    sampled = {name for name, count in samples.items() if sum(count.values())}
-    if sampled != set(islands):
-        raise SynthError(f"kT/C samples on {', '.join(sorted(sampled))}, "
-                         f"noise islands for {', '.join(sorted(islands))}")
+    # A branch's noise charge lands on the integrating island. The charge that C_E holds short
+    # sits on G, and S keeps the complement, which the short to G carried until it opened.
+    landing = {"k1": {"S1": 1.0}, "k4": {"S1": 1.0}, "ce1": {"S1": 1.0, "G1": -1.0},
+               "k5": {"S2": 1.0}, "k6": {"S2": 1.0}, "ce2": {"S2": 1.0, "G2": -1.0}}
 
-    # inject a unit charge into one island each period and follow it to the output
-    for branch, island in islands.items():
+    # check that every sampled capacitor has its landing
+    samples = ktc_samples(Biquad(u))
+    sampled = {name for name, count in samples.items() if sum(count.values())}
+    if sampled != set(landing):
+        raise SynthError(f"kT/C samples on {', '.join(sorted(sampled))}, "
+                         f"noise landings for {', '.join(sorted(landing))}")
+
+    # inject a unit charge once and follow it to the output
+    for branch, islands in landing.items():
         model = Biquad(u)
-        gain = charge_response(model, island, length)
+        gain = charge_response(model, islands, length)
         transfer = np.abs(np.fft.rfft(gain, 16 * length))
         grid = np.fft.rfftfreq(16 * length, 1 / fs)
         band_gain = np.interp(freqs, grid, transfer) ** 2
@@ -327,16 +331,18 @@ def ktc_noise(u, temp=300.15, band=(1e3, 500e3), fs=FS):
 
 
 def charge_response(model, island, length):
-    """Output (V2 at the end of phi1, differential) per unit charge dropped on an island each period."""
+    """Output (V2 at the end of phi1, differential) per unit charge dropped once on an island, or on
+    the islands of a dict in its proportions, as the integrating phase of their integrator begins."""
+    landing = {island: 1.0} if isinstance(island, str) else island
     response_ = np.zeros(length)
     volts = {name: 0.0 for name in ("S1", "G1", "S2", "G2", "O1", "O2", "vin", "vcm")}
     phase = 2
     for n in range(length):
         for nxt in (1, 2):
             charges = model._charges(volts, phase, nxt)
-            integrating = "S1" if nxt == 2 else "S2"
-            if n == 0 and island == integrating:
-                charges[island] = charges.get(island, 0.0) + 1.0
+            for name, charge in landing.items():
+                if n == 0 and name.endswith("1") == (nxt == 2):
+                    charges[name] = charges.get(name, 0.0) + charge
             volts = model._solve(nxt, charges, 0.0)
             phase = nxt
             if nxt == 1:

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
@@ -83,3 +84,31 @@ def test_ktc_samples_without_cds():
     samples = noise.synth.ktc_samples(noise.synth.Biquad(UNITS, cds=False))
     assert "ce1" not in samples and "ce2" not in samples
     assert samples["k1"] == {1: 1, 2: 1}
+
+
+@pytest.mark.parametrize("name, store", [("ce1", 1), ("ce2", 2)])
+def test_cds_noise_lands_as_a_source_on_the_bottom_plate(name, store):
+    # drive the bottom plate of C_E from vin in its storing phase, every other input at vcm
+    model = noise.synth.Biquad(UNITS)
+    caps = []
+    for key, (units, top, bottom) in model.plates.items():
+        if key == name:
+            bottom = {**bottom, store: "vin"}
+        else:
+            bottom = {phase: "vcm" if node.lstrip("-") == "vin" else node for phase, node in bottom.items()}
+        caps.append((units, top, bottom))
+    model.caps = caps
+
+    # step that source for one phase
+    pulse = np.zeros(40)
+    pulse[0] = 1.0
+    silent = np.zeros(40)
+    output, _ = model.run(pulse, silent) if store == 1 else model.run(silent, pulse)
+
+    # drop the charge as the noise estimate does; integrator 2 stores in phi2, a period later
+    side = name[-1]
+    landing = {f"S{side}": UNITS[name], f"G{side}": -UNITS[name]}
+    expected = noise.synth.charge_response(noise.synth.Biquad(UNITS), landing, 40)
+    if store == 2:
+        expected = np.concatenate([[0.0], expected[:-1]])
+    assert np.allclose(output, expected, atol=1e-12)

@@ -48,9 +48,61 @@ moved by an edge, and their charge changes only by what the branches bring and t
      - 0
      - 0
 
-At 27 C the kT/C of C_E falls from 45.0 to 31.8 uVrms in integrator 1 and from 25.9 to 18.3 uVrms
-in integrator 2, and the kT/C total from 92.6 to 85.1 uVrms (ktc_noise of design/synth.py before
-and after the change, on the same arrays). The noise row (signoff sim of the noise
-bench at each corner, this issue's work) moved from 189.31 to 185.71 uVrms at tt, and from 186.52
-to 214.44 uVrms over the corners to 183.69 (ss_cold) to 210.65 uVrms (ff_hot). It is still missed
-at ss_hot (210.31 uVrms) and ff_hot against the stretch limit of 200 uVrms.
+Where the noise of C_E lands
+----------------------------
+
+The estimate also dropped the noise charge of C_E on S alone, as it drops a branch's. When the
+short of S and G opens, the charge that C_E holds short sits on its top plate on G, and S keeps
+the complement, which the short carried until it opened. In the integrating phase the CDS store
+then holds S off vcm by the noise voltage, and every branch on S transfers its charge against
+that voltage. The estimate now drops the charge of C_E as +1 on S and -1 on G. tests/test_noise.py
+checks this against the charge equations, with the bottom plate of C_E driven off vcm for one
+storing phase.
+
+The kT/C of C_E at 27 C, from ktc_noise of design/synth.py at each step on the same arrays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kT/C (uVrms)
+     - two samples, on S
+     - one sample, on S
+     - one sample, on S and G
+   * - C_E of integrator 1
+     - 45.0
+     - 31.8
+     - 56.1
+   * - C_E of integrator 2
+     - 25.9
+     - 18.3
+     - 70.6
+   * - all capacitors
+     - 92.6
+     - 85.1
+     - 118.4
+
+The noise row read 189.31 uVrms at tt and 186.52 to 214.44 uVrms over the corners before this
+change. From signoff sim of the noise bench at each corner (this issue's work):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - one sample, on S (uVrms)
+     - one sample, on S and G (uVrms)
+   * - tt
+     - 185.71
+     - 203.18
+   * - ss_cold
+     - 183.69
+     - 197.53
+   * - ss_hot
+     - 210.31
+     - 228.77
+   * - ff_hot
+     - 210.65
+     - 229.08
+
+The stretch row of at most 200 uVrms is now missed at tt, ss_hot and ff_hot. C_E of integrator 2
+is the largest kT/C term, because its 8 units hold the largest noise voltage and 31 units of
+branches (k5, k6 and k3) sit on S2 against it.
