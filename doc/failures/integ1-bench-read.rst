@@ -35,4 +35,7 @@ The row is met at every corner within 0.995 to 1.005, but at ff_hot it passes by
 against 0.14 % before.
 
 The same deck at ff_hot with reltol=1e-4 in place of the configuration's 3e-4 (the run folder's
-deck, run in ngspice) read 0.99606, 0.005 % from the signed-off tolerance.
+deck, run in ngspice) read 0.99606, 0.005 % from the configuration's tolerance. At ff_hot and
+3e-4, the deck with more measures read 0.99626 at 0.5 ns before the edge and 0.99610 at 0.5 ns
+after it, and 0.99631 from the voltage held across the k5 arrays midway between the falls of p2
+and p2d (0.94 ns apart), so the row does not hang on the exact instant.
