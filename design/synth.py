@@ -19,6 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 ARRAYS = {1: ROOT / "cells" / "arrays1.sp", 2: ROOT / "cells" / "arrays2.sp"}
 BENCH_UNITS = ROOT / "benches" / "units.sp"
 
+# A branch's kT/C charge lands on the integrating island. The charge that C_E holds short sits on
+# G, and S keeps the complement, which the short to G carried until it opened.
+NOISE_LANDING = {"k1": {"S1": 1.0}, "k4": {"S1": 1.0}, "ce1": {"S1": 1.0, "G1": -1.0},
+                 "k5": {"S2": 1.0}, "k6": {"S2": 1.0}, "ce2": {"S2": 1.0, "G2": -1.0}}
+
 
 class SynthError(Exception):
     pass
@@ -303,20 +308,15 @@ def ktc_noise(u, temp=300.15, band=(1e3, 500e3), fs=FS):
     length = 4000
     result = {}
 
-    # A branch's noise charge lands on the integrating island. The charge that C_E holds short
-    # sits on G, and S keeps the complement, which the short to G carried until it opened.
-    landing = {"k1": {"S1": 1.0}, "k4": {"S1": 1.0}, "ce1": {"S1": 1.0, "G1": -1.0},
-               "k5": {"S2": 1.0}, "k6": {"S2": 1.0}, "ce2": {"S2": 1.0, "G2": -1.0}}
-
     # check that every sampled capacitor has its landing
     samples = ktc_samples(Biquad(u))
     sampled = {name for name, count in samples.items() if sum(count.values())}
-    if sampled != set(landing):
+    if sampled != set(NOISE_LANDING):
         raise SynthError(f"kT/C samples on {', '.join(sorted(sampled))}, "
-                         f"noise landings for {', '.join(sorted(landing))}")
+                         f"noise landings for {', '.join(sorted(NOISE_LANDING))}")
 
     # inject a unit charge once and follow it to the output
-    for branch, islands in landing.items():
+    for branch, islands in NOISE_LANDING.items():
         model = Biquad(u)
         gain = charge_response(model, islands, length)
         transfer = np.abs(np.fft.rfft(gain, 16 * length))

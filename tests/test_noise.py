@@ -106,8 +106,8 @@ def test_cds_noise_lands_as_a_source_on_the_bottom_plate(name, store):
     output, _ = model.run(pulse, silent) if store == 1 else model.run(silent, pulse)
 
     # drop the charge as the noise estimate does; integrator 2 stores in phi2, a period later
-    side = name[-1]
-    landing = {f"S{side}": UNITS[name], f"G{side}": -UNITS[name]}
+    landing = {island: charge * UNITS[name]
+               for island, charge in noise.synth.NOISE_LANDING[name].items()}
     expected = noise.synth.charge_response(noise.synth.Biquad(UNITS), landing, 40)
     if store == 2:
         expected = np.concatenate([[0.0], expected[:-1]])
