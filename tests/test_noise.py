@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "design"))
@@ -58,3 +59,56 @@ def test_integrator_without_an_ota_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.ota_pattern(tmp_path / "cells.spice", 1)
+
+
+UNITS = {"ca": 89, "k1": 20, "k4": 20, "cb": 27, "k5": 15, "k6": 15, "k3": 1, "ce1": 24, "ce2": 8}
+
+
+def test_ktc_samples_from_charge_islands():
+    samples = noise.synth.ktc_samples(noise.synth.Biquad(UNITS))
+
+    # switched branches, sampled at the end of both phases
+    for branch in ("k1", "k4", "k5", "k6"):
+        assert samples[branch] == {1: 1, 2: 1}, branch
+
+    # CDS capacitors, sampled only when the short of S and G opens
+    assert samples["ce1"] == {1: 1, 2: 0}
+    assert samples["ce2"] == {1: 0, 2: 1}
+
+    # capacitors that no edge moves
+    for name in ("ca", "cb", "k3"):
+        assert samples[name] == {1: 0, 2: 0}, name
+
+
+def test_ktc_samples_without_cds():
+    samples = noise.synth.ktc_samples(noise.synth.Biquad(UNITS, cds=False))
+    assert "ce1" not in samples and "ce2" not in samples
+    assert samples["k1"] == {1: 1, 2: 1}
+
+
+@pytest.mark.parametrize("name, store", [("ce1", 1), ("ce2", 2)])
+def test_cds_noise_lands_as_a_source_on_the_bottom_plate(name, store):
+    # drive the bottom plate of C_E from vin in its storing phase, every other input at vcm
+    model = noise.synth.Biquad(UNITS)
+    caps = []
+    for key, (units, top, bottom) in model.plates.items():
+        if key == name:
+            bottom = {**bottom, store: "vin"}
+        else:
+            bottom = {phase: "vcm" if node.lstrip("-") == "vin" else node for phase, node in bottom.items()}
+        caps.append((units, top, bottom))
+    model.caps = caps
+
+    # step that source for one phase
+    pulse = np.zeros(40)
+    pulse[0] = 1.0
+    silent = np.zeros(40)
+    output, _ = model.run(pulse, silent) if store == 1 else model.run(silent, pulse)
+
+    # drop the charge as the noise estimate does; integrator 2 stores in phi2, a period later
+    landing = {island: charge * UNITS[name]
+               for island, charge in noise.synth.NOISE_LANDING[name].items()}
+    expected = noise.synth.charge_response(noise.synth.Biquad(UNITS), landing, 40)
+    if store == 2:
+        expected = np.concatenate([[0.0], expected[:-1]])
+    assert np.allclose(output, expected, atol=1e-12)
