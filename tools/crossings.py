@@ -18,6 +18,7 @@ CROSSINGS = [
     ("ss_cold_lowcap", "ss", 1.71, -40, "low", "Slow and cold at the low supply, with low passives"),
     ("ff_hot_lowvdd", "ff", 1.71, 85, None, "Fast and hot at the low supply"),
     ("ff_hot_highcap", "ff", 1.89, 85, "high", "Fast and hot at the high supply, with high passives"),
+    ("ff_cold_lowcap", "ff", 1.89, -40, "low", "Fast and cold at the high supply, with low passives"),
     ("tt_cold", "tt", 1.8, -40, None, "Typical at -40 C"),
     ("tt_hot", "tt", 1.8, 85, None, "Typical at 85 C"),
 ]
