@@ -1,31 +1,31 @@
 * two-phase non-overlap clock generator
 .subckt clkgen clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss
-* phi1 (p1, p1d) is high while clk is high, and phi2 (p2, p2d) while clk is low. pa is the ADC's
-* sampling phase: it rises with p1 and falls straight from the clock edge, so the ADC holds the
-* output before integrator 2's summing-node gates open on p1.
+* phi1 (p1, p1d) is high while clk is high, and phi2 (p2, p2d) while clk is low. pa falls straight
+* from the clock edge, so the ADC holds the output before integrator 2's summing-node gates open on
+* the fall of p1.
 
-* Every delay is an inverter driving a res_high_po into a MIM capacitor, read by one restoring
-* inverter. Only the restoring inverter passes through its high-gain region while the slow node
-* ramps, and the poly and MIM move less over the corners than a long-channel chain.
+* Each gap and lag is an inverter driving a res_high_po into a MIM capacitor, read by one
+* restoring inverter. Only that inverter passes through its high-gain region while the node ramps.
+* res_xhigh_po is avoided because ngspice drops its temperature coefficient.
 
 * buffer the input clock
-* ckb is the only gate on clk. It drives the phi1 gap resistor, ck and the ADC gate.
+* ckb drives the phi1 gap resistor, ck and the ADC gate
 xckbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckbp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.58 ps=9.58
 * ck drives the phi2 gap resistor alone
 xckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The latch feedback holds each gap capacitor high while the opposite delayed phase is up, through
-* a pmos on p1db or p2db. An early phase can then rise only a whole gap delay after the opposite
-* delayed phase has fallen. A clamp on p1b or p2b would shorten every gap by the lag.
+* The latch holds each gap capacitor high through a pmos while the opposite delayed phase is up,
+* so an early phase rises a whole gap delay after that phase falls. Holding on p1b or p2b instead
+* would shorten every gap by the lag.
 
 * delay phi1 for the gap
-* 30 kohm into 70 fF with the restoring gate, about 2.1 ns of RC at tt
+* 30 kohm into about 65 fF with the restoring gate, 1.9 ns of RC at tt
 xgap1r ckb gap1c vss sky130_fd_pr__res_high_po w=0.35 l=29.2
-xgap1c gap1c vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xgap1c gap1c vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * hold gap1c while p2d is high
-* 2 um drops less than 0.2 V under the 60 uA through the resistor at ss_cold
+* 2 um holds the node within 0.1 V of vdd at tt against the 60 uA through the resistor
 xhold1 gap1c p2db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sized for the 55 fF of the p1b driver and the p1 predriver
 xgap1sn early1 gap1c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,9 +45,10 @@ xp1bn p1b early1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xp1bp p1b early1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * delay phi1 for the lag
-* 30 kohm into 40 fF, about 1.2 ns of RC at tt
+* 30 kohm into about 31 fF, 0.9 ns of RC at tt
 xlag1r early1b lag1c vss sky130_fd_pr__res_high_po w=0.35 l=29.2
-xlag1c lag1c vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xlag1c lag1c vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* sized for the 35 fF of the p1db driver and the p1d predriver
 xlag1sn late1 lag1c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlag1sp late1 lag1c vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.26 ps=7.26
 
@@ -65,13 +66,14 @@ xp1dbp p1db late1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.46
 
 * delay phi2 for the gap
 xgap2r ck gap2c vss sky130_fd_pr__res_high_po w=0.35 l=29.2
-xgap2c gap2c vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xgap2c gap2c vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * hold gap2c while p1d is high
 xhold2 gap2c p1db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgap2sn early2 gap2c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgap2sp early2 gap2c vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.58 ps=9.58
 
 * drive p2 in two stages
+* the predriver is smaller than phi1's, which also drives the ADC gate
 xp2an early2b early2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xp2ap early2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp2n p2 early2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,7 +85,7 @@ xp2bp p2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=
 
 * delay phi2 for the lag
 xlag2r early2b lag2c vss sky130_fd_pr__res_high_po w=0.35 l=29.2
-xlag2c lag2c vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xlag2c lag2c vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xlag2sn late2 lag2c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlag2sp late2 lag2c vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.26 ps=7.26
 
@@ -98,9 +100,9 @@ xp2dbn p2db late2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=
 xp2dbp p2db late2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
 
 * gate early phi1 with the clock for the ADC phase
-* pa rises with p1 from early1b and falls one stage after ckb, a whole gap delay ahead of p1.
-* The ADC's two nmos gates and a pin come to about 40 fF; the stacked pmos at 6 um each gives it
-* the edge of p1.
+* pa rises with p1 from early1b and falls one stage after ckb, a gap delay ahead of p1. The ADC's
+* two nmos gates and a pin come to about 40 fF, and the stacked pmos at 6 um each gives a 0.3 ns
+* rise at ss_cold, as p1 has.
 xpana pa ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpanb pa early1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpapa pastack ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -64,6 +64,54 @@ Attempts
    against -111.4 dBc, so THD keeps its 4 us. The offset samples keep their 2 us (above). The
    model bench's step record starts its steps after 0.4 us (2.71 us in all).
 
+4. A clock generator with RC delays and 44 MOSFETs in place of 102 (failure note "Clock generator
+   cost in the filter records"). It was timed on the sign-off's own f3db deck at tt, the run.sp and
+   cells.spice that ``signoff sim signoff/gleam_biquad.toml f3db --corner tt`` writes, cut to
+   1.5 us with ``rusage all`` after the transient. The variants ran side by side, each one ngspice
+   with one thread, in five rounds on this machine while other jobs shared its cores:
+
+   - (a) the new clock generator as it is;
+   - (b) the ten phases from ideal pulse sources in place of the clock generator's instance, each
+     crossing mid-rail where the clkgen bench at tt puts it, with 0.2 ns edges;
+   - (b2) as (b), with each complement switching at the same instant as its phase.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - variant
+        - ngspice time in five rounds
+        - accepted time points
+        - rejected time points
+        - iterations
+      * - (a)
+        - 11.81, 12.18, 11.20, 14.66, 15.33 s
+        - 3,583
+        - 1,219
+        - 18,867
+      * - (b)
+        - 7.70, 8.10, 8.09, 9.92, 10.08 s
+        - 5,413
+        - 393
+        - 17,643
+      * - (b2)
+        - 6.35, 6.70, 6.39, 7.95, 8.49 s
+        - 4,145
+        - 380
+        - 13,974
+
+   (a) took 1.38 to 1.53 times (b), 1.50 at the median, and 1.75 to 1.86 times (b2). Wall times
+   were within 0.6 s of ngspice's own. The old generator, run in a sixth round beside (a) and (b),
+   took 18.49 s against 11.05 and 7.69 s (2.40 times (b)), with 4,399 accepted points and 24,711
+   iterations. These are exactly the counts of the earlier probe that took 114 s, so the same work
+   ran about six times faster here. That probe's ideal phases had 3,744 points and 12,806
+   iterations, fewer than (b) or (b2), so its 3.6 is not comparable with these ratios.
+
+   The new generator adds 229 circuit equations to the 1,135 of (b). Each iteration of (a) costs
+   about 1.4 times one of (b), and its factoring twice as long. Its iterations are 7 % above (b)'s
+   although it has a third fewer accepted points, because its own edges arrive unannounced and
+   reject about 800 more steps than the pulses' breakpoints do. Taken. The target, (a) within 1.5
+   times (b), is met at the median only, with no margin, and not against (b2).
+
 Result
 ------
 

@@ -1,0 +1,28 @@
+Clock generator cost in the filter records
+==========================================
+
+The clock generator sets every gap and lag with an inverter driving a res_high_po into a MIM
+capacitor, read by one restoring inverter. Its first RC cut still cost far more than the ideal
+phases in the filter records, and two more cuts were needed.
+
+- The first cut kept the old latch: each request was a NOR of the clock and the opposite delayed
+  phase, followed by an inverter into the gap resistor, and the lag had its own inverter (62
+  MOSFETs). On the 1.5 us probe of the f3db deck at tt (failure note "CI over its CPU budget") it
+  took 12.6 s against 7.5 s for the ideal phases, 1.7 times.
+- Driving each lag resistor from the phase's predriver, and pa from a NOR of ckb and the p1
+  predriver with pab taken from pa, left 54 MOSFETs and 1.6 to 1.8 times. The iterations were
+  only 16 % above the ideal probe's, but each iteration cost 36 % more: every MOSFET adds about
+  five circuit equations, three of them body nodes of the kit's model, and the time spent
+  factoring the matrix per iteration grew 1.8 times.
+
+Fix: the clock inverters drive the gap resistors themselves (ckb for phi1, ck for phi2), and the
+latch is one pmos on each gap capacitor that holds it high while the opposite delayed phase is up
+(gated by p2db for phi1 and by p1db for phi2). That removes both NOR gates and their inverters, 44
+MOSFETs in all, and the probe came to 1.38 to 1.53 times the ideal phases.
+
+Smaller capacitors cut the generator's own iterations further (11 % for half the capacitance, in a
+deck of the generator alone on lumped loads), but the gaps set the floor. The capacitors are
+trimmed so that the shortest gap is 1.33 ns at ff_hot and 1.37 ns at the fast, cold crossing with
+low passives (signoff sim of the clkgen bench at the four corners and the six crossings, this
+issue's work). With the planted early-feedback fault, which holds the gap capacitors on p1b and
+p2b, clk_gap12 reads 0.65 ns at ff_hot and 0.94 ns at tt.
