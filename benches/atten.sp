@@ -7,11 +7,11 @@ vsp vsp vspi sin(0 0.25 2.5meg)
 vsn vsn vsni sin(0 -0.25 2.5meg)
 
 * 9.6875 MHz at 0.5 Vpp differential, which the input sampler folds to 312.5 kHz, bin 1
-vspi vspi vcm sin(0 0.125 9.6875meg)
-vsni vsni vcm sin(0 -0.125 9.6875meg)
+vspi vspi vcmsrc sin(0 0.125 9.6875meg)
+vsni vsni vcmsrc sin(0 -0.125 9.6875meg)
 
 * keep only what the measurement reads
-.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p1)
 
 .control
 * settle 2 us, then 32 samples
@@ -24,10 +24,10 @@ let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
 let vout = samplep - samplen
 let vin = v(vsp) - v(vsn)
 let pa = v(pa)
-let p2 = v(p2)
+let p1 = v(p1)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout vin pa p2
+wrdata wave.txt vout vin pa p1
 .endc
 .end

@@ -4,13 +4,13 @@ gleam-biquad -3 dB frequency from one multitone record
 
 * 50 kHz reference and tones at 450, 500 and 550 kHz, 0.12 V a tone differential
 * Bins 1, 9, 10 and 11 of a 200-sample record; the phases spread the crest.
-bsp vsp vcm v = 0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
+bsp vsp vcmsrc v = 0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
 + + sin(6.2831853*500k*time + 2.3) + sin(6.2831853*550k*time + 4.0))
-bsn vsn vcm v = -0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
+bsn vsn vcmsrc v = -0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
 + + sin(6.2831853*500k*time + 2.3) + sin(6.2831853*550k*time + 4.0))
 
 * keep only what the measurement reads
-.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p2)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(vsp) v(vsn) v(pa) v(p1)
 
 .control
 * settle 3 us, then 200 samples: from 2.7 us on, the gains of the record move by under 0.002 dB
@@ -23,10 +23,10 @@ let samplen = v(adcn) - v(adcbn) - rn * (v(adcbn) - v(vcm))
 let vout = samplep - samplen
 let vin = v(vsp) - v(vsn)
 let pa = v(pa)
-let p2 = v(p2)
+let p1 = v(p1)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout vin pa p2
+wrdata wave.txt vout vin pa p1
 .endc
 .end

@@ -8,11 +8,11 @@ vclkn clkn 0 pulse(0 1 10n 200p 200p 49.8n 100n)
 bclk clksrc 0 v = v(vdd)*v(clkn)
 
 * 0.2 V differential at the input from the start
-vsp vsp vcm 0.1
-vsn vsn vcm -0.1
+vsp vsp vcmsrc 0.1
+vsn vsn vcmsrc -0.1
 
 * keep only what the measurement reads
-.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(pa) v(p2)
+.save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(pa) v(p1)
 
 .control
 tran 2n 6u 0 2n
@@ -25,10 +25,10 @@ let vout = samplep - samplen
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm)
 let cm2 = (samplep + samplen)/2
 let pa = v(pa)
-let p2 = v(p2)
+let p1 = v(p1)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt vout cm1 cm2 pa p2
+wrdata wave.txt vout cm1 cm2 pa p1
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-HOLD_LIMIT = 0.5
+HOLD_LIMIT = 0.1
 EDGE_TOLERANCE = 0.01
 SETTLING_MARGIN = 10
 LAST_HARMONIC = 10
@@ -30,7 +30,7 @@ def _is_number(text):
     return True
 
 
-def read_wave(path, names=("time", "vout", "vin", "pa", "p2")):
+def read_wave(path, names=("time", "vout", "vin", "pa", "p1")):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -141,33 +141,36 @@ def check_edges(edges, fs, name="pa"):
                            "(a missing or extra clock edge)")
 
 
-def hold_instants(time, sample, reset, fs, steady_from=None):
-    """Instants halfway between each fall of the ADC's sampling phase and the next rise of its
-    reset phase, where the ADC capacitor holds its sample."""
+def hold_instants(time, sample, close, fs, steady_from=None):
+    """Instants between each fall of the ADC's sampling phase pa and the next fall of p1."""
     falls = falling_edges(time, sample, "pa")
     steady = falls if steady_from is None else falls[falls >= steady_from]
     check_edges(steady, fs, "pa")
-    rises = rising_edges(time, reset, "p2")
-    following = np.searchsorted(rises, falls, side="right")
+    closes = falling_edges(time, close, "p1")
+    following = np.searchsorted(closes, falls, side="right")
     instants = []
     for fall, index in zip(falls, following):
-        if index == len(rises):
+        if index == len(closes):
             continue
-        gap = rises[index] - fall
+        gap = closes[index] - fall
         if not 0 < gap < HOLD_LIMIT / fs:
             if steady_from is not None and fall < steady_from:
                 continue
-            raise MeasureError(f"p2 rises {gap * 1e9:.3f} ns after pa falls at {fall * 1e6:.6f} us, "
+            raise MeasureError(f"p1 falls {gap * 1e9:.3f} ns after pa falls at {fall * 1e6:.6f} us, "
                                f"outside the hold window of 0 to {HOLD_LIMIT / fs * 1e9:.1f} ns")
+
+        # Read midway, clear of both edges. Once pa has fallen the bottom plate floats and holds
+        # the sample. When p1 falls the top plate floats too, and the top gate's channel charge
+        # and junctions then move both plates by more than the bottom-plate correction covers.
         instants.append(fall + 0.5 * gap)
     if not instants:
-        raise MeasureError("p2 never rises after pa falls, so no sample is held")
+        raise MeasureError("p1 never falls after pa falls, so no sample is held")
     return np.array(instants)
 
 
 def sample_held(wave, fs, names=("vout", "vin"), steady_from=None):
     time = wave["time"]
-    instants = hold_instants(time, wave["pa"], wave["p2"], fs, steady_from)
+    instants = hold_instants(time, wave["pa"], wave["p1"], fs, steady_from)
     samples = {name: np.interp(instants, time, wave[name]) for name in names}
     return instants, samples
 
@@ -323,11 +326,11 @@ def settle_time(instants, vout, common_modes, output_band=3e-3, common_band=25e-
 # Run a mode from the command line
 
 def load_record(path, fs, count, names):
-    wave = read_wave(path, ("time", "pa", "p2") + tuple(names))
+    wave = read_wave(path, ("time", "pa", "p1") + tuple(names))
     print(f"fft: read {len(wave['time'])} time points from {path}")
     try:
         instants, samples = sample_held(wave, fs, names)
-        print(f"fft: {len(instants)} samples held between the fall of pa and the rise of p2, "
+        print(f"fft: {len(instants)} samples held between the falls of pa and p1, "
               f"keeping the last {count}")
         return {name: last_record(values, count) for name, values in samples.items()}
     except MeasureError as error:
@@ -377,12 +380,12 @@ def run_atten(options, path):
 
 def run_settle(options, path):
     names = ("vout", "cm1", "cm2")
-    wave = read_wave(path, ("time", "pa", "p2") + names)
+    wave = read_wave(path, ("time", "pa", "p1") + names)
     print(f"fft: read {len(wave['time'])} time points from {path}")
     try:
         # Clock edges under the supply ramp may be irregular; hold the rest to the period
         instants, samples = sample_held(wave, options.fs, names, options.steady_from)
-        print(f"fft: {len(instants)} samples held between the fall of pa and the rise of p2")
+        print(f"fft: {len(instants)} samples held between the falls of pa and p1")
         settled = settle_time(instants, samples["vout"], (samples["cm1"], samples["cm2"]))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None

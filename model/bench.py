@@ -215,7 +215,7 @@ def main(argv=None):
         ota = simulate("benches/ota.sp", folder / "ota", header, netlist)
         tg = simulate("benches/tg.sp", folder / "tg", header, netlist)
         simulate("benches/model_step.sp", folder / "step", header, netlist)
-        wave = fft.read_wave(folder / "step" / "wave.txt")
+        wave = fft.read_wave(folder / "step" / "wave.txt", ("time", "vout", "vin", "pa", "p1"))
         _, samples = fft.sample_held(wave, FS)
         params = parameters(units, ota, tg)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")

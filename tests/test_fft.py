@@ -23,8 +23,11 @@ VDD = 1.8
 HALF_POWER = 10 * math.log10(2)
 
 # Time points of one period in ns, uneven as a simulator leaves them
-OFFSETS_NS = [0.0, 0.4, 1.0, 2.0, 17.0, 46.2, 47.0, 47.2, 47.9, 48.0, 49.0, 50.6, 52.0, 52.3,
-              53.0, 75.0, 97.0, 97.6, 98.0, 99.0]
+OFFSETS_NS = [0.0, 0.4, 1.0, 2.0, 17.0, 46.2, 47.0, 47.2, 47.9, 48.0, 48.5, 49.0, 49.5, 50.6,
+              52.0, 52.3, 53.0, 75.0, 97.0, 97.6, 98.0, 99.0]
+
+# pa falls at 47.5 ns and p1 at 49.0 ns, so each sample is read at 48.25 ns
+HOLD_NS = 48.25
 
 
 def db(ratio):
@@ -32,15 +35,17 @@ def db(ratio):
 
 
 def clock_wave(periods, fs=FS, high=VDD):
-    # Build a pa that rises over 0 to 1 ns and falls over 47 to 48 ns of each period, and a p2
-    # that rises over 52 to 53 ns and falls over 97 to 98 ns
+    # Build a pa that rises over 0 to 1 ns and falls over 47 to 48 ns of each period, a p1 that
+    # rises with it and falls over 48.5 to 49.5 ns, and a p2 that rises over 52 to 53 ns and falls
+    # over 97 to 98 ns
     period = 1 / fs
     offsets = np.array(OFFSETS_NS) * 1e-9 * (period / PERIOD)
     time = (np.arange(periods)[:, None] * period + offsets[None, :]).ravel()
     phase = (time % period) / period * 100e-9
     pa = np.interp(phase, [0, 1e-9, 47e-9, 48e-9, 100e-9], [0, high, high, 0, 0])
+    p1 = np.interp(phase, [0, 1e-9, 48.5e-9, 49.5e-9, 100e-9], [0, high, high, 0, 0])
     p2 = np.interp(phase, [0, 52e-9, 53e-9, 97e-9, 98e-9, 100e-9], [0, 0, high, high, 0, 0])
-    return {"time": time, "pa": pa, "p2": p2}
+    return {"time": time, "pa": pa, "p1": p1, "p2": p2}
 
 
 def write_wave(path, columns):
@@ -63,10 +68,13 @@ def test_edges_interpolated_at_half_the_high_level():
     for high in (1.71, 1.8, 1.89):
         wave = clock_wave(12, high=high)
         falls = fft.falling_edges(wave["time"], wave["pa"])
+        closes = fft.falling_edges(wave["time"], wave["p1"], "p1")
         rises = fft.rising_edges(wave["time"], wave["p2"])
-        print(f"high level {high} V: {len(falls)} falls of pa, {len(rises)} rises of p2")
-        assert len(falls) == 12 and len(rises) == 12
+        print(f"high level {high} V: {len(falls)} falls of pa, {len(closes)} of p1, "
+              f"{len(rises)} rises of p2")
+        assert len(falls) == 12 and len(closes) == 12 and len(rises) == 12
         assert np.max(np.abs(falls - (np.arange(12) * PERIOD + 47.5e-9))) < 1e-15
+        assert np.max(np.abs(closes - (np.arange(12) * PERIOD + 49.0e-9))) < 1e-15
         assert np.max(np.abs(rises - (np.arange(12) * PERIOD + 52.5e-9))) < 1e-15
 
 
@@ -78,18 +86,18 @@ def test_overshoot_does_not_move_the_threshold():
     assert np.max(np.abs(edges - (np.arange(12) * PERIOD + 47.5e-9))) < 1e-15
 
 
-def test_samples_taken_halfway_between_pa_falling_and_p2_rising():
+def test_samples_taken_halfway_between_the_falls_of_pa_and_p1():
     wave = clock_wave(30)
     wave["vout"] = wave["time"] * 1e6
     wave["vin"] = -2 * wave["time"] * 1e6
     instants, samples = fft.sample_held(wave, FS)
-    expected = np.arange(30) * PERIOD + 50e-9
+    expected = np.arange(30) * PERIOD + HOLD_NS * 1e-9
     assert np.max(np.abs(instants - expected)) < 1e-15
     assert np.max(np.abs(samples["vout"] - expected * 1e6)) < 1e-9
     assert np.max(np.abs(samples["vin"] + 2 * expected * 1e6)) < 1e-9
 
 
-def test_held_value_read_after_pa_falls_and_before_the_reset():
+def test_held_value_read_after_pa_falls_and_before_p1_falls():
     wave = clock_wave(30)
     phase = wave["time"] % PERIOD
     held = (phase >= 48e-9 - 1e-15) & (phase <= 52e-9 + 1e-15)
@@ -99,23 +107,35 @@ def test_held_value_read_after_pa_falls_and_before_the_reset():
     assert np.all(samples["vout"] == 0.25)
 
 
-def test_reset_half_a_period_late_fails():
-    wave = clock_wave(30)
-    wave["p2"] = np.interp((wave["time"] - 48e-9) % PERIOD, wave["time"] % PERIOD, wave["p2"],
+def shift_p1(wave, delay):
+    # Move p1's edges later by delay
+    wave["p1"] = np.interp((wave["time"] - delay) % PERIOD, wave["time"] % PERIOD, wave["p1"],
                            period=PERIOD)
-    print(f"p2 now rises {fft.rising_edges(wave['time'], wave['p2'])[0] * 1e9:.1f} ns in")
+    print(f"p1 now falls {fft.falling_edges(wave['time'], wave['p1'], 'p1')[0] * 1e9:.2f} ns in")
+
+
+def test_p1_falling_late_fails():
+    wave = clock_wave(30)
+    shift_p1(wave, 26e-9)
     with pytest.raises(fft.MeasureError, match="outside the hold window"):
         fft.sample_held(wave, FS, ("p2",))
 
 
-def test_fall_without_a_following_reset_is_dropped():
+def test_p1_falling_before_pa_fails():
+    wave = clock_wave(30)
+    shift_p1(wave, -2.0e-9)
+    with pytest.raises(fft.MeasureError, match="p1 falls 99.500 ns after pa"):
+        fft.sample_held(wave, FS, ("p2",))
+
+
+def test_fall_without_a_following_p1_fall_is_dropped():
     wave = clock_wave(12)
-    early = wave["time"] <= 11 * PERIOD + 50.6e-9
+    early = wave["time"] <= 11 * PERIOD + 48.0e-9
     wave = {name: values[early] for name, values in wave.items()}
     wave["vout"] = wave["time"] * 1e6
     instants, samples = fft.sample_held(wave, FS, ("vout",))
     assert len(instants) == 11
-    assert abs(instants[-1] - (10 * PERIOD + 50e-9)) < 1e-15
+    assert abs(instants[-1] - (10 * PERIOD + HOLD_NS * 1e-9)) < 1e-15
     assert abs(samples["vout"][-1] - instants[-1] * 1e6) < 1e-9
 
 
@@ -332,14 +352,14 @@ def good_columns(periods=40):
     wave["vout"] = np.sin(wave["time"] * 1e6)
     wave["vin"] = np.cos(wave["time"] * 1e6)
     return {"time": wave["time"], "vout": wave["vout"], "vin": wave["vin"], "pa": wave["pa"],
-            "p2": wave["p2"]}
+            "p1": wave["p1"]}
 
 
 def test_good_file_reads_back(tmp_path):
     columns = good_columns()
     path = write_wave(tmp_path / "wave.txt", {"v(outp)": columns["vout"] / 2, **columns})
     wave = fft.read_wave(path)
-    assert set(wave) == {"time", "vout", "vin", "pa", "p2"}
+    assert set(wave) == {"time", "vout", "vin", "pa", "p1"}
     assert np.allclose(wave["vin"], columns["vin"], rtol=1e-8, atol=1e-12)
 
 
@@ -360,8 +380,8 @@ def test_missing_file(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty file"),
     ("\n  \n", "empty file"),
-    (" time vout vin pa p2\n", "too few"),
-    (" time vout vin pa p2\n 0 0 0 0 0\n", "too few"),
+    (" time vout vin pa p1\n", "too few"),
+    (" time vout vin pa p1\n 0 0 0 0 0\n", "too few"),
     (" 0.0 0.0 0.0 0.0 0.0\n 1e-9 0 0 0 0\n 2e-9 0 0 0 0\n", "wr_vecnames"),
 ])
 def test_empty_or_headerless_file(tmp_path, text, message):
@@ -503,23 +523,42 @@ def test_settle_command_line(tmp_path):
     wave = clock_wave(80)
     time = wave["time"]
     wave["pa"][time < 1e-6] = 0.0
-    wave["p2"][time < 1e-6] = 0.0
+    wave["p1"][time < 1e-6] = 0.0
     vout = np.where(time < 3.05e-6, 0.0, 0.2)
     cm1 = np.where(time < 2.0e-6, -0.3, 0.001)
     columns = {"time": time, "vout": vout, "cm1": cm1, "cm2": np.zeros_like(time),
-               "pa": wave["pa"], "p2": wave["p2"]}
+               "pa": wave["pa"], "p1": wave["p1"]}
     path = write_wave(tmp_path / "wave.txt", columns)
     result = run_cli("settle", "--file", str(path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    # samples lie at 50 ns of each period, so the first inside is at 3.15 us
-    assert found["settle_us"] == pytest.approx(3.15, abs=1e-6)
+    # samples lie at 48.25 ns of each period, so the first inside is at 3.14825 us
+    assert found["settle_us"] == pytest.approx(3.14825, abs=1e-6)
     assert found["vout_final_mv"] == pytest.approx(200.0, abs=1e-6)
 
 
 # Command line
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
+
+
+def case(name, folder):
+    """A stored case with its p2 column turned into p1.
+
+    The stored cases hold each sample from 48 to 52 ns, between the fall of pa at 47.5 ns and the
+    rise of p2 at 52.5 ns. The complement of that p2 falls at 52.5 ns, so it stands in for p1."""
+    lines = (CASES / name).read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("p2")
+    header[column] = "p1"
+    rows = []
+    for line in lines[1:]:
+        fields = [float(field) for field in line.split()]
+        fields[column] = VDD - fields[column]
+        rows.append(fields)
+    path = folder / name
+    write_wave(path, {name: [row[index] for row in rows] for index, name in enumerate(header)})
+    return path
 
 
 def run_cli(*arguments, env=None):
@@ -563,9 +602,9 @@ CLI_CASES = [
 ]
 
 
-@pytest.mark.parametrize("mode, case, expected", CLI_CASES)
-def test_command_line(mode, case, expected):
-    result = run_cli(*mode.split(), "--file", str(CASES / case))
+@pytest.mark.parametrize("mode, name, expected", CLI_CASES)
+def test_command_line(tmp_path, mode, name, expected):
+    result = run_cli(*mode.split(), "--file", str(case(name, tmp_path)))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert set(found) == set(expected)
@@ -574,7 +613,7 @@ def test_command_line(mode, case, expected):
 
 
 def test_command_line_reads_signoff_dir(tmp_path):
-    (tmp_path / "wave.txt").write_text((CASES / "atten.txt").read_text())
+    (tmp_path / "wave.txt").write_text(case("atten.txt", tmp_path).read_text())
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = run_cli("atten", env=env)
     assert result.returncode == 0, result.stderr
@@ -597,29 +636,29 @@ def test_command_line_missing_file(tmp_path):
     assert not figures(result.stdout)
 
 
-def test_command_line_wrong_sample_rate():
-    result = run_cli("atten", "--file", str(CASES / "atten.txt"), "--fs", "20e6")
+def test_command_line_wrong_sample_rate(tmp_path):
+    result = run_cli("atten", "--file", str(case("atten.txt", tmp_path)), "--fs", "20e6")
     assert result.returncode != 0
     assert "missing or extra" in result.stderr
     assert not figures(result.stdout)
 
 
-def test_command_line_reference_among_the_corner_bins():
-    result = run_cli("f3db", "--file", str(CASES / "f3db.txt"), "--bins", "1", "10")
+def test_command_line_reference_among_the_corner_bins(tmp_path):
+    result = run_cli("f3db", "--file", str(case("f3db.txt", tmp_path)), "--bins", "1", "10")
     assert result.returncode != 0
     assert "must all differ" in result.stderr and "f3db.txt" in result.stderr
     assert not figures(result.stdout)
 
 
-def test_command_line_options():
-    result = run_cli("f3db", "--file", str(CASES / "f3db.txt"), "--bins", "11", "9")
+def test_command_line_options(tmp_path):
+    result = run_cli("f3db", "--file", str(case("f3db.txt", tmp_path)), "--bins", "11", "9")
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert set(found) == {"f3db_khz", "gain_ref_db", "spur_dbc", "gain_bin9_db", "gain_bin11_db"}
     assert abs(found["f3db_khz"] - (450 + (F3DB_TARGET + 2.0) / (-2.5) * 100)) < 1e-3
 
 
-def test_image_on_the_attenuation_bin_fails():
-    result = run_cli("atten", "--file", str(CASES / "atten.txt"), "--image-bin", "8")
+def test_image_on_the_attenuation_bin_fails(tmp_path):
+    result = run_cli("atten", "--file", str(case("atten.txt", tmp_path)), "--image-bin", "8")
     assert result.returncode == 1
     assert "must differ" in result.stderr

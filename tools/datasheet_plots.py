@@ -82,7 +82,7 @@ def main():
     # start-up from the supply ramp
     fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for corner in CORNERS:
-        wave = fft.read_wave(spec / "startup" / corner / "wave.txt", names=("time", "vout", "pa", "p2"))
+        wave = fft.read_wave(spec / "startup" / corner / "wave.txt", names=("time", "vout", "pa", "p1"))
         instants, samples = fft.sample_held(wave, FS, names=("vout",), steady_from=2e-6)
         ax.plot(instants * 1e6, samples["vout"] * 1e3, ".-", ms=3, lw=0.8, label=corner)
     ax.set_xlabel("time from the start of the supply ramp (us)")

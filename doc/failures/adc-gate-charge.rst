@@ -17,3 +17,35 @@ plate) moves with the plates and takes a share of the charge. The benches now re
 between the plates, referred to the capacitor: V(top) - V(bottom) - (C_par / C) (V(bottom) - vcm).
 With integrator 1 extracted this gave f3db 498.04 kHz and gain_50k +0.023 dB at ff_hot, and THD
 -70.5 dBc with 1.0018 Vpp at tt (signoff sim of the f3db and thd benches, this issue's work).
+
+Reading after both plates float
+-------------------------------
+
+The review of the second landing (F9) found the sample still moved by the top-plate gate. The
+benches read it midway between the fall of pa and the rise of p2, and by then p1 has fallen as
+well. With both plates floating, the top gate's channel charge and the junctions of the gates on
+the top node move both plates, and the correction above counts only the 50 fF bottom-plate
+estimate. Read again from the same waveforms, THD at tt went from -71.17 to -74.65 dBc and
+gain_50k from +0.0003 to -0.016 dB (figures from the review).
+
+Fix: every sampled figure is read midway between the fall of pa and the fall of p1. There the
+bottom plate already floats and holds the sample, and the top plate still follows the output
+through its gate. The midpoint leaves equal room to the end of the pa edge and the start of the p1
+edge, and p1 falls 1.43 ns after pa at tt in the filter benches.
+
+A known-answer test drives the benches' ADC network from an ideal 1 Vpp differential output, with
+the transistor clock generator loaded by the integrators' gates and the filter's clock wiring, and
+reads 85 samples of a 117.647 kHz tone at tt with the measurement's own functions. It must read 0 dB
+within 0.002 dB and THD below -85 dBc. On the clock generator of 0156aad it gave:
+
+=====================================  ==========  =========
+reading instant                        gain (dB)   THD (dBc)
+=====================================  ==========  =========
+midway from pa falling to p1 falling   +0.00094    -89.78
+midway from pa falling to p2 rising    +0.01682    -77.36
+=====================================  ==========  =========
+
+With the new reading, and with the input sources referenced to the vcm source in place of the
+filter's vcm pin (F14), signoff sim at tt gave f3db 498.722 kHz, gain_50k -0.0158 dB, THD
+-74.54 dBc with 0.9987 Vpp, atten_2m5 34.085 dB and power 2.8597 mW, against 498.73 kHz,
++0.0003 dB, -71.17 dBc, 34.075 dB and 2.8598 mW in the CI run of 805626e.
