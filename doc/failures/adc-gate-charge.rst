@@ -31,21 +31,38 @@ gain_50k from +0.0003 to -0.016 dB (figures from the review).
 Fix: every sampled figure is read midway between the fall of pa and the fall of p1. There the
 bottom plate already floats and holds the sample, and the top plate still follows the output
 through its gate. The midpoint leaves equal room to the end of the pa edge and the start of the p1
-edge, and p1 falls 1.43 ns after pa at tt in the filter benches.
+edge, and p1 falls 1.43 ns after pa in the thd bench at tt.
 
 A known-answer test drives the benches' ADC network from an ideal 1 Vpp differential output, with
 the transistor clock generator loaded by the integrators' gates and the filter's clock wiring, and
 reads 85 samples of a 117.647 kHz tone at tt with the measurement's own functions. It must read 0 dB
 within 0.002 dB and THD below -85 dBc. On the clock generator of 0156aad it gave:
 
-=====================================  ==========  =========
-reading instant                        gain (dB)   THD (dBc)
-=====================================  ==========  =========
-midway from pa falling to p1 falling   +0.00094    -89.78
-midway from pa falling to p2 rising    +0.01682    -77.36
-=====================================  ==========  =========
+=====================================  ======  =========  =========
+reading instant                        reltol  gain (dB)  THD (dBc)
+=====================================  ======  =========  =========
+midway from pa falling to p1 falling   3e-4    +0.00094   -89.78
+midway from pa falling to p2 rising    3e-4    +0.01682   -77.36
+midway from pa falling to p1 falling   1e-4    +0.00165   -88.56
+midway from pa falling to p2 rising    1e-4    +0.01754   -77.07
+=====================================  ======  =========  =========
+
+The test runs at the benches' reltol of 3e-4. The reading is flat within 0.0003 dB from 0.3 ns
+after the fall of pa to 0.3 ns before the fall of p1, so the instant within the window does not
+matter. The two tolerances differ by 0.0007 dB, a third of the bar, so a result near the bar must
+be checked at 1e-4 as well.
+
+The RC clock generator of commit 67131b9 was run through the same test as a scratch check. It read
+-0.00211 dB and -88.21 dBc at 3e-4, and -0.00185 dB and -88.90 dBc at 1e-4, with the reading again
+flat across the window. At 3e-4 that misses the 0.002 dB bar. The error is set when pa falls, not
+by the instant of the reading. In these two runs pab rose 13 ps before pa fell with the old clock
+generator (+0.0009 dB) and 40 ps after it with the RC one (-0.0021 dB), so the order in which the
+bottom-plate gate's two devices turn off is the first thing to look at.
 
 With the new reading, and with the input sources referenced to the vcm source in place of the
 filter's vcm pin (F14), signoff sim at tt gave f3db 498.722 kHz, gain_50k -0.0158 dB, THD
 -74.54 dBc with 0.9987 Vpp, atten_2m5 34.085 dB and power 2.8597 mW, against 498.73 kHz,
-+0.0003 dB, -71.17 dBc, 34.075 dB and 2.8598 mW in the CI run of 805626e.
++0.0003 dB, -71.17 dBc, 34.075 dB and 2.8598 mW in the CI run of 805626e. A scratch copy of
+that thd run with the sources on the vcm pin read -74.69 dBc with h2 at -122.0 dBc, against h2 at
+-110.7 dBc with the sources on the vcm source, so the second harmonic rises by 11 dB once the
+input common mode no longer follows the pin.
