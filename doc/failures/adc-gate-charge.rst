@@ -56,8 +56,12 @@ The RC clock generator of commit 67131b9 was run through the same test as a scra
 -0.00211 dB and -88.21 dBc at 3e-4, and -0.00185 dB and -88.90 dBc at 1e-4, with the reading again
 flat across the window. At 3e-4 that misses the 0.002 dB bar. The error is set when pa falls, not
 by the instant of the reading. In these two runs pab rose 13 ps before pa fell with the old clock
-generator (+0.0009 dB) and 40 ps after it with the RC one (-0.0021 dB), so the order in which the
-bottom-plate gate's two devices turn off is the first thing to look at.
+generator (+0.0009 dB) and 40 ps after it with the RC one (-0.0021 dB). A scratch copy of the test
+with ideal 50 ps phases in place of the clock generator read +0.00001 dB and -91.40 dBc with pab
+crossing exactly as pa falls, +0.00057 dB with pab 13 ps early and -0.00115 dB with it 40 ps late.
+The skew between pa and pab, which decides which of the bottom-plate gate's two devices turns
+off last, therefore sets more than half of the reading's gain error, about -0.03 mdB for each
+picosecond that pab lags.
 
 With the new reading, and with the input sources referenced to the vcm source in place of the
 filter's vcm pin (F14), signoff sim at tt gave f3db 498.722 kHz, gain_50k -0.0158 dB, THD
