@@ -121,15 +121,14 @@ def test_ideal_output_reads_0db_and_no_distortion(tmp_path):
     instants, samples = fft.sample_held(wave, FS)
     vout = fft.last_record(samples["vout"], SAMPLES)
     vin = fft.last_record(samples["vin"], SAMPLES)
-    lead = fft.falling_edges(wave["time"], wave["p1"], "p1")[-1] - fft.falling_edges(
-        wave["time"], wave["pa"])[-1]
+    time = wave["time"]
+    falls = fft.falling_edges(time, wave["pa"])
+    lead = 2 * (instants[-1] - falls[falls < instants[-1]][-1])
     gain, thd = reading(vout, vin)
     print(f"{len(instants)} samples held, p1 falls {lead * 1e9:.3f} ns after pa; "
           f"{TONE_HZ / 1e3:.4f} kHz at 1 Vpp reads {gain:+.5f} dB and {thd:.2f} dBc")
 
     # Show the reading midway from the fall of pa to the rise of p2 for comparison
-    time = wave["time"]
-    falls = fft.falling_edges(time, wave["pa"])
     rises = fft.rising_edges(time, wave["p2"])
     late = np.array([fall + 0.5 * (rises[rises > fall][0] - fall) for fall in falls
                      if np.any(rises > fall)])
