@@ -25,8 +25,8 @@ xclk clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen
 xbias ibias vbn vbp vbcn vbcp vcmref vdd vss bias
 
 * input through 100 ohm a side; the step falls in phi2, at 1.48 us, between two reads
-vsp vsp vcm pwl(0 0 1.48u 0 1.481u 0.1)
-vsn vsn vcm pwl(0 0 1.48u 0 1.481u -0.1)
+vsp vsp vcmsrc pwl(0 0 1.48u 0 1.481u 0.1)
+vsn vsn vcmsrc pwl(0 0 1.48u 0 1.481u -0.1)
 rsp vsp vinp 100
 rsn vsn vinn 100
 

@@ -100,17 +100,24 @@ xp2dbn p2db late2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=
 xp2dbp p2db late2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
 
 * gate early phi1 with the clock for the ADC phase
-* pa rises with p1 from early1b and falls one stage after ckb, a gap delay ahead of p1. The ADC's
-* two nmos gates and a pin come to about 40 fF, and the stacked pmos at 6 um each gives a 0.3 ns
-* rise at ss_cold, as p1 has.
-xpana pa ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpanb pa early1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pa rises with p1 from early1b and falls three stages after ckb, a gap delay ahead of p1
+xpana panor ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpanb panor early1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpapa pastack ckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpapb pa early1b pastack vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpapb panor early1b pastack vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* drive pab from pa
+* drive pa in two stages and pab in one
+* The ADC's bottom-plate sample is set by how its two gates turn off, so the pair is sized on the
+* known-answer test of the ADC reading rather than for equal crossings. A pab driven from pa, one
+* stage late, read -0.0021 dB, and a pab as fast as pa read up to +0.01 dB and -77 dBc. The weak
+* pab driver lets the pmos gate turn off last, reading +0.0015 dB and -89 dBc at tt.
+xpadn pad panor vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpadp pad panor vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
+* the ADC's two nmos gates and a pin come to about 40 fF
+xpan pa pad vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpap pa pad vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 * the ADC's two pmos gates and a pin come to about 80 fF
-xpabn pab pa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpabp pab pa vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xpabn pab panor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpabp pab panor vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 .ends

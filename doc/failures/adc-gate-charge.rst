@@ -31,7 +31,7 @@ gain_50k from +0.0003 to -0.016 dB (figures from the review).
 Fix: every sampled figure is read midway between the fall of pa and the fall of p1. There the
 bottom plate already floats and holds the sample, and the top plate still follows the output
 through its gate. The midpoint leaves equal room to the end of the pa edge and the start of the p1
-edge, and p1 falls 1.43 ns after pa in the thd bench at tt.
+edge, and p1 falls 1.40 to 2.34 ns after pa over the corners (row clk_adc_lead).
 
 A known-answer test drives the benches' ADC network from an ideal 1 Vpp differential output, with
 the transistor clock generator loaded by the integrators' gates and the filter's clock wiring, and
@@ -62,6 +62,13 @@ crossing exactly as pa falls, +0.00057 dB with pab 13 ps early and -0.00115 dB w
 The skew between pa and pab, which decides which of the bottom-plate gate's two devices turns
 off last, therefore sets more than half of the reading's gain error, about -0.03 mdB for each
 picosecond that pab lags.
+
+Fix in the clock generator: pa is driven in two stages from its NOR gate and pab in one, through a
+weak driver (1 um and 2.2 um), so that the pmos of the bottom-plate gate turns off last. Scratch
+runs of the test on that clock generator read +0.00152 dB and -89.05 dBc at 3e-4, and +0.00149 dB
+and -89.02 dBc at 1e-4. A pab driver as fast as pa's read +0.0022 to +0.011 dB and down to
+-75.8 dBc, and a pab driven from pa read -0.0018 to -0.0021 dB whatever its size. The gain error
+still sits at three quarters of the bar, so any change to these drivers must pass this test.
 
 With the new reading, and with the input sources referenced to the vcm source in place of the
 filter's vcm pin (F14), signoff sim at tt gave f3db 498.722 kHz, gain_50k -0.0158 dB, THD

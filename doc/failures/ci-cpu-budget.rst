@@ -64,7 +64,7 @@ Attempts
    against -111.4 dBc, so THD keeps its 4 us. The offset samples keep their 2 us (above). The
    model bench's step record starts its steps after 0.4 us (2.71 us in all).
 
-4. A clock generator with RC delays and 44 MOSFETs in place of 102 (failure note "Clock generator
+4. A clock generator with RC delays and 44, then 48, MOSFETs in place of 102 (failure note "Clock generator
    cost in the filter records"). It was timed on the sign-off's own f3db deck at tt, the run.sp and
    cells.spice that ``signoff sim signoff/gleam_biquad.toml f3db --corner tt`` writes, cut to
    1.5 us with ``rusage all`` after the transient. The variants ran side by side, each one ngspice
@@ -111,6 +111,39 @@ Attempts
    although it has a third fewer accepted points, because its own edges arrive unannounced and
    reject about 800 more steps than the pulses' breakpoints do. Taken. The target, (a) within 1.5
    times (b), is met at the median only, with no margin, and not against (b2).
+
+   The pa and pab drivers were then resized for the ADC reading (48 MOSFETs), and the probe was
+   built again from the f3db deck of that commit, with the new reading and the input sources on
+   the vcm source. (a), (b) and the old generator (o) ran side by side in five rounds, one thread
+   each, with nothing else on the machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - variant
+        - ngspice time in five rounds
+        - accepted time points
+        - rejected time points
+        - iterations
+      * - (a)
+        - 13.56, 12.85, 11.77, 10.77, 12.81 s
+        - 3,668
+        - 1,296
+        - 19,508
+      * - (b)
+        - 8.19, 9.74, 8.54, 7.50, 8.23 s
+        - 5,323
+        - 365
+        - 17,333
+      * - (o)
+        - 17.58, 18.05, 19.54, 16.95, 19.25 s
+        - 4,407
+        - 1,521
+        - 24,843
+
+   (a) took 1.32 to 1.66 times (b) round by round, 1.44 at the median and 1.46 over the five
+   rounds together (61.8 s against 42.2 s). Two of the five rounds were above 1.5. The old
+   generator took 2.16 times (b) over the five rounds.
 
 Result
 ------

@@ -18,7 +18,11 @@ phases in the filter records, and two more cuts were needed.
 Fix: the clock inverters drive the gap resistors themselves (ckb for phi1, ck for phi2), and the
 latch is one pmos on each gap capacitor that holds it high while the opposite delayed phase is up
 (gated by p2db for phi1 and by p1db for phi2). That removes both NOR gates and their inverters, 44
-MOSFETs in all, and the probe came to 1.38 to 1.53 times the ideal phases.
+MOSFETs in all, and the probe came to 1.38 to 1.53 times the ideal phases. The known-answer test
+of the ADC reading then failed by 0.0001 dB, because pab, taken from pa, turned off the ADC's
+bottom-plate gate in the wrong order (failure note "ADC sample moved by its own gate"). pa is now
+driven in two stages and pab in one from the NOR gate, 48 MOSFETs, and the final probe came to
+1.32 to 1.66 times, 1.46 over the five rounds together.
 
 Smaller capacitors cut the generator's own iterations further (11 % for half the capacitance, in a
 deck of the generator alone on lumped loads), but the gaps set the floor. The capacitors are
