@@ -27,22 +27,26 @@ xgap1c gap1c vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * hold gap1c while p2d is high
 * 2 um holds the node within 0.1 V of vdd at tt against the 60 uA through the resistor
 xhold1 gap1c p2db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sized for the 55 fF of the p1b driver and the p1 predriver
+* sized for the 60 fF of the p1b driver and the p1 predriver
 xgap1sn early1 gap1c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgap1sp early1 gap1c vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.58 ps=9.58
 
 * drive p1 in two stages
+* Every phase must fall before its complement rises, so that the pmos of each gate turns off after
+* its nmos. The phase's pull-down path is strong and the complement's pull-up weak, so the complement
+* rises 0.1 to 0.23 ns after the phase falls at every corner. The other order cost 11 dB of THD at
+* ff_hot (failure note "Complements rising before their phases fall").
 * the predriver also drives the lag resistor and the ADC gate
 xp1an early1b early1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xp1ap early1b early1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 32 nmos switch gates and wiring come to about 160 fF, 4 um sinks about 1.3 mA at ss_hot
-xp1n p1 early1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1ap early1b early1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 32 nmos switch gates and wiring come to about 160 fF
+xp1n p1 early1b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp1p p1 early1b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * drive p1b in one stage
-* 32 pmos switch gates and wiring come to about 290 fF
+* 32 pmos switch gates and wiring come to about 290 fF, and the weak pull-up rises in 0.37 ns at ss_cold
 xp1bn p1b early1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1bp p1b early1 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xp1bp p1b early1 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * delay phi1 for the lag
 * 30 kohm into about 31 fF, 0.9 ns of RC at tt
@@ -54,15 +58,15 @@ xlag1sp late1 lag1c vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.9
 
 * drive p1d in two stages
 xp1dan late1b late1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xp1dap late1b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1dap late1b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * 20 nmos switch gates and wiring come to about 120 fF
-xp1dn p1d late1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp1dn p1d late1b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp1dp p1d late1b vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * drive p1db in one stage
 * 20 pmos switch gates and wiring come to about 200 fF
 xp1dbn p1db late1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp1dbp p1db late1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
+xp1dbp p1db late1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
 
 * delay phi2 for the gap
 xgap2r ck gap2c vss sky130_fd_pr__res_high_po w=0.35 l=29.2
@@ -75,13 +79,13 @@ xgap2sp early2 gap2c vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.
 * drive p2 in two stages
 * the predriver is smaller than phi1's, which also drives the ADC gate
 xp2an early2b early2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp2ap early2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp2n p2 early2b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2ap early2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.1 l=0.15 ad=2.639 as=2.639 pd=18.78 ps=18.78
+xp2n p2 early2b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp2p p2 early2b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * drive p2b in one stage
 xp2bn p2b early2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp2bp p2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xp2bp p2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * delay phi2 for the lag
 xlag2r early2b lag2c vss sky130_fd_pr__res_high_po w=0.35 l=29.2
@@ -91,13 +95,13 @@ xlag2sp late2 lag2c vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.9
 
 * drive p2d in two stages
 xp2dan late2b late2 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xp2dap late2b late2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2dn p2d late2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2dap late2b late2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xp2dn p2d late2b vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xp2dp p2d late2b vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * drive p2db in one stage
 xp2dbn p2db late2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xp2dbp p2db late2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.4 l=0.15 ad=4.466 as=4.466 pd=31.38 ps=31.38
+xp2dbp p2db late2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
 
 * gate early phi1 with the clock for the ADC phase
 * pa rises with p1 from early1b and falls three stages after ckb, a gap delay ahead of p1

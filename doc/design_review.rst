@@ -66,9 +66,10 @@ Findings
      - With the feedback of the clock generator taken from the early phases, p1d can still be high
        when p2 rises, so signal charge of k1 reaches C_A.
      - The non-overlap is counted from a delayed phase falling to the opposite early phase rising,
-       at least 1 ns, and the latch senses p1d and p2d.
+       at least 1 ns, and the latch senses the delayed phases (it holds each gap capacitor on
+       p2db or p1db, the complements of p2d and p1d).
      - The clkgen bench prints all four gaps (rows clk_gap12 to clk_gap21b); the planted fault
-       clkgen_early_feedback moves the feedback back and fails clk_gap12.
+       clkgen_early_feedback moves the feedback back and fails clk_gap12b.
    * - R8
      - minor
      - The power split was summed wrongly (3.2 mW, not 3.5 mW).
@@ -124,11 +125,11 @@ failing cases below are the review's; they were not run again here.
        capacitor holds after its gate opens on that edge, when integrator 2's summing-node gates
        open too. The held value is 1.0109 (tt), 1.0054 (ss_cold) and 1.0146 (ff_hot) times the
        value read, a gain of up to +0.13 dB, and THD -66.9 dBc at tt.
-     - The clock generator brings out pa, which falls 1.2 to 1.6 ns before p1. The ADC network
-       of the benches samples on its bottom plate, whose gate to vcm opens on pa; the top-plate
-       gate follows on p1, and p2 resets both plates. design/fft.py reads each sample midway
-       between the fall of pa and the next rise of p2, as the charge held between the plates
-       (see the failure note "ADC sample moved by its own gate"). The README names the ports.
+     - The clock generator brings out pa, which falls 1.4 to 2.3 ns before p1 over the corners.
+       The ADC network of the benches samples on its bottom plate, whose gate to vcm opens on
+       pa; the top-plate gate follows on p1, and p2 resets both plates. design/fft.py reads the
+       charge held between the plates (see the failure note "ADC sample moved by its own gate"),
+       since F9 between the fall of pa and the fall of p1. The README names the ports.
      - Every sampled row (f3db, gain_50k, thd, atten_2m5, offset, startup) at every corner on the
        extracted integrator 1; rows clk_adc_lead and clk_adc_gap on the clkgen bench.
    * - F2
@@ -188,3 +189,92 @@ failing cases below are the review's; they were not run again here.
        about 20 ns of the 46 ns phase.
      - None needed: the OTA's 23 % more current also shortens the slewing.
      - The filter rows at ss_hot and every other corner on the extracted integrator 1.
+
+Review of the second landing
+----------------------------
+
+A review of the landing at fc8bba6 read the cells, the benches, the extracted integrator 1, the
+model bench and the sign-off waveforms, and timed the f3db deck in variants. The figures of the
+failing cases are the review's, except where the fix names a run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F9
+     - serious
+     - Every sampled figure was read midway from the fall of pa to the rise of p2, after p1 has
+       fallen and opened the ADC's top-plate gate, so that gate's charge and the junctions on the
+       top node moved the sample. THD read 3.5 dB worse than before p1 falls at tt, and an ideal
+       output through the benches' network read +0.0145 dB and -76.7 dBc.
+     - design/fft.py reads every sample midway between the fall of pa and the fall of p1, and the
+       benches write p1 in place of p2. The ADC network is one file (benches/adc.sp) that the
+       harness and the test share. The clock generator drives pa in two stages and pab in one so
+       that the bottom-plate gate's pmos turns off last (failure note "ADC sample moved by its
+       own gate").
+     - tests/test_adc_reading.py: an ideal 1 Vpp output through the network must read 0 dB within
+       0.002 dB and THD below -85 dBc; every filter bench at every corner.
+   * - F10
+     - minor
+     - benches/integ1.sp read integrator 1's output 1 ns before p2 falls, with a k5 load that had
+       no gates, so integ1_dc_gain never saw the edge where integrator 2 samples it.
+     - The bench carries integrator 2's k5 branch on its own gates and phases, and reads the gain
+       at the fall of p2 (failure note "Integrator 1's gain read away from integrator 2's sample").
+     - integ1_dc_gain at every corner.
+   * - F11
+     - minor
+     - The model settled every phase for a fixed 46 ns.
+     - The model bench runs the clkgen bench at its corner and settles phi1 and phi2 for its
+       high1_ns and high2_ns (failure note "Model parameters fixed across the corners").
+     - model_f3db and model_fc at every corner.
+   * - F12
+     - minor
+     - benches/tg.sp read its on-resistance at 0.9 V at every corner.
+     - It reads ron_vcm_ohm at half the corner's supply, which the model bench takes.
+     - tg_ron and model_f3db at every corner.
+   * - F13
+     - minor
+     - The power row left out the vcm pin's power.
+     - benches/supply.sp adds the power that the vcm source delivers into the pin through a 0 V
+       source in front of it.
+     - power.
+   * - F14
+     - minor
+     - The input sources were referenced to the filter's vcm pin, after its 50 ohm, so the input
+       common mode followed the pin's ripple and hid common-mode to differential conversion.
+     - Every input source of the filter benches and of benches/integ1.sp is referenced to the vcm
+       source (vcmsrc). The second harmonic of the thd record at tt rose from -122.0 to
+       -110.7 dBc with it (signoff sim, this issue's work).
+     - Every filter bench at every corner.
+   * - F15
+     - minor
+     - design/synth.py gave C_E two kT/C samples a period, and the reviewer could not settle
+       whether that double-counted.
+     - ktc_samples in design/synth.py counts the samples of each capacitor per phase from its
+       charge islands: each C_E is sampled once a period. Its noise charge now lands on G with the
+       complement on S, where the opened short leaves it (failure note "Noise counted twice").
+     - tests/test_noise.py (the count, and the landing against the charge equations); the noise
+       row at every corner.
+   * - F16
+     - serious
+     - CI cost 320 to 393 CPU minutes, so it could not finish within CI's 120 minutes on a
+       2-core machine. The clock generator's 102 MOSFETs, switching stage after stage around each
+       edge, took about two thirds of every filter record.
+     - A clock generator of 48 MOSFETs with its gaps and lags set by res_high_po into MIM
+       capacitors, each read by one restoring inverter. On the 1.5 us probe of the f3db deck at tt
+       it took 1.46 times the ideal phases over five rounds side by side (failure note "CI over
+       its CPU budget"). The k3_same_side fault moved from the atten record to the model bench's
+       short record, where it reads f3db 6 % high.
+     - CI's CPU total, bench by bench, in every CI run; the probe, recorded in the failure note.
+   * - F17
+     - serious
+     - On a fresh clone, ``make run`` set up its venv and stopped because the merged extraction
+       of integrator 1 was missing.
+     - The run target depends on build/extracted/integ1_merged.spice, as the signoff target does.
+     - .ci/run checks on its clean clone that ``make --dry-run run`` plans the extraction before
+       the simulation; ``make run`` on a fresh clone with an empty HOME.

@@ -112,38 +112,67 @@ Attempts
    reject about 800 more steps than the pulses' breakpoints do. Taken. The target, (a) within 1.5
    times (b), is met at the median only, with no margin, and not against (b2).
 
-   The pa and pab drivers were then resized for the ADC reading (48 MOSFETs), and the probe was
-   built again from the f3db deck of that commit, with the new reading and the input sources on
-   the vcm source. (a), (b) and the old generator (o) ran side by side in five rounds, one thread
-   each, with nothing else on the machine:
+   The pa and pab drivers were then resized for the ADC reading (48 MOSFETs), and the phase and
+   complement drivers for the order in which each gate's devices turn off (failure note
+   "Complements rising before their phases fall"). The probe was built again from the f3db deck of
+   that circuit, with the new reading and the input sources on the vcm source, and (a) and (b) ran
+   side by side in ten rounds, one thread each. Rounds 1 to 5 shared the machine with four other
+   simulations, rounds 6 to 10 had it to themselves:
 
    .. list-table::
       :header-rows: 1
 
       * - variant
-        - ngspice time in five rounds
+        - ngspice time in ten rounds
         - accepted time points
         - rejected time points
         - iterations
       * - (a)
-        - 13.56, 12.85, 11.77, 10.77, 12.81 s
-        - 3,668
-        - 1,296
-        - 19,508
+        - 13.38, 15.66, 11.94, 12.22, 11.96, 10.65, 10.51, 10.75, 10.09, 10.53 s
+        - 3,816
+        - 1,291
+        - 20,716
       * - (b)
-        - 8.19, 9.74, 8.54, 7.50, 8.23 s
-        - 5,323
-        - 365
-        - 17,333
-      * - (o)
-        - 17.58, 18.05, 19.54, 16.95, 19.25 s
-        - 4,407
-        - 1,521
-        - 24,843
+        - 7.41, 11.13, 7.98, 7.71, 8.09, 7.30, 6.80, 7.10, 6.88, 6.94 s
+        - 5,384
+        - 461
+        - 17,954
 
-   (a) took 1.32 to 1.66 times (b) round by round, 1.44 at the median and 1.46 over the five
-   rounds together (61.8 s against 42.2 s). Two of the five rounds were above 1.5. The old
-   generator took 2.16 times (b) over the five rounds.
+   (a) took 1.41 to 1.81 times (b) round by round, 1.51 at the median and 1.54 over the ten rounds
+   together (117.7 s against 76.3 s), and 1.54 over the five quiet rounds alone. The target of 1.5
+   is missed by about 3 %. The stronger phase drivers that the distortion needed cost about 6 %
+   more iterations than the first RC cut, which had met 1.5 at its median. The old generator took
+   2.16 times (b) in the earlier five rounds.
+
+5. bypass=1, on full-length records of the first RC clock generator (before the complement-order
+   fix), each with the configuration and with a copy at "reltol=3e-4 bypass=1" (signoff sim of
+   the f3db and thd benches at tt and ff_hot):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - record
+        - without bypass
+        - with bypass=1
+      * - f3db at tt
+        - 495.925 kHz
+        - 496.645 kHz
+      * - f3db at ff_hot
+        - 498.046 kHz
+        - 499.231 kHz
+      * - THD at tt
+        - -66.89 dBc
+        - -63.99 dBc
+      * - THD at ff_hot
+        - -62.10 dBc
+        - -57.40 dBc
+
+   f3db moved by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB, against the 0.01 % and 0.3 dB that the
+   records may move, so bypass=1 was not taken and the offset and start-up records were not run
+   with it. The k3_same_side fault moved from the atten record (four records of 5.3 us) to the
+   model bench (four short records of 2.71 us and the block benches), which reads the slip as the
+   transistors' f3db 6 % above the model's (signoff sim of the model bench at tt with the patch:
+   530.19 against 499.27 kHz).
 
 Result
 ------

@@ -21,12 +21,13 @@ latch is one pmos on each gap capacitor that holds it high while the opposite de
 MOSFETs in all, and the probe came to 1.38 to 1.53 times the ideal phases. The known-answer test
 of the ADC reading then failed by 0.0001 dB, because pab, taken from pa, turned off the ADC's
 bottom-plate gate in the wrong order (failure note "ADC sample moved by its own gate"). pa is now
-driven in two stages and pab in one from the NOR gate, 48 MOSFETs, and the final probe came to
-1.32 to 1.66 times, 1.46 over the five rounds together.
+driven in two stages and pab in one from the NOR gate, 48 MOSFETs. The phase and complement
+drivers were then resized so that each complement rises after its phase falls (failure note
+"Complements rising before their phases fall"), and the final probe came to 1.54 times the ideal
+phases over ten rounds (failure note "CI over its CPU budget").
 
 Smaller capacitors cut the generator's own iterations further (11 % for half the capacitance, in a
-deck of the generator alone on lumped loads), but the gaps set the floor. The capacitors are
-trimmed so that the shortest gap is 1.33 ns at ff_hot and 1.37 ns at the fast, cold crossing with
-low passives (signoff sim of the clkgen bench at the four corners and the six crossings, this
-issue's work). With the planted early-feedback fault, which holds the gap capacitors on p1b and
-p2b, clk_gap12 reads 0.65 ns at ff_hot and 0.94 ns at tt.
+deck of the generator alone on lumped loads), but the gaps set the floor. With the final sizes the
+shortest gap is 1.30 ns at ff_hot and 1.3 ns or more at every crossing (signoff sim of the clkgen
+bench at the four corners, and doc/crossings.rst). With the planted early-feedback fault, which
+holds the gap capacitors on p1b and p2b, clk_gap12b reads 0.66 ns at ff_hot (clk_gap12 1.02 ns).

@@ -130,8 +130,10 @@ The output carries the OTA offset of integrator 2 during phi2, and integrator 2'
 gates open on the fall of p1, so your ADC must take its sample on the falling edge of pa. The
 benches' ADC network (benches/harness.sp, 1 pF a side) samples on the capacitor's bottom plate:
 the bottom plate's gate to vcm is driven by pa and pab, the top plate's gate to the output by p1
-and p1b, and p2 and p2b reset both plates to vcm. Once pa has fallen the bottom plate floats, so
-the top gate's charge, when it opens on p1, no longer changes the sample. Row clk_adc_lead holds
+and p1b, and p2 and p2b reset both plates to vcm. Once pa has fallen the bottom plate floats and
+holds the sample while the top plate still follows the output. Once p1 falls as well, the top
+gate's channel charge and the junctions of the gates on the top node move both plates, so the
+benches read the sample between the fall of pa and the fall of p1. Row clk_adc_lead holds
 the fall of pa at least 0.5 ns before the fall of p1 and row clk_adc_gap holds 1 ns between pa and
 p2 at every corner. Row clk_phase1 holds the fall of p1 within 5 ns after the fall of clk.
 
@@ -160,16 +162,18 @@ equations' samples within 1e-12 V; a finite gain, a halved gain and incomplete s
 exactly as the charge equations do.
 
 The model bench (model/bench.py, bench `model` of signoff/gleam_biquad.toml) runs at each corner
-the OTA bench and the transmission-gate bench, then a short record of the whole filter on
+the OTA bench, the transmission-gate bench and the clock generator bench, then a short record of the whole filter on
 transistors (benches/model_step.sp: four input steps in 2.71 us, 27 samples), and then the model,
-with the OTA's DC gain, slew rate and loop crossovers and the gates' on-resistance from the block
-benches, never from the filter's own figures. It fits a second-order H(z) to the transistors'
+with the OTA's DC gain, slew rate and loop crossovers, the gates' on-resistance at vdd/2 and the
+high times of p1 and p2 from the block benches, never from the filter's own figures. It fits a second-order H(z) to the transistors'
 samples and to the model's in the same way and prints the -3 dB frequency of each
 (model.f3db_tr_khz, model.f3db_khz) and their difference, model.f3db_err_pct, which row
 model_f3db holds within 1 %. The project's row model_fc holds the model's fc to the specification's
 485 to 515 kHz. The planted fault tests/faults/k6_extra_units.patch gives the damping array of
 integrator 2 three units too many, as a hand edit of the generated array would; the model, which
-counts the units, moves to about 410 kHz and row model_fc fails.
+counts the units, moves to about 410 kHz and row model_fc fails. The planted fault
+tests/faults/k3_same_side.patch wires integrator 2's unswitched k3 branch to its own side, so the
+transistors' fit reads about 530 kHz against the model's 499 kHz and row model_f3db fails.
 
 Records too long for CI run on the model with the parameters that a sign-off run's model bench
 took at each corner: `make model-records RUN="..."` writes doc/model_records.rst (the response
