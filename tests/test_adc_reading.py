@@ -56,7 +56,7 @@ def write_deck(folder):
         f".lib {library()} tt",
         ".temp 27",
         f".param vdd={VDD}",
-        ".option reltol=3e-4 seed=1",
+        ".option reltol=1e-4 seed=1",
         f".include {ROOT / 'cells' / 'tg.sp'}",
         f".include {ROOT / 'cells' / 'clkgen.sp'}",
         f".include {ROOT / 'benches' / 'sources.sp'}",

@@ -47,10 +47,10 @@ midway from pa falling to p1 falling   1e-4    +0.00165   -88.56
 midway from pa falling to p2 rising    1e-4    +0.01754   -77.07
 =====================================  ======  =========  =========
 
-The test runs at the benches' reltol of 3e-4. The reading is flat within 0.0003 dB from 0.3 ns
-after the fall of pa to 0.3 ns before the fall of p1, so the instant within the window does not
-matter. The two tolerances differ by 0.0007 dB, a third of the bar, so a result near the bar must
-be checked at 1e-4 as well.
+These figures were taken at the benches' reltol of 3e-4 at the time. The reading is flat within
+0.0003 dB from 0.3 ns after the fall of pa to 0.3 ns before the fall of p1, so the instant within
+the window does not matter. The two tolerances differ by 0.0007 dB, a third of the bar. The test
+now runs at 1e-4, as the benches do since the RC clock generator.
 
 The RC clock generator of commit 67131b9 was run through the same test as a scratch check. It read
 -0.00211 dB and -88.21 dBc at 3e-4, and -0.00185 dB and -88.90 dBc at 1e-4, with the reading again
@@ -66,7 +66,8 @@ picosecond that pab lags.
 Fix in the clock generator: pa is driven in two stages from its NOR gate and pab in one, through a
 weak driver (1 um and 2.2 um), so that the pmos of the bottom-plate gate turns off last. Scratch
 runs of the test on that clock generator read +0.00152 dB and -89.05 dBc at 3e-4, and +0.00149 dB
-and -89.02 dBc at 1e-4. A pab driver as fast as pa's read +0.0022 to +0.011 dB and down to
+and -89.02 dBc at 1e-4, and the test on the final clock generator, with its phase drivers
+resized, reads +0.00149 dB and -89.08 dBc at 1e-4. A pab driver as fast as pa's read +0.0022 to +0.011 dB and down to
 -75.8 dBc, and a pab driven from pa read -0.0018 to -0.0021 dB whatever its size. The gain error
 still sits at three quarters of the bar, so any change to these drivers must pass this test.
 
