@@ -175,7 +175,9 @@ failing cases below are the review's; they were not run again here.
      - Run again on the final circuit with integrator 1 extracted: -72.28 dBc at 3e-4 and -73.09
        at 1e-4, 0.80 dB apart, so the configuration stays at 3e-4 (README, "Simulator
        tolerance"). With every filter bench stepping at most 2 ns: -72.45 dBc at 3e-4 (CI run of
-       805626e) and -73.04 at 1e-4, 0.59 dB apart.
+       805626e) and -73.04 at 1e-4, 0.59 dB apart. With the RC clock generator: -73.77 dBc at
+       3e-4, -77.48 at 1e-4 and -76.50 at 5e-5 (signoff sim of the thd bench at ff_hot), so the
+       configuration now runs at 1e-4.
      - signoff sim of the thd bench at ff_hot at reltol 3e-4 and 1e-4; the thd deck of the CI run
        of 805626e at ff_hot run again at 1e-4.
    * - F7
