@@ -10,7 +10,6 @@ gleam-biquad integrator 1 alone, closed on itself as a lossy integrator
 .include cells/clkgen.sp
 .include cells/bias.sp
 .include cells/arrays2.sp
-.include cells/tg.sp
 
 vvss vss 0 0
 vvdd vdd 0 {vdd}
@@ -35,24 +34,32 @@ rsn vsn vinn 100
 xdut vinp vinn v1p v1n v1p v1n v1p v1n s1p s1n g1p g1n cmc vcm
 + p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ1
 
+* integrator 2's gates: the two devices of cells/tg.sp (tests/test_bench_gates.py holds them
+* equal) under a name of the bench's own, because tg is a cell of this configuration with no
+* layout of its own, and an instance of it would hold the row to the schematic
+.subckt k5gate a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
 * integrator 2's k5 branch as in cells/integ2.sp, on its own gates and phases, with its summing
 * node held at vcm in place of integrator 2's virtual ground
 xk5p b5p a5p array_k5
-xs1 a5p v1p p2d p2db vdd vss tg
-xs2 a5p v1p p2d p2db vdd vss tg
-xs3 a5p vcm p1d p1db vdd vss tg
-xs4 a5p vcm p1d p1db vdd vss tg
-xs5 b5p vcm p2 p2b vdd vss tg
-xs6 b5p vcm p1 p1b vdd vss tg
-xs7 b5p vcm p1 p1b vdd vss tg
+xs1 a5p v1p p2d p2db vdd vss k5gate
+xs2 a5p v1p p2d p2db vdd vss k5gate
+xs3 a5p vcm p1d p1db vdd vss k5gate
+xs4 a5p vcm p1d p1db vdd vss k5gate
+xs5 b5p vcm p2 p2b vdd vss k5gate
+xs6 b5p vcm p1 p1b vdd vss k5gate
+xs7 b5p vcm p1 p1b vdd vss k5gate
 xk5n b5n a5n array_k5
-xs8 a5n v1n p2d p2db vdd vss tg
-xs9 a5n v1n p2d p2db vdd vss tg
-xs10 a5n vcm p1d p1db vdd vss tg
-xs11 a5n vcm p1d p1db vdd vss tg
-xs12 b5n vcm p2 p2b vdd vss tg
-xs13 b5n vcm p1 p1b vdd vss tg
-xs14 b5n vcm p1 p1b vdd vss tg
+xs8 a5n v1n p2d p2db vdd vss k5gate
+xs9 a5n v1n p2d p2db vdd vss k5gate
+xs10 a5n vcm p1d p1db vdd vss k5gate
+xs11 a5n vcm p1d p1db vdd vss k5gate
+xs12 b5n vcm p2 p2b vdd vss k5gate
+xs13 b5n vcm p1 p1b vdd vss k5gate
+xs14 b5n vcm p1 p1b vdd vss k5gate
 
 * estimated wiring of the branch and of the run from integrator 1 (cells/integ2.sp, biquad.sp)
 cw_a5p a5p vss 35f
