@@ -226,8 +226,11 @@ failing cases are the review's, except where the fix names a run of this project
      - benches/integ1.sp read integrator 1's output 1 ns before p2 falls, with a k5 load that had
        no gates, so integ1_dc_gain never saw the edge where integrator 2 samples it.
      - The bench carries integrator 2's k5 branch on its own gates and phases, and reads the gain
-       at the fall of p2 (failure note "Integrator 1's gain read away from integrator 2's sample").
-     - integ1_dc_gain at every corner.
+       at the fall of p2 (failure note "Integrator 1's gain read away from integrator 2's sample");
+       the gates are tg's two devices under the bench's own name, so the row is judged on the
+       extraction (failure note "Integrator 1's gain bench held to the schematic by its own load").
+     - integ1_dc_gain at every corner, in the whole run of signoff/integ1.toml;
+       tests/test_bench_gates.py.
    * - F11
      - minor
      - The model settled every phase for a fixed 46 ns.

@@ -177,10 +177,41 @@ Attempts
 Result
 ------
 
-The CI run of 805626e, with the 2 ns step, the 3 us f3db settling, the model bench and its fault,
-took 393.2 + 7.7 CPU minutes (57 min wall on 8 cores), against 446.8 + 8.4 at ac942d9: thd 114.6,
-f3db 94.5, the offset samples 87.4, the three faults 30.3, start-up 20.9, atten 20.7, the model
-bench 12.5. That is the best figure, still 2.7 times the budget; the pending row ci_cpu keeps it
-open as out of reach. What would meet it lies outside this project's reach in this issue: fewer
-or shorter records than the specification and the lock fix, or a clock generator with far fewer
-edges a period, which is a redesign of a block that meets its rows.
+With the RC clock generator and reltol 1e-4, runtimes.py summed (seconds from each deck written to
+its log written, one ngspice thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - gleam_biquad
+     - integ1
+     - wall
+   * - CI run of babe54f, other simulations of this issue sharing the machine part of the time
+     - 176.8
+     - 4.4
+     - 28 min 36 s
+   * - CI run of 789db95, more of them sharing it
+     - 195.3
+     - 4.3
+     - 29 min 35 s
+   * - release runs of 789db95, nothing else running
+     - 137.0
+     - 4.0
+     - 19 min 9 s and 1 min 7 s
+   * - CI run of 789db95, nothing else running
+     - 120.1
+     - 3.8
+     - 19 min 45 s
+
+The figures are wall seconds of each run, so a run also counts the time it waits while other
+processes hold the machine's eight cores; the shell's user time of the CI run of 789db95 was 162.4 CPU minutes against its
+199.6 summed. With nothing else running, per bench (the last CI run of 789db95): thd 32.8 CPU
+minutes, the offset samples 27.5, f3db 24.9, start-up 7.2, atten 6.1, the model bench 5.3, the
+faults 11.8 (k3_same_side 5.3, k6_extra_units 5.3, clkgen_early_feedback 1.2), the block and loop
+benches 4.5.
+Against the 393.2 of the CI run of 805626e that is 0.31 times, with the RC clock generator, the k3
+fault moved to the model bench and reltol tightened from 3e-4 to 1e-4 in between. The CI run of 789db95 with nothing else
+running came to 123.9 CPU minutes in all, within the 150, and ci_cpu left signoff/pending. The
+later blocks (integrator 2, the bias and the clock generator drawn, the power-down benches) add to
+it, so each CI run is measured with nothing else running on the machine.

@@ -36,60 +36,61 @@ column is signoff's, which says "on the schematic" of every row of this configur
 models) whatever it simulated. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where
 the corners column names fewer. The offset row is the mean minus and plus three sigma of 30
-fixed-seed mismatch samples at tt (mean +0.076 mV, sigma 0.536 mV). The noise row is a stretch row
-and an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis; it misses
-its 200 uVrms at the hot corners.
+fixed-seed mismatch samples at tt (mean -0.173 mV, sigma 0.489 mV). The noise row is a stretch row
+and an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis; since it
+counts the kT/C samples of each capacitor per phase (F15 of the design review) it misses its
+200 uVrms at tt, ss_hot and ff_hot, and meets it only at ss_cold.
 
 The drawn integrator's own configuration, signoff/integ1.toml, passed in the same run (SIGNOFF
 PASS): DRC clean in both decks, LVS matched, its layout fault caught, area 26,390 um2, and
-integ1_dc_gain 0.99638 (ff_hot) to 1.00277 (tt) within 0.995 to 1.005, with integrator 2's k5
-branch of kit MIM units on its output. All three
-planted faults of the filter's configuration were caught: clkgen_early_feedback by clk_gap12,
-k3_same_side by atten_2m5 and k6_extra_units by model_fc.
+integ1_dc_gain 0.99641 (ff_hot) to 1.00308 (tt) within 0.995 to 1.005, read where integrator 2's
+k5 branch samples, through that branch's own gates and MIM units. All three planted faults of the
+filter's configuration were caught: clkgen_early_feedback by clk_gap12b, k3_same_side by
+model_f3db and k6_extra_units by model_fc.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 805626e with an empty HOME, 2026-12-25, 8 cores: SIGNOFF PASS; 393.2 CPU minutes for this configuration and 7.7 for integ1, 57 min wall
+Run: `bash .ci/run` on a fresh clone of 789db95 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS; 120.1 CPU minutes for this configuration and 3.8 for integ1, 19 min 45 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 498.73 | 498.73 | 498.73 | tt | extracted integ1 | met on the schematic |
-| f3db | 485 to 515 | kHz | 498.73 | 498.63 | 498.97 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | 0.000292 | -0.010564 | 0.006426 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| thd | at most -60 | dBc | -71.171 | -82.135 | -71.171 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| atten_2m5 | at least 26 | dB | 34.075 | 33.884 | 34.12 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| offset | -3 to 3 | mV |  | -1.531 | 1.6836 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
+| f3db_tt | 485 to 515 | kHz | 498.3 | 498.3 | 498.3 | tt | extracted integ1 | met on the schematic |
+| f3db | 485 to 515 | kHz | 498.3 | 496.93 | 498.7 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| gain_50k | -0.1 to 0.1 | dB | -0.016017 | -0.018247 | -0.016017 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| thd | at most -60 | dBc | -72.306 | -78.342 | -72.306 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| atten_2m5 | at least 26 | dB | 34.066 | 33.865 | 34.105 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| offset | -3 to 3 | mV |  | -1.6414 | 1.295 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
 | pm_ota | at least 60 | deg | 87.516 | 86.612 | 89.735 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_cmfb | at least 45 | deg | 99.263 | 95.209 | 113.8 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| power | at most 4.5 | mW | 2.8598 | 2.8598 | 2.8598 | tt | extracted integ1 | met on the schematic |
-| startup | at most 10 | us | 2.6626 | 2.5623 | 2.7631 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| model_f3db | -1 to 1 | % | -0.015414 | -0.015414 | 0.17703 | ff_hot ss_cold ss_hot tt | model against extracted integ1 | met on the schematic |
-| noise | at most 200 | uVrms | 189.31 | 186.52 | 214.44 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| power | at most 4.5 | mW | 2.8702 | 2.8702 | 2.8702 | tt | extracted integ1 | met on the schematic |
+| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| model_f3db | -1 to 1 | % | 0.12982 | 0.12982 | 0.55548 | ff_hot ss_cold ss_hot tt | model against extracted integ1 | met on the schematic |
+| noise | at most 200 | uVrms | 203.18 | 197.53 | 229.08 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12 | at least 1 | ns | 1.8904 | 1.6241 | 2.4473 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21 | at least 1 | ns | 1.8918 | 1.6254 | 2.4487 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12b | at least 1 | ns | 1.8352 | 1.5642 | 2.3928 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21b | at least 1 | ns | 1.8353 | 1.5641 | 2.3927 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag1 | 0.5 to 2 | ns | 1.0839 | 0.9363 | 1.4396 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag2 | 0.5 to 2 | ns | 1.085 | 0.9373 | 1.4411 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_phase1 | 0 to 5 | ns | 1.6968 | 1.5 | 2.2403 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_adc_lead | at least 0.5 | ns | 1.3832 | 1.2416 | 1.845 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_adc_gap | at least 1 | ns | 3.2063 | 2.7482 | 4.1919 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_edge | at most 0.5 | ns | 0.22543 | 0.20631 | 0.27239 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_skew | at most 0.3 | ns | 0.0337 | 0.0337 | 0.0539 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap12 | at least 1 | ns | 2.1206 | 1.6633 | 3.0241 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap21 | at least 1 | ns | 2.1158 | 1.6581 | 3.0193 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap12b | at least 1 | ns | 1.7769 | 1.3038 | 2.639 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_gap21b | at least 1 | ns | 1.7944 | 1.3108 | 2.6734 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_lag1 | 0.5 to 2 | ns | 0.896 | 0.7026 | 1.2152 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_lag2 | 0.5 to 2 | ns | 0.8974 | 0.7036 | 1.218 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_phase1 | 0 to 5 | ns | 1.7916 | 1.4283 | 2.4022 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_adc_lead | at least 0.5 | ns | 1.592 | 1.2611 | 2.1578 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_adc_gap | at least 1 | ns | 3.0253 | 2.3665 | 4.2363 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_edge | at most 0.5 | ns | 0.29316 | 0.29316 | 0.36783 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| clk_skew | at most 0.3 | ns | 0.0755 | 0.0755 | 0.1632 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | ota_gain | at least 60 | dB | 66.253 | 64.938 | 66.692 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_slew | at least 50 | V/us | 93.322 | 78.037 | 98.456 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_slew | at least 50 | V/us | 93.322 | 78.037 | 98.457 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | ota_ugf | at least 55 | MHz | 65.268 | 58.522 | 105.79 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_settle | at most 40 | ns | 25.242 | 24.232 | 31.224 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
+| ota_settle | at most 40 | ns | 25.243 | 24.233 | 31.225 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | pm_ota_hold | at least 45 | deg | 74.141 | 66.009 | 75.727 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_ota2 | at least 60 | deg | 94.849 | 91.556 | 109.47 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 66.325 | 59.219 | 67.447 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 66.325 | 59.2 | 67.447 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_ota_dc_paths | at most 1 | deg | 0.0508 | 0.0024 | 0.0508 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_cmfb_hold | at least 45 | deg | 97.34 | 86.516 | 97.34 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
 | pm_cmfb2 | at least 45 | deg | 101.61 | 95.97 | 121.76 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 78.359 | 70.624 | 78.359 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| image_gain | at most -26 | dB | -0.74695 | -0.85895 | -0.72977 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| pm_cmfb2_hold | at least 45 | deg | 78.359 | 70.62 | 78.359 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
+| image_gain | at most -26 | dB | -0.77231 | -0.87642 | -0.77231 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
 
 Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
@@ -97,21 +98,22 @@ Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, ar
 
 The sampled figures (f3db, gain_50k, thd, atten_2m5, image_gain, offset and startup) are read
 where an ADC reads them: from the charge held on the benches' ADC sampling capacitor, midway
-between the fall of pa, when the sample is taken, and the next rise of p2, when it is reset
-(design/fft.py; see "Using the filter" and the failure note "ADC sample moved by its own gate").
+between the fall of pa, when the sample is taken, and the fall of p1, after which the top plate
+floats too (design/fft.py; F9 of the design review; see "Using the filter" and the failure note
+"ADC sample moved by its own gate"). tests/test_adc_reading.py drives the harness's ADC network
+with an ideal filter output and reads +0.0015 dB and -89 dBc THD, within its 0.002 dB and -85 dBc.
 
 Simulator tolerance: the CDS nodes float for a whole phase, so the configuration runs ngspice at
-reltol 3e-4 (at the default 1e-3 the DC gain moved by 0.4 to 0.6 %). The check of this on the final
-circuit, with integrator 1 extracted: the thd record at ff_hot gave -72.28 dBc at reltol 3e-4 and
--73.09 dBc at 1e-4, 0.80 dB apart, under the 1 dB at which the configuration would be tightened
-(signoff sim of the thd bench at ff_hot, once with the configuration and once with a copy of it at
-reltol 1e-4, runs y_thd_ff_hot and y_thd_ff_hot_tol). Every filter bench now steps at most 2 ns;
-the check again with that step: -72.45 dBc at reltol 3e-4 (the thd record at ff_hot of the run
-named above the table) and -73.04 dBc at 1e-4 (that record's deck run by ngspice with reltol 1e-4,
-run f6_tol), 0.59 dB apart, so reltol stays at 3e-4.
+reltol 1e-4 (at the default 1e-3 the DC gain moved by 0.4 to 0.6 %). With the RC clock generator and
+the new reading, the thd record at ff_hot read -73.77 dBc at reltol 3e-4, -77.48 dBc at 1e-4 and
+-76.50 dBc at 5e-5 (signoff sim of the thd bench at ff_hot with the configuration and with copies
+of it at each tolerance; the design review's F6 row): 3.7 dB between 3e-4 and 1e-4, over the 1 dB
+at which the configuration is tightened, and 1.0 dB between 1e-4 and 5e-5, so the configuration
+now runs at 1e-4. At tt the same record read -73.31 dBc at 3e-4 and -72.31 dBc at 1e-4. The
+reading's known-answer test runs at 1e-4 too (+0.0015 dB at both 3e-4 and 1e-4).
 
-ngspice took 1271.3 s for the f3db record at tt (231 clock periods, about 5.5 s a period) in the
-run named above the table, with eight runs sharing the machine's eight cores.
+ngspice took 378.6 s for the f3db record at tt (231 clock periods) in the run named above the
+table, with eight runs sharing the machine's eight cores.
 
 ## Using the filter
 
@@ -226,19 +228,21 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
     make test
 
-CI's CPU time: the run prints the CPU time of every bench and corner, and then signoff/pending.
-The run named above the results table took 393.2 CPU minutes for signoff/gleam_biquad.toml and
-7.7 for signoff/integ1.toml, 57 min wall on 8 cores (446.8 and 8.4 in the run of ac942d9): more
-than the 150 CPU minutes that the specification allows, and the pending row ci_cpu keeps it open
-as out of reach with this best figure. Per bench: thd 114.6 CPU minutes, f3db 94.5, the offset
-samples 87.4, atten 20.7, start-up 20.9, the model bench 12.5, the three faults 30.3. The records
-whose length the specification fixes (f3db, thd and the 30 offset samples, about 370 us of
-simulated time over the corners) cost about 55 s of one core a simulated us on this machine, and
-runs hardly slow each other, so no spread over cores brings the run within the budget. The
-failure note "CI over its CPU budget" records the analysis and the three attempts: fewer runs at a
-time, simulator options (every filter bench now steps at most 2 ns, which took a quarter off the
-long records; a looser truncation tolerance took 4.4 dB off THD and was not taken) and shorter
-records (the f3db record settles 3 us instead of 4).
+CI's CPU time: the run prints the time of every bench and corner, and then signoff/pending.
+tools/runtimes.py sums, for each run, the seconds from its deck written to its log written, one
+ngspice thread each. The run named above the results table took 120.1 CPU minutes for
+signoff/gleam_biquad.toml and 3.8 for signoff/integ1.toml, 19 min 45 s wall on 8 cores, within
+the specification's 150 CPU minutes (393.2 + 7.7 at 805626e, with the first clock generator). Per
+bench: thd 32.8 CPU minutes, the offset samples 27.5, f3db 24.9, start-up 7.2, atten 6.1, the
+model bench 5.3, the three faults 11.8, the block and loop benches 4.5. The sums count wall
+seconds, so a run also counts the time it waits while other processes hold the cores: the release runs of the same commit,
+with nothing else running, summed 137.0 and 4.0 minutes, and two CI runs with other simulations
+beside them 176.8 and 199.6. The failure note "CI over its CPU budget" records the analysis and
+the attempts: fewer runs at a time, simulator options (every filter bench steps at most 2 ns),
+shorter records (the f3db record settles 3 us instead of 4), the RC clock generator of 48 MOSFETs
+(a 1.5 us probe of the f3db deck took 1.54 times the same deck with ideal phases, against the 1.5
+aimed at, and the old generator 2.16 times) and bypass=1 (not taken: it moved f3db by 0.15 to
+0.24 % and THD by 2.9 to 4.7 dB).
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
