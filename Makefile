@@ -23,21 +23,30 @@ test: pytest signoff
 pytest: $(VENV)/ready build/model/tb_biquad
 	$(PYTHON) -m pytest -q tests
 
-# layout of integrator 1, drawn by its script
-gds: build/gds/integ1.gds
+# the drawn blocks, each by its script
+DRAWN := integ1 integ2 bias
+MERGED := $(DRAWN:%=build/extracted/%_merged.spice)
+gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/integ1.gds: $(VENV)/ready $(wildcard layout/*.py) cells/arrays1.sp cells/cmfb.sp
 	$(PYTHON) layout/integ1.py --out $@
 
-# Magic's extraction of integrator 1, with its parallel fingers merged for simulation
-# (the configuration names the merged netlist as integ1's extraction, so Magic's own is asked for
-# through a copy without that line)
-build/extracted/integ1.spice: build/gds/integ1.gds signoff/integ1.toml $(wildcard cells/*.sp)
-	mkdir -p build
-	grep -v '^extracted = ' signoff/integ1.toml > build/integ1_magic.toml
-	signoff extract build/integ1_magic.toml integ1
+build/gds/integ2.gds: $(VENV)/ready $(wildcard layout/*.py) cells/arrays2.sp cells/cmfb.sp
+	$(PYTHON) layout/integ2.py --out $@
 
-build/extracted/integ1_merged.spice: build/extracted/integ1.spice tools/merge_fingers.py
+build/gds/bias.gds: $(VENV)/ready layout/bias.py layout/ota.py layout/layers.py
+	$(PYTHON) layout/bias.py --out $@
+
+# Magic's extraction of a drawn block, with its parallel fingers merged for simulation
+# (each configuration names the merged netlist as the block's extraction, so Magic's own is asked
+# for through a copy without that line)
+build/extracted/%.spice: build/gds/%.gds signoff/%.toml $(wildcard cells/*.sp)
+	mkdir -p build
+	grep -v '^extracted = ' signoff/$*.toml > build/$*_magic.toml
+	signoff extract build/$*_magic.toml $*
+
+.PRECIOUS: build/extracted/%.spice
+build/extracted/%_merged.spice: build/extracted/%.spice tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py $< $@
 
 # the real-number model, built by Verilator with its default optimisation (no -march=native)
@@ -49,7 +58,7 @@ build/model/tb_biquad: $(MODEL_SOURCES)
 	verilator --binary -O2 -Wall -Wno-DECLFILENAME --build-jobs 1 --top-module tb_biquad \
 	  -Mdir build/model/obj -o ../tb_biquad $(MODEL_SOURCES)
 
-signoff: $(VENV)/ready build/extracted/integ1_merged.spice build/model/tb_biquad
+signoff: $(VENV)/ready $(MERGED) build/model/tb_biquad
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -62,7 +71,7 @@ signoff: $(VENV)/ready build/extracted/integ1_merged.spice build/model/tb_biquad
 	exit $$status
 
 # the whole filter at typical on its multitone stimulus, with integrator 1 from its extraction
-run: $(VENV)/ready build/extracted/integ1_merged.spice
+run: $(VENV)/ready $(MERGED)
 	signoff sim signoff/gleam_biquad.toml f3db --corner $(CORNER)
 
 # capacitor arrays from the coefficient synthesis
@@ -80,11 +89,11 @@ budget: $(VENV)/ready
 	  --tg-log build/budget/tg/spec/tg/$(CORNER)/run.log
 
 # block benches at the crossings of the supply, temperature and process ranges, outside CI
-crossings: $(VENV)/ready build/extracted/integ1_merged.spice
+crossings: $(VENV)/ready $(MERGED)
 	$(PYTHON) tools/crossings.py -j 4
 
 # two f3db records with mismatch at typical, beside the budget's prediction
-mismatch: $(VENV)/ready build/extracted/integ1_merged.spice
+mismatch: $(VENV)/ready $(MERGED)
 	mkdir -p build
 	$(MAKE) -s budget CORNER=tt > build/budget.log
 	$(PYTHON) tools/mismatch.py --budget-log build/budget.log

@@ -4,14 +4,23 @@
 * sample before p1 falls, because the top plate then floats too and the gate's charge and
 * junctions move both plates by more than the bottom-plate correction covers.
 * Both plates are reset to vcm on p2.
-xadcp voutp adcp p1 p1b vdd vss tg
-xadcn voutn adcn p1 p1b vdd vss tg
-xbotp adcbp vcm pa pab vdd vss tg
-xbotn adcbn vcm pa pab vdd vss tg
-xrstp adcp vcm p2 p2b vdd vss tg
-xrstn adcn vcm p2 p2b vdd vss tg
-xrsbp adcbp vcm p2 p2b vdd vss tg
-xrsbn adcbn vcm p2 p2b vdd vss tg
+
+* The ADC's gates are the user's, not the filter's: the two devices of cells/tg.sp
+* (tests/test_bench_gates.py holds them equal) under the harness's own name, so that a drawn
+* block's bench that reads through this network holds no instance of a cell without a layout.
+.subckt adcgate a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+xadcp voutp adcp p1 p1b vdd vss adcgate
+xadcn voutn adcn p1 p1b vdd vss adcgate
+xbotp adcbp vcm pa pab vdd vss adcgate
+xbotn adcbn vcm pa pab vdd vss adcgate
+xrstp adcp vcm p2 p2b vdd vss adcgate
+xrstn adcn vcm p2 p2b vdd vss adcgate
+xrsbp adcbp vcm p2 p2b vdd vss adcgate
+xrsbn adcbn vcm p2 p2b vdd vss adcgate
 xcadcp adcp adcbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcadcn adcn adcbn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -67,23 +67,4 @@ xs32 e2n s2n p1 p1b vdd vss tg
 xs33 e2n vcm p2 p2b vdd vss tg
 xs34 s2n g2n p2 p2b vdd vss tg
 
-* estimated wiring and bottom plates, about 2 fF per unit on met3
-cw_v2p v2p vss 65f
-cw_v2n v2n vss 65f
-cw_o2p o2p vss 10f
-cw_o2n o2n vss 10f
-cw_s2p s2p vss 18f
-cw_s2n s2n vss 18f
-cw_g2p g2p vss 5f
-cw_g2n g2n vss 5f
-cw_a5p a5p vss 35f
-cw_a5n a5n vss 35f
-cw_a6p a6p vss 35f
-cw_a6n a6n vss 35f
-cw_b5p b5p vss 7f
-cw_b5n b5n vss 7f
-cw_b6p b6p vss 7f
-cw_b6n b6n vss 7f
-cw_e2p e2p vss 19f
-cw_e2n e2n vss 19f
 .ends

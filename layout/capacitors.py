@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Integrator 1 capacitor array"""
+"""Capacitor array of an integrator"""
 
 import argparse
 import math
@@ -10,7 +10,6 @@ import gdstk
 from layers import GRID, LABELS, LAYERS, rect, snap
 
 ROOT = Path(__file__).resolve().parent.parent
-ARRAYS = ROOT / "cells" / "arrays1.sp"
 CMFB = ROOT / "cells" / "cmfb.sp"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -42,25 +41,61 @@ ARRAY_GAP = 2.40
 STRAP_H = 2.00
 EDGE = 1.00
 
-CAPACITORS = [
-    # subckt in arrays1.sp, top p, top n, bottom p, bottom n
-    ("array_ca", "s1p", "s1n", "v1p", "v1n"),
-    ("array_k1", "b1p", "b1n", "a1p", "a1n"),
-    ("array_k4", "b4p", "b4n", "a4p", "a4n"),
-    ("array_ce1", "g1p", "g1n", "e1p", "e1n"),
-]
-CMFB_CAPACITORS = [
-    # plates of the p and n units in cmfb.sp, then the nets here
-    ("sense", ("cmc", "outp"), ("cmc", "outn"), "cmc", "cmc", "v1p", "v1n"),
-    ("refresh", ("rtp", "rbp"), ("rtn", "rbn"), "rtp", "rtn", "rbp", "rbn"),
-]
+# Each integrator's array is one plan: its capacitors (subcircuit in the generated arrays, top
+# plate p and n, bottom plate p and n), the CMFB's (plates of the p and n units in cmfb.sp, then
+# the nets here), the order of the buses in the top-plate and bottom-plate bands, and the
+# capacitors placed first at the array's centre.
+#
 # Each band of buses mirrors side p onto side n about its middle, so every net of one side has the
-# other side's twin as its neighbours' twin: the summing nodes g1p and g1n both face cmc and their
-# own s1, and no coupling between buses reaches one side alone.
-TOP_NETS = ["rtp", "b4p", "b1p", "s1p", "g1p", "cmc", "g1n", "s1n", "b1n", "b4n", "rtn"]
-BOTTOM_NETS = ["rbp", "a4p", "a1p", "v1p", "e1p", "e1n", "v1n", "a1n", "a4n", "rbn"]
+# other side's twin as its neighbours' twin: the summing nodes both face cmc and their own s node,
+# and no coupling between buses reaches one side alone.
+INTEG1 = {
+    "arrays": ROOT / "cells" / "arrays1.sp",
+    "capacitors": [
+        ("array_ca", "s1p", "s1n", "v1p", "v1n"),
+        ("array_k1", "b1p", "b1n", "a1p", "a1n"),
+        ("array_k4", "b4p", "b4n", "a4p", "a4n"),
+        ("array_ce1", "g1p", "g1n", "e1p", "e1n"),
+    ],
+    "cmfb": [
+        ("sense", ("cmc", "outp"), ("cmc", "outn"), "cmc", "cmc", "v1p", "v1n"),
+        ("refresh", ("rtp", "rbp"), ("rtn", "rbn"), "rtp", "rtn", "rbp", "rbn"),
+    ],
+    "top_nets": ["rtp", "b4p", "b1p", "s1p", "g1p", "cmc", "g1n", "s1n", "b1n", "b4n", "rtn"],
+    "bottom_nets": ["rbp", "a4p", "a1p", "v1p", "e1p", "e1n", "v1n", "a1n", "a4n", "rbn"],
+    "centre": [],
+    "column_singles": False,
+}
 
-
+# Integrator 2's k3 is one unit a side and its C_E eight, the two whose ratios to C_B one unit of
+# gradient moves most, so both go first: k3's units into the quad at the centre, then C_E's quads
+# next to it. k3 is cross-coupled (side p's top plate s2p takes its bottom plate from vinn), and
+# the two input buses go to the outer edges of the bottom band, away from the floating plates.
+INTEG2 = {
+    "arrays": ROOT / "cells" / "arrays2.sp",
+    "capacitors": [
+        ("array_k5", "b5p", "b5n", "a5p", "a5n"),
+        ("array_k6", "b6p", "b6n", "a6p", "a6n"),
+        ("array_cb", "s2p", "s2n", "v2p", "v2n"),
+        ("array_ce2", "g2p", "g2n", "e2p", "e2n"),
+        ("array_k3", "s2p", "s2n", "vinn", "vinp"),
+    ],
+    "cmfb": [
+        ("sense", ("cmc", "outp"), ("cmc", "outn"), "cmc", "cmc", "v2p", "v2n"),
+        ("refresh", ("rtp", "rbp"), ("rtn", "rbn"), "rtp", "rtn", "rbp", "rbn"),
+    ],
+    "top_nets": ["rtp", "b6p", "b5p", "s2p", "g2p", "cmc", "g2n", "s2n", "b5n", "b6n", "rtn"],
+    "bottom_nets": ["vinn", "rbp", "a6p", "a5p", "v2p", "e2p", "e2n", "v2n", "a5n", "a6n", "rbn",
+                    "vinp"],
+    "centre": ["array_k3", "array_ce2"],
+    # Four capacitors have an odd count (C_B, k5, k6, k3), so two quads at the centre hold single
+    # pairs of two capacitors. Stacked in rows, such a quad's mirrored row held the other
+    # capacitor, and a top-plate track of one side ran over the other side's units with no twin:
+    # g2n to s2p coupled 8.4 fF against 0.3 fF for g2p to s2n. In columns the mirrored row is
+    # again the row with p and n swapped.
+    "column_singles": True,
+}
+PLANS = {"integ1": INTEG1, "integ2": INTEG2}
 
 
 def via(cell, layer, x, y, size):
@@ -89,16 +124,16 @@ def mim_units(path, subckt):
     return units
 
 
-def capacitors():
+def capacitors(plan=INTEG1):
     """Every capacitor with its units a side and its nets, matched ones first."""
     found = []
-    for subckt, top_p, top_n, bottom_p, bottom_n in CAPACITORS:
-        count = len(mim_units(ARRAYS, subckt))
+    for subckt, top_p, top_n, bottom_p, bottom_n in plan["capacitors"]:
+        count = len(mim_units(plan["arrays"], subckt))
         found.append({"name": subckt, "count": count, "edge": False,
                       "top": (top_p, top_n), "bottom": (bottom_p, bottom_n)})
 
     cmfb_units = mim_units(CMFB, "cmfb")
-    for name, plates_p, plates_n, top_p, top_n, bottom_p, bottom_n in CMFB_CAPACITORS:
+    for name, plates_p, plates_n, top_p, top_n, bottom_p, bottom_n in plan["cmfb"]:
         count = cmfb_units.count(plates_p)
         if count != cmfb_units.count(plates_n):
             raise SystemExit(f"{CMFB}: the {name} units differ between the two sides")
@@ -107,17 +142,21 @@ def capacitors():
     return found
 
 
-def place(caps):
+def place(caps, centre=(), column_singles=False):
     """Grid size and a map of active positions (column, row) to (capacitor, side).
 
     Units go in quads: a column pair mirrored about the vertical centre line, in a row pair
     mirrored about the horizontal one. Side p takes one diagonal of a quad and side n the other,
     so both sides of every capacitor have their centroid on the array centre. An odd count leaves
     one unit pair, which is placed next to the centre (at the edge for the CMFB) and shares its
-    quad with another such pair or a dummy pair. Positions left out of the map hold dummies.
+    quad with another such pair or a dummy pair; with column_singles the two pairs of such a quad
+    stand in its two columns instead of its two rows. Positions left out of the map hold dummies.
     """
     singles = [cap for cap in caps if cap["count"] % 2 and not cap["edge"]]
     edge_singles = [cap for cap in caps if cap["count"] % 2 and cap["edge"]]
+    # the capacitors named in centre go first, in that order
+    first = {name: index for index, name in enumerate(centre)}
+    singles.sort(key=lambda cap: first.get(cap["name"], len(first)))
     quads = (sum(cap["count"] // 2 for cap in caps) + math.ceil(len(singles) / 2)
              + len(edge_singles))
     slots = math.ceil(math.sqrt(quads * PITCH_Y / PITCH_X))
@@ -128,7 +167,7 @@ def place(caps):
     owners = {}
     for index in range(0, len(singles), 2):
         owners[positions.pop(0)] = singles[index:index + 2]
-    for cap in sorted((cap for cap in caps if not cap["edge"]), key=lambda cap: -cap["count"]):
+    for cap in sorted((cap for cap in caps if not cap["edge"]), key=lambda cap: (first.get(cap["name"], len(first)), -cap["count"])):
         for _ in range(cap["count"] // 2):
             owners[positions.pop(0)] = [cap, cap]
     for cap in (cap for cap in caps if cap["edge"]):
@@ -143,6 +182,15 @@ def place(caps):
         right, left = slots + slot, slots - 1 - slot
         if (pair + slot) % 2:
             left, right = right, left
+        if column_singles and not upper["edge"] and (not lower or lower[0] is not upper):
+            # a quad of single pairs holds each pair in one column, so that the row mirrored
+            # about the array's middle is still this row with p and n swapped
+            grid[(right, row_up)] = (upper, 0)
+            grid[(right, row_down)] = (upper, 1)
+            if lower:
+                grid[(left, row_up)] = (lower[0], 1)
+                grid[(left, row_down)] = (lower[0], 0)
+            continue
         grid[(right, row_up)] = (upper, 0)
         grid[(left, row_up)] = (upper, 1)
         if lower:
@@ -169,18 +217,18 @@ def track_y(index):
     return TRACK_FIRST + index * TRACK_PITCH
 
 
-def draw(lib, name):
-    caps = capacitors()
-    columns, rows, grid = place(caps)
+def draw(lib, name, plan=INTEG1):
+    caps = capacitors(plan)
+    columns, rows, grid = place(caps, plan["centre"], plan["column_singles"])
     kind_order = [(cap["top"][side], cap["bottom"][side]) for cap in caps for side in (0, 1)]
     cell = gdstk.Cell(name)
     lib.add(cell)
 
     # floor plan
-    top_bus = {net: BAND_EDGE + index * BUS_PITCH for index, net in enumerate(TOP_NETS)}
-    band2 = BAND_EDGE + len(TOP_NETS) * BUS_PITCH + BAND_GAP
-    bottom_bus = {net: band2 + index * BUS_PITCH for index, net in enumerate(BOTTOM_NETS)}
-    array_x = band2 + len(BOTTOM_NETS) * BUS_PITCH + ARRAY_GAP
+    top_bus = {net: BAND_EDGE + index * BUS_PITCH for index, net in enumerate(plan["top_nets"])}
+    band2 = BAND_EDGE + len(plan["top_nets"]) * BUS_PITCH + BAND_GAP
+    bottom_bus = {net: band2 + index * BUS_PITCH for index, net in enumerate(plan["bottom_nets"])}
+    array_x = band2 + len(plan["bottom_nets"]) * BUS_PITCH + ARRAY_GAP
     array_y = STRAP_H + EDGE
     units_x, units_y = columns + 2, rows + 2
     width = snap(array_x + units_x * PITCH_X - (PITCH_X - PLATE_W) + EDGE)
@@ -267,9 +315,9 @@ def draw(lib, name):
     return cell, pins
 
 
-def centroids(caps):
+def centroids(caps, centre=(), column_singles=False):
     """Centroid of every capacitor side, in um from the array centre."""
-    columns, rows, grid = place(caps)
+    columns, rows, grid = place(caps, centre, column_singles)
     offsets = {}
     for (column, row), (cap, side) in grid.items():
         key = (cap["name"], side)
@@ -283,11 +331,13 @@ def centroids(caps):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="GDS file to write")
-    parser.add_argument("--name", default="integ1_caps")
+    parser.add_argument("--integrator", choices=sorted(PLANS), default="integ1")
     args = parser.parse_args()
 
+    plan = PLANS[args.integrator]
+    name = f"{args.integrator}_caps"
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, pins = draw(lib, args.name)
+    cell, pins = draw(lib, name, plan)
 
     # label every pin inside its metal
     for net, shapes in pins.items():
@@ -299,12 +349,12 @@ def main():
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(args.out)
 
-    caps = capacitors()
-    columns, rows, grid = place(caps)
+    caps = capacitors(plan)
+    columns, rows, grid = place(caps, plan["centre"], plan["column_singles"])
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {columns} x {rows} active units "
+    print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {columns} x {rows} active units "
           f"and a ring of dummies, {len(grid)} active")
-    for (name, side), (x, y, count) in sorted(centroids(caps).items()):
+    for (name, side), (x, y, count) in sorted(centroids(caps, plan["centre"], plan["column_singles"]).items()):
         print(f"  {name:9s} {'pn'[side]}  {count:3d} units, centroid {x:+.3f} {y:+.3f} um")
     for net, shapes in pins.items():
         for layer, px0, py0, px1, py1 in shapes:

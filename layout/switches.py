@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Switch block of integrator 1."""
+"""Switch block of an integrator: its CDS and branch gates with the CMFB's."""
 
 import argparse
 import math
@@ -31,51 +31,94 @@ JOIN_PITCH = 0.8
 FIRST_GATE = 10.0
 STUB = 0.7
 
-# columns of the p side: instance, left net, right net, phase
-COLUMNS = [
-    ("xs1", "a1p", "vinp", "p1d"),
-    ("xs2", "a1p", "vinp", "p1d"),
-    ("xs15", "a4p", "v2n", "p1d"),
-    ("xs16", "a4p", "v2n", "p1d"),
-    ("xs3", "a1p", "vcm", "p2d"),
-    ("xs4", "a1p", "vcm", "p2d"),
-    ("xs17", "a4p", "vcm", "p2d"),
-    ("xs18", "a4p", "vcm", "p2d"),
-    ("xs5", "b1p", "vcm", "p1"),
-    ("xs19", "b4p", "vcm", "p1"),
-    ("xs30", "e1p", "vcm", "p1"),
-    ("xcbp", "rbp", "vcm", "p2"),
-    ("xctp", "rtp", "vcmref", "p2"),
-    ("xs6", "b1p", "s1p", "p2"),
-    ("xs7", "b1p", "s1p", "p2"),
-    ("xs20", "b4p", "s1p", "p2"),
-    ("xs21", "b4p", "s1p", "p2"),
-    ("xs29", "e1p", "s1p", "p2"),
-    ("xs31", "g1p", "s1p", "p1"),
-    ("xsbp", "rbp", "v1p", "p1"),
-    ("xstp", "rtp", "cmc", "p1"),
-]
+# Each integrator's switch block is one plan: its columns of the p side (instance, left net, right
+# net, phase), the names the n side takes, the nets brought in at the left edge, the top-plate nets
+# (met2 stubs at the right edge; the other right nets are bottom plates on met1), and the summing
+# nodes and cmc raised to the OTA above (side p's summing node, side n's, then cmc).
+INTEG1 = {
+    "name": "integ1_sw",
+    "columns": [
+        ("xs1", "a1p", "vinp", "p1d"),
+        ("xs2", "a1p", "vinp", "p1d"),
+        ("xs15", "a4p", "v2n", "p1d"),
+        ("xs16", "a4p", "v2n", "p1d"),
+        ("xs3", "a1p", "vcm", "p2d"),
+        ("xs4", "a1p", "vcm", "p2d"),
+        ("xs17", "a4p", "vcm", "p2d"),
+        ("xs18", "a4p", "vcm", "p2d"),
+        ("xs5", "b1p", "vcm", "p1"),
+        ("xs19", "b4p", "vcm", "p1"),
+        ("xs30", "e1p", "vcm", "p1"),
+        ("xcbp", "rbp", "vcm", "p2"),
+        ("xctp", "rtp", "vcmref", "p2"),
+        ("xs6", "b1p", "s1p", "p2"),
+        ("xs7", "b1p", "s1p", "p2"),
+        ("xs20", "b4p", "s1p", "p2"),
+        ("xs21", "b4p", "s1p", "p2"),
+        ("xs29", "e1p", "s1p", "p2"),
+        ("xs31", "g1p", "s1p", "p1"),
+        ("xsbp", "rbp", "v1p", "p1"),
+        ("xstp", "rtp", "cmc", "p1"),
+    ],
+    "n_side": {"a1p": "a1n", "vinp": "vinn", "a4p": "a4n", "v2n": "v2p", "b1p": "b1n",
+               "b4p": "b4n", "e1p": "e1n", "s1p": "s1n", "g1p": "g1n", "rbp": "rbn",
+               "rtp": "rtn", "v1p": "v1n"},
+    "left": ["vinp", "v2n", "vcm", "vcmref"],
+    "top_plate": ["s1p", "b1p", "b4p", "g1p", "cmc", "rtp"],
+    "risers": ["g1p", "g1n", "cmc"],
+}
 
-# the n side mirrors the p side with these names
-N_SIDE = {"xs1": "xs8", "xs2": "xs9", "xs3": "xs10", "xs4": "xs11", "xs5": "xs12",
-          "xs6": "xs13", "xs7": "xs14", "xs15": "xs22", "xs16": "xs23", "xs17": "xs24",
-          "xs18": "xs25", "xs19": "xs26", "xs20": "xs27", "xs21": "xs28", "xs29": "xs32",
-          "xs30": "xs33", "xs31": "xs34", "xcbp": "xcbn", "xctp": "xctn", "xsbp": "xsbn",
-          "xstp": "xstn", "a1p": "a1n", "vinp": "vinn", "a4p": "a4n", "v2n": "v2p",
-          "b1p": "b1n", "b4p": "b4n", "e1p": "e1n", "s1p": "s1n", "g1p": "g1n", "rbp": "rbn",
-          "rtp": "rtn", "v1p": "v1n"}
+# Integrator 2 samples in phi2 and integrates in phi1, so its phases are integrator 1's swapped;
+# its CMFB refreshes in phi1 and shares in phi2. Its k3 branch has no gates (it is in the array
+# alone), and its output v2p is a bottom plate that the k6 and CMFB gates also reach. The CMFB's
+# gate from rbp to v2p stands beside k6's gates on v2p, not beside the summing node's: rbp swings
+# from vcm to v2p between the phases, and next to s2p's gate it coupled 2.2 fF into the summing
+# node, which acts as k6 with the opposite sign (0.3 % of DC gain).
+INTEG2 = {
+    "name": "integ2_sw",
+    "columns": [
+        ("xs1", "a5p", "v1p", "p2d"),
+        ("xs2", "a5p", "v1p", "p2d"),
+        ("xs15", "a6p", "v2p", "p1d"),
+        ("xs16", "a6p", "v2p", "p1d"),
+        ("xsbp", "rbp", "v2p", "p2"),
+        ("xs3", "a5p", "vcm", "p1d"),
+        ("xs4", "a5p", "vcm", "p1d"),
+        ("xs17", "a6p", "vcm", "p2d"),
+        ("xs18", "a6p", "vcm", "p2d"),
+        ("xs5", "b5p", "vcm", "p2"),
+        ("xs21", "b6p", "vcm", "p2"),
+        ("xs30", "e2p", "vcm", "p2"),
+        ("xcbp", "rbp", "vcm", "p1"),
+        ("xctp", "rtp", "vcmref", "p1"),
+        ("xs6", "b5p", "s2p", "p1"),
+        ("xs7", "b5p", "s2p", "p1"),
+        ("xs19", "b6p", "s2p", "p1"),
+        ("xs20", "b6p", "s2p", "p1"),
+        ("xs29", "e2p", "s2p", "p1"),
+        ("xs31", "g2p", "s2p", "p2"),
+        ("xstp", "rtp", "cmc", "p2"),
+    ],
+    "n_side": {"a5p": "a5n", "v1p": "v1n", "a6p": "a6n", "v2p": "v2n", "b5p": "b5n",
+               "b6p": "b6n", "e2p": "e2n", "s2p": "s2n", "g2p": "g2n", "rbp": "rbn",
+               "rtp": "rtn"},
+    "left": ["v1p", "vcm", "vcmref"],
+    "top_plate": ["s2p", "b5p", "b6p", "g2p", "cmc", "rtp"],
+    "risers": ["g2p", "g2n", "cmc"],
+    # Tracks in order from the pmos row. The bottom plates that step with the signal between the
+    # phases (a5p, a6p, and the CMFB's rbp, which swings from vcm to v2p) lie together, away from
+    # the nodes that integrate (b5p, b6p, e2p, s2p, g2p), behind v2p and the common-mode nets: a
+    # coupling from rbp to the summing node takes charge in proportion to v2 as k6 does, so with
+    # the tracks packed in column order (rbp between e2p and g2p) the DC gain read 2.2 % high.
+    "tracks": [["v1p", "a6p"], ["a5p"], ["rbp"], ["v2p"], ["vcm", "rtp"], ["b5p"], ["b6p"],
+               ["e2p"], ["vcmref", "s2p"], ["g2p"], ["cmc"]],
+}
+PLANS = {"integ1": INTEG1, "integ2": INTEG2}
 
 # bus order, from the pfet row outwards and from the nfet row inwards
 PFET_BUSES = ["p1b", "p1db", "p2b", "p2db"]
 NFET_BUSES = ["p1", "p1d", "p2", "p2d"]
 COMPLEMENT = dict(zip(NFET_BUSES, PFET_BUSES))
-
-LEFT_NETS = ["vinp", "v2n", "vcm", "vcmref"]
-TOP_PLATE = ["s1p", "b1p", "b4p", "g1p", "cmc", "rtp"]
-BOTTOM_PLATE = ["a1p", "a4p", "e1p", "v1p", "rbp"]
-SHARED = ["vcm", "vcmref", "cmc"]
-RISERS = ["g1p", "g1n", "cmc"]
-
 
 
 
@@ -145,38 +188,58 @@ def assign_tracks(spans):
     return {net: index for index, track in enumerate(tracks) for net, _, _ in track}, len(tracks)
 
 
-def draw(lib, name="integ1_sw"):
-    cell = lib.new_cell(name)
+def check_tracks(tracks, edges):
+    """A plan's own track order must hold every net once, with room between nets on a track."""
+    listed = [net for nets in tracks for net in nets]
+    if sorted(listed) != sorted(edges):
+        raise SystemExit(f"the plan's tracks hold {sorted(listed)}, the gates need {sorted(edges)}")
+    for nets in tracks:
+        spans = sorted(edges[net] for net in nets)
+        for (_, stop), (start, _) in zip(spans, spans[1:]):
+            if stop + 0.5 > start:
+                raise SystemExit(f"nets {nets} overlap on one track")
+
+
+def draw(lib, plan=INTEG1):
+    columns, n_side = plan["columns"], plan["n_side"]
+    left_nets, top_plate, risers = plan["left"], plan["top_plate"], plan["risers"]
+    summing_p, summing_n, _ = risers
+    cell = lib.new_cell(plan["name"])
     pins = {}
 
     def pin(net, layer, x0, y0, x1, y1):
         pins.setdefault(net, []).append((layer, snap(x0), snap(y0), snap(x1), snap(y1)))
 
     # place the columns and size the block
-    gates = [FIRST_GATE + index * PITCH for index in range(len(COLUMNS))]
+    gates = [FIRST_GATE + index * PITCH for index in range(len(columns))]
     device_low = gates[0] - DIFF_HALF
     device_high = gates[-1] + DIFF_HALF
     tg_end = gates[-1] + SD_OFFSET + WIRE / 2
     vss_right = tg_end + 0.65
-    riser_x = {net: tg_end + 1.45 + index * JOIN_PITCH for index, net in enumerate(RISERS)}
-    width = math.ceil((riser_x[RISERS[-1]] + WIRE / 2 + 0.5 + STUB) / 0.1) * 0.1
+    riser_x = {net: tg_end + 1.45 + index * JOIN_PITCH for index, net in enumerate(risers)}
+    width = math.ceil((riser_x[risers[-1]] + WIRE / 2 + 0.5 + STUB) / 0.1) * 0.1
     stub_via = width - 0.45
 
     # span every net along x and pack the tracks
     spans = {}
-    for gate, (_, left, right, _) in zip(gates, COLUMNS):
+    for gate, (_, left, right, _) in zip(gates, columns):
         for net, x in ((left, gate - SD_OFFSET), (right, gate + SD_OFFSET)):
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
     edges = {}
     for net, (low, high) in spans.items():
-        if net in LEFT_NETS:
+        if net in left_nets:
             edges[net] = (0.0, high + 0.3)
-        elif net in TOP_PLATE:
+        elif net in top_plate:
             edges[net] = (low - 0.3, width - 0.25)
         else:
             edges[net] = (low - 0.3, width)
-    track_of, track_count = assign_tracks([(net, *edge) for net, edge in edges.items()])
+    if "tracks" in plan:
+        track_of = {net: index for index, nets in enumerate(plan["tracks"]) for net in nets}
+        track_count = len(plan["tracks"])
+        check_tracks(plan["tracks"], edges)
+    else:
+        track_of, track_count = assign_tracks([(net, *edge) for net, edge in edges.items()])
 
     # stack the rows and lines of one half
     pfet_end = PFET_START + PFET_W
@@ -194,7 +257,7 @@ def draw(lib, name="integ1_sw"):
     height = 2 * center
 
     halves = [(Half(cell, center, 1), lambda net: net), (Half(cell, center, -1),
-              lambda net: N_SIDE.get(net, net))]
+              lambda net: n_side.get(net, net))]
 
     # draw the vdd rail over the well tap
     rect(cell, "met1", 0, center - RAIL / 2, width, center + RAIL / 2)
@@ -231,7 +294,7 @@ def draw(lib, name="integ1_sw"):
         half.box("lvtn", device_low - 0.18, nfet_start - 0.18, device_high + 0.18, nfet_end + 0.18)
 
         # draw the transmission gates
-        for gate, (_, left, right, phase) in zip(gates, COLUMNS):
+        for gate, (_, left, right, phase) in zip(gates, columns):
             half.box("diff", gate - DIFF_HALF, PFET_START, gate + DIFF_HALF, pfet_end)
             half.box("diff", gate - DIFF_HALF, nfet_start, gate + DIFF_HALF, nfet_end)
 
@@ -252,7 +315,7 @@ def draw(lib, name="integ1_sw"):
 
         # run the phase buses from the left edge
         for phase, u in bus_u.items():
-            users = [gate for gate, column in zip(gates, COLUMNS)
+            users = [gate for gate, column in zip(gates, columns)
                      if phase in (column[3], COMPLEMENT[column[3]])]
             half.box("met1", 0, u - LINE / 2, users[-1] + 0.5, u + LINE / 2)
             y = half.y(u)
@@ -263,9 +326,9 @@ def draw(lib, name="integ1_sw"):
             start, stop = edges[net]
             half.box("met1", start, u - LINE / 2, stop, u + LINE / 2)
             y = half.y(u)
-            if net in LEFT_NETS:
+            if net in left_nets:
                 pin(rename(net), "met1", 0, y - LINE / 2, 1.0, y + LINE / 2)
-            elif net in TOP_PLATE:
+            elif net in top_plate:
                 via(cell, stub_via, y)
                 rect(cell, "met2", width - STUB, y - LINE / 2, width, y + LINE / 2)
                 pin(rename(net), "met2", width - STUB, y - LINE / 2, width, y + LINE / 2)
@@ -288,10 +351,11 @@ def draw(lib, name="integ1_sw"):
             rect(cell, "via", x - 0.075, y, x + 0.075, y + 0.15)
             rect(cell, "via", x - 0.075, height - y - 0.15, x + 0.075, height - y)
 
-    # raise g1p, g1n and cmc to the OTA above
+    # raise the summing nodes and cmc to the OTA above; side n's summing node lies on side p's
+    # track mirrored
     for net, x in riser_x.items():
-        u = track_u["g1p" if net == "g1n" else net]
-        low = center + u if net == "g1p" else center - u
+        u = track_u[summing_p if net == summing_n else net]
+        low = center + u if net == summing_p else center - u
         rect(cell, "met2", x - WIRE / 2, low - LINE / 2, x + WIRE / 2, height)
         via(cell, x, low)
         if net == "cmc":
@@ -304,10 +368,12 @@ def draw(lib, name="integ1_sw"):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--integrator", choices=sorted(PLANS), default="integ1")
     args = parser.parse_args()
 
+    plan = PLANS[args.integrator]
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, pins = draw(lib)
+    cell, pins = draw(lib, plan)
 
     # label every pin inside its metal
     for net, shapes in pins.items():
@@ -320,7 +386,7 @@ def main():
     x0, y0 = cell.bounding_box()[0]
     x1, y1 = cell.bounding_box()[1]
     print(f"wrote {args.out}: cell {cell.name}, {x1 - x0:.3f} x {y1 - y0:.3f} um, "
-          f"{2 * len(COLUMNS)} transmission gates")
+          f"{2 * len(plan['columns'])} transmission gates")
     for net in sorted(pins):
         for layer, px0, py0, px1, py1 in pins[net]:
             print(f"  pin {net:7s} {layer:5s} ({px0:.3f}, {py0:.3f}) ({px1:.3f}, {py1:.3f})")

@@ -65,35 +65,43 @@ def read_values(run):
     return values
 
 
-def integ1_source(cells):
-    # What a run simulated for integrator 1, read from the netlist it was given: its schematic
-    # holds the OTA as instance xota, its extraction is flat
+# The drawn blocks, each with an instance name that only its schematic holds (an extraction is
+# flat and numbers its devices)
+DRAWN = {"integ1": "xota", "integ2": "xota", "bias": "xref"}
+
+
+def drawn_source(cells):
+    """What a run simulated for the drawn blocks, read from the netlist it was given."""
     try:
         lines = cells.read_text().lower().splitlines()
     except OSError as error:
         raise TableError(f"{cells}: {error}") from None
-    start = next((i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", "integ1"]),
-                 None)
-    if start is None:
-        return "schematic"
-    for line in lines[start + 1:]:
-        if line.startswith(".ends"):
-            break
-        if line.split()[:1] == ["xota"]:
-            return "schematic"
-    return "extracted integ1"
+    extracted = []
+    for name, instance in DRAWN.items():
+        start = next((i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name]),
+                     None)
+        if start is None:
+            continue
+        body = []
+        for line in lines[start + 1:]:
+            if line.startswith(".ends"):
+                break
+            body.append(line.split()[:1])
+        if [instance] not in body:
+            extracted.append(name)
+    return f"extracted {', '.join(extracted)}" if extracted else "schematic"
 
 
 def read_sources(run, rows):
     # The source of each row from the netlists of its bench's runs; signoff's values.csv says
-    # "schematic" for every row of a configuration of kind models, with integrator 1 extracted too
+    # "schematic" for every row of a configuration of kind models, with drawn blocks extracted too
     sources = {}
     for name, spec in rows.items():
         bench = spec["figure"].split(".")[0]
         runs = sorted((run / "spec" / bench).glob("*/cells.spice"))
         if not runs:
             continue
-        found = sorted({integ1_source(cells) for cells in runs})
+        found = sorted({drawn_source(cells) for cells in runs})
         if bench == "model":
             # the model bench prints the model's figures, and its agreement with the transistor
             # record that it simulates on the same netlists
