@@ -47,7 +47,7 @@ build/extracted/%.spice: build/gds/%.gds signoff/%.toml $(wildcard cells/*.sp)
 
 .PRECIOUS: build/extracted/%.spice
 build/extracted/%_merged.spice: build/extracted/%.spice tools/merge_fingers.py
-	$(PYTHON) tools/merge_fingers.py $< $@
+	$(PYTHON) tools/merge_fingers.py --ground-below 1e-16 $< $@
 
 # the real-number model, built by Verilator with its default optimisation (no -march=native)
 MODEL_SOURCES := model/biquad.sv model/tb_biquad.sv

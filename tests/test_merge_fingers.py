@@ -92,3 +92,18 @@ def test_command_line(tmp_path):
     missing = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"),
                               str(target)], capture_output=True, text=True)
     assert missing.returncode == 1 and "no such file" in missing.stderr
+
+
+def test_small_couplings_move_to_vss_and_keep_each_net_s_capacitance():
+    lines = NETLIST.replace("C1 a b 0.2f", "C1 a b 0.2f\nC2 a g 3e-15\nC3 b g 4.9e-16").splitlines()
+    out, moved = merge_fingers.ground_couplings(lines, 0.5e-15)
+    assert moved == 2
+    assert "C1a a vss 0.2f" in out and "C1b b vss 0.2f" in out
+    assert "C3a b vss 4.9e-16" in out and "C3b g vss 4.9e-16" in out
+    assert "C2 a g 3e-15" in out and "C0 a vss 1.5f" in out
+
+
+def test_unparsed_capacitance_fails():
+    lines = NETLIST.replace("C1 a b 0.2f", "C1 a b 0.2q").splitlines()
+    with pytest.raises(merge_fingers.MergeError, match="does not parse"):
+        merge_fingers.ground_couplings(lines, 0.5e-15)
