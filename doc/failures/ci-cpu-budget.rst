@@ -215,3 +215,26 @@ fault moved to the model bench and reltol tightened from 3e-4 to 1e-4 in between
 running came to 123.9 CPU minutes in all, within the 150, and ci_cpu left signoff/pending. The
 later blocks (integrator 2, the bias and the clock generator drawn, the power-down benches) add to
 it, so each CI run is measured with nothing else running on the machine.
+
+Integrator 2 and the bias extracted
+-----------------------------------
+
+The first CI run with integrator 2 and the bias extracted (74783b1, nothing else running) summed
+178.1 CPU minutes for the filter's configuration, its k3 and k6 faults failing in seconds because
+their patches reached the schematic but not the layout (fixed in 25b35eb): thd 56.2, f3db 44.5,
+the offset samples 40.3, against 32.8, 24.9 and 27.5 before. A 1.5 us record of the f3db deck at
+tt took the same 28,900 to 29,700 Newton iterations either way, and 37.3 s with every coupling of
+the extractions against 23.6 s before integrator 2 and the bias were drawn, side by side: the cost
+was in factoring the matrix that their couplings fill. With each coupling under 0.1 fF moved to vss at both its
+nets (tools/merge_fingers.py, 142 of integrator 1's, 162 of integrator 2's and 121 of the bias's)
+the record took 25.0 s side by side with 36.2 s; under 0.5 fF, 22.5 s. The 0.1 fF cut moved
+integ1_dc_gain by at most 0.007 % and integ2_dc_gain by at most 0.026 % at tt and ff_hot, the 0.5 fF
+cut by 0.18 % and 0.20 %, so the cut is at 0.1 fF. The CI run of 25b35eb, with the cut and the two
+faults drawing integrator 2 again, summed 168.9 CPU minutes for the filter's configuration, 4.4
+for integrator 1's, 2.4 for integrator 2's and 0.0 for the bias's: 175.7 in all, 27 min 48 s wall,
+with nothing else running. On the long records the cut took back only about a tenth (thd 51.5
+against 56.2, f3db 36.6 against 44.5, the offset samples 36.9 against 40.3), less than the third
+of the 1.5 us probe, and the two faults now draw and extract integrator 2 again and run the model
+bench (7.3 and 6.8 minutes). The run is over 150 and under 200, and ci_cpu is pending again with
+this figure; a cut at 0.5 fF, which the gains' 0.2 % move ruled out above, or the couplings of
+integrator 1's and 2's arrays drawn with more space, are what remains to try.

@@ -41,5 +41,8 @@ Attempts, each drawn, clean in both DRC decks and LVS, extracted and simulated:
    1.0037 (tt) and 1.0042 (ff_hot).
 
 The remaining 0.3 to 0.4 % is the net of k5's and k6's couplings into the summing nodes (about 4.0
-and 3.0 fF beyond their own units, less 1.1 fF from rbp), the same at every corner. The row holds,
-with 0.08 % to spare at ff_hot.
+and 3.0 fF beyond their own units, less 1.1 fF from rbp), the same at every corner. In the CI run
+of 25b35eb, whose merged extraction moves the couplings under 0.1 fF to vss, the row read 1.0025
+(ss_cold), 1.0030 (ss_hot), 1.0039 (tt) and 1.0045 (ff_hot): it holds, with 0.05 % to spare at
+ff_hot. Balancing k5's and k6's couplings in the array, so that the gain sits nearer 1, is left
+open.

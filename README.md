@@ -27,45 +27,48 @@ ibias -> [bias] -----> vbn vbp vbcn vbcp vcmref
 The table below is the last whole sign-off run of this checkout (`make test` in a fresh clone),
 written by tools/results_table.py from that run's spec/values.csv and spec/table.md; the datasheet,
 [doc/datasheet.md](doc/datasheet.md), shows the same run with its curves. Every filter row (f3db
-to noise, and the loop rows) is simulated with integrator 1 extracted from its layout and the
-other blocks as transistor schematics (source: extracted integ1); the block rows (tg, clkgen, ota)
-run on their schematics (source: schematic); model_fc is the model's figure (source: model) and
-model_f3db compares it with a short transistor record of the whole filter (source: model against
-extracted integ1). The source column is read from the netlist each run was given; the status
+to noise, and the loop rows) is simulated with integrators 1 and 2 and the bias extracted from
+their layouts, the clock generator as its transistor schematic and the wiring between the blocks
+as estimated in cells/biquad.sp (source: extracted integ1, integ2, bias); the block rows (tg,
+clkgen, ota) run on their schematics, with the bias extracted where the bench holds it (source:
+schematic or extracted bias); model_fc is the model's figure (source: model) and model_f3db
+compares it with a short transistor record of the whole filter (source: model against extracted
+integ1, integ2, bias). The source column is read from the netlist each run was given; the status
 column is signoff's, which says "on the schematic" of every row of this configuration (kind
 models) whatever it simulated. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
 1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where
 the corners column names fewer. The offset row is the mean minus and plus three sigma of 30
-fixed-seed mismatch samples at tt (mean -0.173 mV, sigma 0.489 mV). The noise row is a stretch row
-and an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis; since it
-counts the kT/C samples of each capacitor per phase (F15 of the design review) it misses its
-200 uVrms at tt, ss_hot and ff_hot, and meets it only at ss_cold.
+fixed-seed mismatch samples at tt (mean -0.116 mV, sigma 0.503 mV). The noise row is a stretch row
+and an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis; it counts
+the kT/C samples of each capacitor per phase (F15 of the design review) and misses its 200 uVrms
+at ss_hot and ff_hot.
 
-The drawn integrator's own configuration, signoff/integ1.toml, passed in the same run (SIGNOFF
-PASS): DRC clean in both decks, LVS matched, its layout fault caught, area 26,390 um2, and
-integ1_dc_gain 0.99641 (ff_hot) to 1.00308 (tt) within 0.995 to 1.005, read where integrator 2's
-k5 branch samples, through that branch's own gates and MIM units. All three planted faults of the
-filter's configuration were caught: clkgen_early_feedback by clk_gap12b, k3_same_side by
-model_f3db and k6_extra_units by model_fc.
+The drawn blocks' own configurations passed in the same run (SIGNOFF PASS), each clean in both
+DRC decks and matched in LVS: signoff/integ1.toml with its layout fault caught, area 26,390 um2
+and integ1_dc_gain 0.99648 (ff_hot) to 1.00310 (tt); signoff/integ2.toml, area 20,893 um2 and
+integ2_dc_gain 1.00253 (ss_cold) to 1.00450 (ff_hot); signoff/bias.toml, area 4,120 um2 and
+bias_tail 359.9 (ss_hot) to 364.6 uA (ff_hot), each within its limits (see "Layout"). All three
+planted faults of the filter's configuration were caught: clkgen_early_feedback by clk_gap12b,
+k3_same_side by model_f3db and k6_extra_units by model_fc.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 789db95 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS; 120.1 CPU minutes for this configuration and 3.8 for integ1, 19 min 45 s wall
+Run: `bash .ci/run` on a fresh clone of 25b35eb with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all four configurations; 168.9 CPU minutes for this configuration, 4.4 for integ1, 2.4 for integ2 and 0.0 for bias, 27 min 48 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 498.3 | 498.3 | 498.3 | tt | extracted integ1 | met on the schematic |
-| f3db | 485 to 515 | kHz | 498.3 | 496.93 | 498.7 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | -0.016017 | -0.018247 | -0.016017 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| thd | at most -60 | dBc | -72.306 | -78.342 | -72.306 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| atten_2m5 | at least 26 | dB | 34.066 | 33.865 | 34.105 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| offset | -3 to 3 | mV |  | -1.6414 | 1.295 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
-| pm_ota | at least 60 | deg | 87.516 | 86.612 | 89.735 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.263 | 95.209 | 113.8 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| power | at most 4.5 | mW | 2.8702 | 2.8702 | 2.8702 | tt | extracted integ1 | met on the schematic |
-| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| model_f3db | -1 to 1 | % | 0.12982 | 0.12982 | 0.55548 | ff_hot ss_cold ss_hot tt | model against extracted integ1 | met on the schematic |
-| noise | at most 200 | uVrms | 203.18 | 197.53 | 229.08 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| f3db_tt | 485 to 515 | kHz | 499.57 | 499.57 | 499.57 | tt | extracted integ1, integ2, bias | met on the schematic |
+| f3db | 485 to 515 | kHz | 499.57 | 499.23 | 499.6 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| gain_50k | -0.1 to 0.1 | dB | -0.015139 | -0.019151 | -0.015139 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| thd | at most -60 | dBc | -78.314 | -84.78 | -75.514 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| atten_2m5 | at least 26 | dB | 34.881 | 34.535 | 35.09 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| offset | -3 to 3 | mV |  | -1.6257 | 1.3928 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota | at least 60 | deg | 87.953 | 87.051 | 90.115 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb | at least 45 | deg | 99.427 | 95.443 | 113.28 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| power | at most 4.5 | mW | 2.8774 | 2.8774 | 2.8774 | tt | extracted integ1, integ2, bias | met on the schematic |
+| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| model_f3db | -1 to 1 | % | -0.17072 | -0.17072 | 0.077229 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias | met on the schematic |
+| noise | at most 200 | uVrms | 196.32 | 183.07 | 223.79 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_gap12 | at least 1 | ns | 2.1206 | 1.6633 | 3.0241 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
@@ -79,18 +82,18 @@ Run: `bash .ci/run` on a fresh clone of 789db95 with an empty HOME, 2026-12-25, 
 | clk_adc_gap | at least 1 | ns | 3.0253 | 2.3665 | 4.2363 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_edge | at most 0.5 | ns | 0.29316 | 0.29316 | 0.36783 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_skew | at most 0.3 | ns | 0.0755 | 0.0755 | 0.1632 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_gain | at least 60 | dB | 66.253 | 64.938 | 66.692 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_slew | at least 50 | V/us | 93.322 | 78.037 | 98.457 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_ugf | at least 55 | MHz | 65.268 | 58.522 | 105.79 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_settle | at most 40 | ns | 25.243 | 24.233 | 31.225 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 74.141 | 66.009 | 75.727 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota2 | at least 60 | deg | 94.849 | 91.556 | 109.47 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 66.325 | 59.2 | 67.447 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.0508 | 0.0024 | 0.0508 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 97.34 | 86.516 | 97.34 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 101.61 | 95.97 | 121.76 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 78.359 | 70.62 | 78.359 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| image_gain | at most -26 | dB | -0.77231 | -0.87642 | -0.77231 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| ota_gain | at least 60 | dB | 66.253 | 65.032 | 66.829 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_slew | at least 50 | V/us | 93.376 | 78.561 | 97.913 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_ugf | at least 55 | MHz | 65.268 | 58.837 | 106.96 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_settle | at most 40 | ns | 25.244 | 24.34 | 31.093 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.168 | 65.882 | 75.879 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2 | at least 60 | deg | 91.086 | 89.699 | 98.489 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 70.174 | 62.278 | 72.601 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota_dc_paths | at most 1 | deg | 0.066 | 0.0033 | 0.066 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb_hold | at least 45 | deg | 97.034 | 86.381 | 97.034 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2 | at least 45 | deg | 99.471 | 95.142 | 118.01 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2_hold | at least 45 | deg | 82.351 | 81.066 | 82.861 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| image_gain | at most -26 | dB | -0.80425 | -0.89123 | -0.80425 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
 
 Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
@@ -112,7 +115,7 @@ at which the configuration is tightened, and 1.0 dB between 1e-4 and 5e-5, so th
 now runs at 1e-4. At tt the same record read -73.31 dBc at 3e-4 and -72.31 dBc at 1e-4. The
 reading's known-answer test runs at 1e-4 too (+0.0015 dB at both 3e-4 and 1e-4).
 
-ngspice took 378.6 s for the f3db record at tt (231 clock periods) in the run named above the
+ngspice took 592.6 s for the f3db record at tt (231 clock periods) in the run named above the
 table, with eight runs sharing the machine's eight cores.
 
 ## Using the filter
@@ -186,30 +189,68 @@ shows where slewing starts, not the transistors' distortion.
 
 ## Layout
 
-Integrator 1 is drawn (layout/): its OTA, the CDS and branch gates with the CMFB's, and one common-
-centroid array holding the units of C_A, k1, k4, C_E and the CMFB's capacitors of both sides, with a
-ring of dummy units over a grounded met1 shield. `make gds` writes build/gds/integ1.gds (214.9 x
-122.8 um); no GDS is committed. signoff/integ1.toml runs Magic's and KLayout's DRC, Netgen's LVS and
-Magic's extraction (capacitance only) on it, and holds the project's rows integ1_area (at most
-30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the extracted integrator on itself through
-k4 and steps its input, so that its DC gain k1/k4 = 20/20 must come out within 0.995 to 1.005 at
-every corner (the clock generator and the bias are fixtures of the deck; figures of the run named
-above the results table). Every filter row then runs with that extraction in place of integrator 1's
-schematic; tools/merge_fingers.py first merges the parallel fingers of each transistor into one
-instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves the
-simulation time (failure note "Extracted fingers doubling the simulation time"). Integrator 2, the
-clock generator and the bias are not drawn yet, so the filter's figures hold their estimated wiring
-only where their schematics carry it.
+Integrator 1, integrator 2 and the bias are drawn (layout/). Each integrator is its OTA
+(layout/ota.py), its CDS and branch gates with the CMFB's (layout/switches.py, one plan of columns
+and tracks per integrator) and one common-centroid array of identical units holding its capacitors
+and the CMFB's of both sides, with a ring of dummy units over a grounded met1 shield
+(layout/capacitors.py, its plan read from cells/arrays1.sp or cells/arrays2.sp);
+layout/integrator.py joins the three parts, and layout/integ1.py and layout/integ2.py call it.
+Integrator 2's one-unit k3 and eight-unit C_E, the hardest ratios to hold, sit at its array's
+centre, and the single unit pairs of its four odd counts stand in columns, so that each row's
+mirror about the array's middle is the same row with p and n swapped. The bias (layout/bias.py)
+is a band of finger rows per device group, each over its own body tie, with its nets on met3
+trunks and the eight vcmref decoupling units beside them; each finger of the replica that sets
+vcmref is the OTA's own finger and shares a diffusion with the diode that sets its gate.
+`make gds` writes build/gds/integ1.gds (214.9 x 122.8 um), integ2.gds (178.5 x 117.0 um) and
+bias.gds (56.0 x 73.6 um); no GDS is committed.
 
-The planted layout fault tests/faults/dummy_top_plate.patch drops the dummy units' top-plate
-vias on the first track of their row instead of the shield track, so a dummy under a live track
-joins that net; LVS catches it.
+signoff/integ1.toml, signoff/integ2.toml and signoff/bias.toml run Magic's and KLayout's DRC,
+Netgen's LVS and Magic's extraction (capacitance only) on each, and hold the project's rows, at
+every corner (figures of the run named above the results table):
+
+- integ1_area (at most 30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the extracted
+  integrator 1 on itself through k4 and steps its input, so its DC gain k1/k4 = 20/20 must come
+  out within 0.995 to 1.005, read where integrator 2's k5 branch samples it, through that branch's
+  own gates;
+- integ2_area (at most 24,000 um2) and integ2_dc_gain: benches/integ2.sp drives the extracted
+  integrator 2 through its k5 branch and its real gates, closed on itself through k6, so its DC
+  gain k5/k6 = 15/15 must come out within 0.995 to 1.005, read from the ADC network's sample
+  between the falls of pa and p1;
+- bias_area (at most 5,000 um2) and bias_tail: benches/bias.sp loads the extracted bias with an
+  OTA at its operating point and reads the tail current that vbn sets there per 10 uA of ibias,
+  at least 240 uA (the plan's 50 V/us of slew, from 78 V/us at 368 uA in the OTA bench's weakest
+  corner) and at most 390 uA (the plan's 1.4 mW for OTA 2 at 1.8 V, whose sources carry twice
+  the tail).
+
+In each gain bench the clock generator and the bias are fixtures, their schematics read as plain
+decks; in the bias bench the OTA is. Every filter row runs with the three extractions in place of
+the schematics. tools/merge_fingers.py first merges the parallel fingers of each transistor into
+one instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves
+the simulation time (failure note "Extracted fingers doubling the simulation time"), and moves
+each coupling under 0.1 fF to vss at both its nets: about a fifth of an integrator's couplings and
+half of the bias's, which took a third off a 1.5 us record of the whole filter and moved
+integ1_dc_gain and integ2_dc_gain by 0.03 % at most at tt and ff_hot (signoff sim of both benches
+with and without the move). The clock generator is not drawn yet and runs as its schematic, and
+the wiring between the blocks is not drawn: cells/biquad.sp keeps its estimated loads (cw_*) on
+the ten phases, v1, the output, the input and vcm. doc/layout_compare.rst compares every filter
+row of the run named above the table with the CI run of 789db95, before integrator 2 and the bias
+were drawn. The failure note "Integrator 2's drawn gain moved by couplings into its summing node"
+records how its array and switch tracks were arranged.
+
+The planted layout fault tests/faults/dummy_top_plate.patch drops integrator 1's dummy units'
+top-plate vias on the first track of their row instead of the shield track, so a dummy under a
+live track joins that net; LVS catches it. The circuit faults k3_same_side and k6_extra_units
+change integrator 2's sources, and its layout is drawn and extracted again under each.
 
 ![Integrator 1](doc/integ1_layout.png)
 
-doc/integ1_layout.png is drawn from build/gds/integ1.gds by tools/layout_png.py, which needs
-KLayout's Python module (`$PYTHON_EXE tools/layout_png.py build/gds/integ1.gds
-doc/integ1_layout.png`); it is not part of CI.
+![Integrator 2](doc/integ2_layout.png)
+
+![Bias](doc/bias_layout.png)
+
+The pictures are drawn from build/gds/ by tools/layout_png.py, which needs KLayout's Python module
+(`$PYTHON_EXE tools/layout_png.py build/gds/integ2.gds doc/integ2_layout.png`); it is not part of
+CI.
 
 ## Commands
 
@@ -230,23 +271,26 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
 CI's CPU time: the run prints the time of every bench and corner, and then signoff/pending.
 tools/runtimes.py sums, for each run, the seconds from its deck written to its log written, one
-ngspice thread each. The run named above the results table took 120.1 CPU minutes for
-signoff/gleam_biquad.toml and 3.8 for signoff/integ1.toml, 19 min 45 s wall on 8 cores, within
-the specification's 150 CPU minutes (393.2 + 7.7 at 805626e, with the first clock generator). Per
-bench: thd 32.8 CPU minutes, the offset samples 27.5, f3db 24.9, start-up 7.2, atten 6.1, the
-model bench 5.3, the three faults 11.8, the block and loop benches 4.5. The sums count wall
-seconds, so a run also counts the time it waits while other processes hold the cores: the release runs of the same commit,
-with nothing else running, summed 137.0 and 4.0 minutes, and two CI runs with other simulations
-beside them 176.8 and 199.6. The failure note "CI over its CPU budget" records the analysis and
-the attempts: fewer runs at a time, simulator options (every filter bench steps at most 2 ns),
-shorter records (the f3db record settles 3 us instead of 4), the RC clock generator of 48 MOSFETs
-(a 1.5 us probe of the f3db deck took 1.54 times the same deck with ideal phases, against the 1.5
-aimed at, and the old generator 2.16 times) and bypass=1 (not taken: it moved f3db by 0.15 to
-0.24 % and THD by 2.9 to 4.7 dB).
+ngspice thread each. The run named above the results table took 168.9 CPU minutes for
+signoff/gleam_biquad.toml, 4.4 for signoff/integ1.toml, 2.4 for signoff/integ2.toml and 0.0 for
+signoff/bias.toml (its one bench is an operating point), 175.7 in all and 27 min 48 s wall on 8
+cores: over the specification's 150 CPU minutes, and under the 200 that let CI finish within its
+120 minutes on a 2-core machine. The pending row ci_cpu keeps it open with this figure. Per bench:
+thd 51.5 CPU minutes, the offset samples 36.9, f3db 36.6, atten 9.6, start-up 8.6, the model bench
+5.9, the three faults 15.3, the block and loop benches 4.2. Before integrator 2 and the bias were
+drawn the CI run of 789db95 took 120.1 + 3.8 minutes; their extractions' couplings fill the
+matrix that every filter record factors, and moving the couplings under 0.1 fF to vss took back
+only part of that. The sums count wall seconds, so a run also counts the time it waits while other
+processes hold the cores; every CI run named here had the machine to itself. The failure note "CI
+over its CPU budget" records the analysis and the attempts: fewer runs at a time, simulator options
+(every filter bench steps at most 2 ns), shorter records (the f3db record settles 3 us instead of
+4), the RC clock generator of 48 MOSFETs (a 1.5 us probe of the f3db deck took 1.54 times the same
+deck with ideal phases, against the 1.5 aimed at, and the old generator 2.16 times), bypass=1 (not
+taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB) and the coupling cut.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
-benches at a corner, `make gds` draws integrator 1 into build/gds/integ1.gds, `make crossings` runs
+benches at a corner, `make gds` draws integrators 1 and 2 and the bias into build/gds/, `make crossings` runs
 the blocks' shortest benches at the crossings of the specification's ranges (outside CI,
 doc/crossings.rst), and `make mismatch` runs two f3db records with mismatch (and one without) beside
 the budget's prediction (outside CI, doc/mismatch.rst). `make model` builds the model,
@@ -262,8 +306,8 @@ last sign-off run and the model.
 | benches/ | ngspice testbenches, one per row of the specification and per block, and the model bench's step record |
 | model/ | the real-number model (biquad.sv), its Verilator test bench (tb_biquad.sv) and the model bench (bench.py) |
 | design/ | gm/ID tables, coefficient synthesis, error budget, and the measurements that turn waveforms into figures |
-| layout/ | the gdstk scripts that draw integrator 1: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array) and integ1.py, which joins them |
-| signoff/ | the sign-off configurations (gleam_biquad.toml for the filter, integ1.toml for the drawn integrator 1), the locked limits and the pending list |
+| layout/ | the gdstk scripts that draw the blocks: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array), integrator.py, which joins them, integ1.py and integ2.py, which call it, and bias.py |
+| signoff/ | the sign-off configurations (gleam_biquad.toml for the filter; integ1.toml, integ2.toml and bias.toml for the drawn blocks), the locked limits (with those of the clock generator, not drawn yet) and the pending list |
 | tests/ | pytest tests of the measurements and the model, their cases, and the planted faults |
-| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossings, mismatch and model records, and the layout plot |
-| tools/ | the CPU-time report of a sign-off run, the writer of the results tables, the finger merger of the extracted netlist, the crossings, mismatch and model-record runners, and the plots' scripts |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossings, mismatch and model records, the comparison of the filter's rows before and after integrator 2 and the bias were drawn, and the layout plots |
+| tools/ | the CPU-time report of a sign-off run, the writer of the results tables, the comparison of two runs' rows, the finger merger of the extracted netlists, the crossings, mismatch and model-record runners, and the plots' scripts |

@@ -7,10 +7,12 @@ double sampling (CDS), which stores each OTA's offset, flicker noise and most of
 error in one phase and subtracts it in the next. It needs no trim.
 
 Every figure here comes from one run, named on each table and plot: `bash .ci/run` on a fresh
-clone of 789db95 with an empty HOME (2026-12-25, 8 cores, nothing else running), whose sign-off
-ended SIGNOFF PASS for the filter and for integrator 1, and from the model with the parameters
-that this run's model bench took from its block benches at each corner. The CI run took 120.1 +
-3.8 CPU minutes by tools/runtimes.py, within the 150 that the specification allows.
+clone of 25b35eb with an empty HOME (2026-12-25, 8 cores, nothing else running), whose sign-off
+ended SIGNOFF PASS for the filter, integrator 1, integrator 2 and the bias, and from the model
+with the parameters that this run's model bench took from its block benches at each corner.
+Every filter row simulates integrators 1 and 2 and the bias from their layouts. The CI run took
+175.7 CPU minutes by tools/runtimes.py, over the 150 that the specification allows:
+signoff/pending keeps this open (ci_cpu).
 
 ## Pins
 
@@ -53,8 +55,8 @@ delays are shortest) are in doc/crossings.rst.
 
 The filter samples its input at 10 MHz, so a tone near a multiple of 10 MHz folds into the
 passband with little loss. Row image_gain, a stretch row of the project's own that gates
-nothing, prints the gain from 9.6875 MHz at the input to 312.5 kHz at the output: -0.88 to
--0.77 dB over the corners on transistors. The model, which samples ideally, gives -0.60 dB for
+nothing, prints the gain from 9.6875 MHz at the input to 312.5 kHz at the output: -0.89 to
+-0.80 dB over the corners on transistors. The model, which samples ideally, gives -0.60 dB for
 tones at 9.6875, 10.3125, 19.6875 and 20.3125 MHz (doc/model_records.rst). A user needs a continuous-time lowpass ahead of the
 filter. A second-order Butterworth at 2 MHz gives 27.4 dB at 9.6875 MHz, 27.1 dB at 9.5 MHz and
 39.6 dB at 19.5 MHz, and costs 0.017 dB at 500 kHz; this follows from
@@ -64,30 +66,31 @@ about 28 dB below the tone that makes it.
 ## Figures
 
 Every row of the specification and of the project, over the four corners, from the sign-off run
-named above. The source column says what each row simulated: "extracted integ1" is the whole
-filter on transistors with integrator 1 extracted from its layout and the other blocks as
-schematics; "schematic" is a block bench on its schematic; "model" is the real-number model. The
+named above. The source column says what each row simulated: "extracted integ1, integ2, bias"
+is the whole filter on transistors with those three blocks extracted from their layouts, the
+clock generator as its schematic and the wiring between the blocks as estimated in
+cells/biquad.sp; "extracted bias" is a block bench with the bias extracted; "schematic" is a block bench on its schematic; "model" is the real-number model. The
 offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt. The
 noise row is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 789db95 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS; 120.1 CPU minutes for this configuration and 3.8 for integ1, 19 min 45 s wall
+Run: `bash .ci/run` on a fresh clone of 25b35eb with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all four configurations; 168.9 CPU minutes for this configuration, 4.4 for integ1, 2.4 for integ2 and 0.0 for bias, 27 min 48 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 498.3 | 498.3 | 498.3 | tt | extracted integ1 | met on the schematic |
-| f3db | 485 to 515 | kHz | 498.3 | 496.93 | 498.7 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | -0.016017 | -0.018247 | -0.016017 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| thd | at most -60 | dBc | -72.306 | -78.342 | -72.306 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| atten_2m5 | at least 26 | dB | 34.066 | 33.865 | 34.105 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| offset | -3 to 3 | mV |  | -1.6414 | 1.295 | tt, 3sigma of 30 samples | extracted integ1 | met on the schematic |
-| pm_ota | at least 60 | deg | 87.516 | 86.612 | 89.735 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.263 | 95.209 | 113.8 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| power | at most 4.5 | mW | 2.8702 | 2.8702 | 2.8702 | tt | extracted integ1 | met on the schematic |
-| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| model_f3db | -1 to 1 | % | 0.12982 | 0.12982 | 0.55548 | ff_hot ss_cold ss_hot tt | model against extracted integ1 | met on the schematic |
-| noise | at most 200 | uVrms | 203.18 | 197.53 | 229.08 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| f3db_tt | 485 to 515 | kHz | 499.57 | 499.57 | 499.57 | tt | extracted integ1, integ2, bias | met on the schematic |
+| f3db | 485 to 515 | kHz | 499.57 | 499.23 | 499.6 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| gain_50k | -0.1 to 0.1 | dB | -0.015139 | -0.019151 | -0.015139 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| thd | at most -60 | dBc | -78.314 | -84.78 | -75.514 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| atten_2m5 | at least 26 | dB | 34.881 | 34.535 | 35.09 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| offset | -3 to 3 | mV |  | -1.6257 | 1.3928 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota | at least 60 | deg | 87.953 | 87.051 | 90.115 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb | at least 45 | deg | 99.427 | 95.443 | 113.28 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| power | at most 4.5 | mW | 2.8774 | 2.8774 | 2.8774 | tt | extracted integ1, integ2, bias | met on the schematic |
+| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| model_f3db | -1 to 1 | % | -0.17072 | -0.17072 | 0.077229 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias | met on the schematic |
+| noise | at most 200 | uVrms | 196.32 | 183.07 | 223.79 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_gap12 | at least 1 | ns | 2.1206 | 1.6633 | 3.0241 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
@@ -101,18 +104,18 @@ Run: `bash .ci/run` on a fresh clone of 789db95 with an empty HOME, 2026-12-25, 
 | clk_adc_gap | at least 1 | ns | 3.0253 | 2.3665 | 4.2363 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_edge | at most 0.5 | ns | 0.29316 | 0.29316 | 0.36783 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_skew | at most 0.3 | ns | 0.0755 | 0.0755 | 0.1632 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_gain | at least 60 | dB | 66.253 | 64.938 | 66.692 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_slew | at least 50 | V/us | 93.322 | 78.037 | 98.457 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_ugf | at least 55 | MHz | 65.268 | 58.522 | 105.79 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_settle | at most 40 | ns | 25.243 | 24.233 | 31.225 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 74.141 | 66.009 | 75.727 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota2 | at least 60 | deg | 94.849 | 91.556 | 109.47 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 66.325 | 59.2 | 67.447 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.0508 | 0.0024 | 0.0508 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 97.34 | 86.516 | 97.34 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 101.61 | 95.97 | 121.76 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 78.359 | 70.62 | 78.359 | ff_hot ss_cold ss_hot tt | extracted integ1 | met on the schematic |
-| image_gain | at most -26 | dB | -0.77231 | -0.87642 | -0.77231 | ff_hot ss_cold ss_hot tt | extracted integ1 | missed on the schematic (stretch) |
+| ota_gain | at least 60 | dB | 66.253 | 65.032 | 66.829 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_slew | at least 50 | V/us | 93.376 | 78.561 | 97.913 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_ugf | at least 55 | MHz | 65.268 | 58.837 | 106.96 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_settle | at most 40 | ns | 25.244 | 24.34 | 31.093 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.168 | 65.882 | 75.879 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2 | at least 60 | deg | 91.086 | 89.699 | 98.489 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 70.174 | 62.278 | 72.601 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota_dc_paths | at most 1 | deg | 0.066 | 0.0033 | 0.066 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb_hold | at least 45 | deg | 97.034 | 86.381 | 97.034 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2 | at least 45 | deg | 99.471 | 95.142 | 118.01 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2_hold | at least 45 | deg | 82.351 | 81.066 | 82.861 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| image_gain | at most -26 | dB | -0.80425 | -0.89123 | -0.80425 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
 
 Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
@@ -120,21 +123,24 @@ Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, ar
 
 The status column is signoff's, which says "on the schematic" of every row of this configuration
 (kind models) whatever it simulated; the source column says what was simulated. The 30 offset
-samples have a mean of -0.173 mV and a sigma of 0.489 mV. The noise estimate, 197.5 to
-229.1 uVrms from 1 kHz to 500 kHz, counts the kT/C samples of each capacitor per phase and misses
-its stretch limit of 200 uVrms at tt, ss_hot and ff_hot. The model bench's short transistor record
-gives fc 496.51 to 498.62 kHz by its fit, against 496.93 to 498.70 kHz from the f3db record, and
-the model 499.27 kHz at every corner: within +0.13 to +0.56 % of the transistors' fit (row
-model_f3db).
+samples have a mean of -0.116 mV and a sigma of 0.503 mV. The noise estimate, 183.1 to
+223.8 uVrms from 1 kHz to 500 kHz, counts the kT/C samples of each capacitor per phase and misses
+its stretch limit of 200 uVrms at ss_hot and ff_hot. The model bench's short transistor record
+gives fc 498.88 to 500.13 kHz by its fit, against 499.23 to 499.60 kHz from the f3db record, and
+the model 499.27 kHz at every corner: within -0.17 to +0.08 % of the transistors' fit (row
+model_f3db). doc/layout_compare.rst compares every row with the run before integrator 2 and the
+bias were drawn.
 
 ## Curves
 
 The magnitude response shows the model's lines at every corner, which lie on one another, and the
 points of the f3db and atten records on transistors at every corner. The THD spectrum is the
 thd record's output at the corner with the highest THD, the histogram the 30 offset samples, and
-start-up the sampled output after a 1 us supply ramp with 0.2 V at the input. The layout is
-integrator 1 as `make gds` draws it at 789db95 (tools/layout_png.py, 214.9 x 122.8 um). The plots
-are written by tools/model_records.py and tools/datasheet_plots.py (`make datasheet RUN="..."`).
+start-up the sampled output after a 1 us supply ramp with 0.2 V at the input. The layouts are
+integrator 1 (214.9 x 122.8 um), integrator 2 (178.5 x 117.0 um) and the bias (56.0 x 73.6 um)
+as `make gds` draws them (tools/layout_png.py); every filter row simulates the three from their
+extractions. The plots are written by tools/model_records.py and tools/datasheet_plots.py
+(`make datasheet RUN="..."`).
 
 ![Magnitude response](plots/response.png)
 
@@ -146,17 +152,21 @@ are written by tools/model_records.py and tools/datasheet_plots.py (`make datash
 
 ![Integrator 1 layout](integ1_layout.png)
 
+![Integrator 2 layout](integ2_layout.png)
+
+![Bias layout](bias_layout.png)
+
 ## Records on the model
 
 doc/model_records.rst holds the records too long for CI, run on the model with the parameters of
-the CI run of 789db95 (`make model-records`):
+the CI run of 25b35eb (`make model-records`):
 
 - the response from 1 kHz to 5 MHz: fc 499.24 to 499.25 kHz and -33.85 dB at 2.5 MHz over the
   corners (fc from the model's response to a 1 mV impulse, 0.02 kHz below the model bench's fit
   of its step record); tones near 10 and 20 MHz come out at -0.60 dB, as above;
 - THD against amplitude at 117.1875 kHz: the model's only nonlinearity is the OTA's slew limit,
   which does not act there up to 4 Vpp (every harmonic below -200 dBc), so the distortion of the
-  filter is the transistors' thd row, -72.3 dBc at worst;
+  filter is the transistors' thd row, -75.5 dBc at worst;
 - 1,000 draws of unit mismatch at tt: fc sigma 0.158 kHz, 3 sigma 0.095 % (the error budget
   predicts 0.131 %, doc/mismatch.rst), and a 50 kHz gain sigma of 0.0019 dB;
 - two filters in cascade, the fourth-order channel filter: -3 dB at 402.4 kHz and -67.7 dB at
