@@ -275,7 +275,10 @@ ngspice thread each. The run named above the results table took 168.9 CPU minute
 signoff/gleam_biquad.toml, 4.4 for signoff/integ1.toml, 2.4 for signoff/integ2.toml and 0.0 for
 signoff/bias.toml (its one bench is an operating point), 175.7 in all and 27 min 48 s wall on 8
 cores: over the specification's 150 CPU minutes, and under the 200 that let CI finish within its
-120 minutes on a 2-core machine. The pending row ci_cpu keeps it open with this figure. Per bench:
+120 minutes on a 2-core machine. The CI run of 00be05f, which changes only documents, gave the same
+figures in 149.7 + 3.5 + 2.2 + 0.0 = 155.4 CPU minutes and 24 min 39 s, also with nothing else
+running: the same records vary by a tenth from run to run here. The pending row ci_cpu keeps the
+row open with the better figure. Per bench, in the run named above the table:
 thd 51.5 CPU minutes, the offset samples 36.9, f3db 36.6, atten 9.6, start-up 8.6, the model bench
 5.9, the three faults 15.3, the block and loop benches 4.2. Before integrator 2 and the bias were
 drawn the CI run of 789db95 took 120.1 + 3.8 minutes; their extractions' couplings fill the
