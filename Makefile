@@ -70,7 +70,7 @@ signoff: $(VENV)/ready $(MERGED) build/model/tb_biquad
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# the whole filter at typical on its multitone stimulus, with integrator 1 from its extraction
+# the whole filter at typical on its multitone stimulus, with the drawn blocks from their extractions
 run: $(VENV)/ready $(MERGED)
 	signoff sim signoff/gleam_biquad.toml f3db --corner $(CORNER)
 

@@ -61,7 +61,9 @@ xs12 b5n vcm p2 p2b vdd vss k5gate
 xs13 b5n vcm p1 p1b vdd vss k5gate
 xs14 b5n vcm p1 p1b vdd vss k5gate
 
-* estimated wiring of the branch and of the run from integrator 1 (cells/integ2.sp, biquad.sp)
+* wiring of the branch as cells/integ2.sp estimated it before integrator 2 was drawn, and the run
+* from integrator 1 as biquad.sp estimates it; the merged extraction of integrator 2 now holds
+* about 218 fF on a5p and 131 fF on b5p with their bottom plates and couplings, not carried here
 cw_a5p a5p vss 35f
 cw_a5n a5n vss 35f
 cw_b5p b5p vss 7f

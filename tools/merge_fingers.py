@@ -94,7 +94,7 @@ def ground_couplings(lines, below, ground="vss"):
     """Move each coupling capacitor under BELOW farads to ground at both its nets.
 
     Every net keeps its capacitance; only the coupling is lost. The couplings under 0.1 fF are
-    about a fifth of an integrator's and half of the bias's, and on a 1.5 us record of the whole
+    about a fifth of an integrator's and two fifths of the bias's, and on a 1.5 us record of the whole
     filter they cost a third of its time, in the factoring of the denser matrix.
     """
     out, moved = [], 0
