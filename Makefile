@@ -24,18 +24,24 @@ pytest: $(VENV)/ready build/model/tb_biquad
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks, each by its script
-DRAWN := integ1 integ2 bias
+DRAWN := integ1 integ2 bias clkgen
 MERGED := $(DRAWN:%=build/extracted/%_merged.spice)
 gds: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/integ1.gds: $(VENV)/ready $(wildcard layout/*.py) cells/arrays1.sp cells/cmfb.sp
+INTEGRATOR_SCRIPTS := layout/integrator.py layout/ota.py layout/switches.py layout/capacitors.py \
+  layout/layers.py
+
+build/gds/integ1.gds: $(VENV)/ready layout/integ1.py $(INTEGRATOR_SCRIPTS) cells/arrays1.sp cells/cmfb.sp
 	$(PYTHON) layout/integ1.py --out $@
 
-build/gds/integ2.gds: $(VENV)/ready $(wildcard layout/*.py) cells/arrays2.sp cells/cmfb.sp
+build/gds/integ2.gds: $(VENV)/ready layout/integ2.py $(INTEGRATOR_SCRIPTS) cells/arrays2.sp cells/cmfb.sp
 	$(PYTHON) layout/integ2.py --out $@
 
 build/gds/bias.gds: $(VENV)/ready layout/bias.py layout/ota.py layout/layers.py
 	$(PYTHON) layout/bias.py --out $@
+
+build/gds/clkgen.gds: $(VENV)/ready layout/clkgen.py layout/ota.py layout/layers.py
+	$(PYTHON) layout/clkgen.py --out $@
 
 # Magic's extraction of a drawn block, with its parallel fingers merged for simulation
 # (each configuration names the merged netlist as the block's extraction, so Magic's own is asked

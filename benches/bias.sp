@@ -11,7 +11,7 @@ vvdd vdd 0 {vdd}
 vvcm vcm 0 {vdd/2}
 iibias ibias 0 10u
 
-xdut ibias vbn vbp vbcn vbcp vcmref vdd vss bias
+xdut ibias 0 vbn vbp vbcn vbcp vcmref vdd vss bias
 xota vcm vcm outp outn vcmref vbn vbp vbcn vbcp vdd vss ota
 voutp outp vcm 0
 voutn outn vcm 0

@@ -1,8 +1,9 @@
 * filter test harness
 * Each deck drives the source nodes vsp and vsn against vcmsrc, as a driver with its own common
-* mode would, and includes benches/sources.sp for the supply, vcm and clock sources unless it
-* ramps them itself. Each deck limits ngspice's step to 2 ns: against 0.5 ns, fc moved by 0.002 %
-* and THD by 0.2 dB at most, in a quarter less time (failure note "CI over its CPU budget").
+* mode would, and includes benches/sources.sp for the supply, vcm and clock sources and the
+* power-down pin, held low, unless it drives them itself. Each deck limits ngspice's step to 2 ns:
+* against 0.5 ns, fc moved by 0.002 % and THD by 0.2 dB at most, in a quarter less time (failure
+* note "CI over its CPU budget").
 .include cells/biquad.sp
 
 * vcm through 50 ohm
@@ -24,7 +25,7 @@ iibias ibias 0 10u
 ribias ibias 0 10meg
 
 * filter
-xdut vinp vinn voutp voutn clk ibias vcmpin pa pab p1 p1b p2 p2b vdd vss biquad
+xdut vinp vinn voutp voutn clk pd ibias vcmpin pa pab p1 p1b p2 p2b vdd vss biquad
 
 * ADC sampling network
 .include benches/adc.sp

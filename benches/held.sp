@@ -15,7 +15,7 @@ vvcm vcmsrc 0 {vdd/2}
 rvcm vcmsrc vcm 50
 iibias ibias 0 10u
 ribias ibias 0 10meg
-xbias ibias vbn vbp vbcn vbcp vcmref vdd vss bias
+xbias ibias 0 vbn vbp vbcn vbcp vcmref vdd vss bias
 
 * held phases
 vp1 p1 0 {on1}
@@ -33,9 +33,9 @@ rinn vcm vinn 100
 
 * integrators, each OTA output joined to its capacitor side through a Tian probe
 xi1 vinp vinn v2p v2n o1p o1n v1p v1n s1p s1n g1p g1n cmc1 vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ1
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref 0 vdd vss integ1
 xi2 v1p v1n vinp vinn o2p o2n v2p v2n s2p s2n g2p g2n cmc2 vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ2
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref 0 vdd vss integ2
 vt1p v1p o1p dc 0 ac {v1ac}
 vt1n v1n o1n dc 0 ac {sign*v1ac}
 it1p 0 v1p dc 0 ac {i1ac}

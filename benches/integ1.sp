@@ -1,11 +1,11 @@
 gleam-biquad integrator 1 alone, closed on itself as a lossy integrator
 * v2 is tied to integrator 1's own output, so k4 feeds v1 back and the DC gain is k1/k4 = 20/20,
 * whatever the integrating capacitor. After 14 periods at zero input, for the CDS stores to settle
-* from the operating point, the input steps to +0.2 V in phi2. The output is read where integrator
-* 2's k5 branch takes its sample, on the fall of p2 that opens its top-plate gate, once before the
-* step and 30 periods after it. The step left unsettled is (1 - 20/89)^30 = 5e-4 of it, so the gain
-* reads 0.05 % low; the offset cancels. The clock generator and the bias are fixtures here, their
-* schematics read as plain decks, so that integrator 1 is the only cell of the row.
+* from near the working point, the input steps to +0.2 V in phi2. The output is read where
+* integrator 2's k5 branch takes its sample, on the fall of p2 that opens its top-plate gate, once
+* before the step and 30 periods after it. The step left unsettled is (1 - 20/89)^30 = 5e-4 of it,
+* so the gain reads 0.05 % low; the offset cancels. The clock generator and the bias are fixtures
+* here, their schematics read as plain decks, so that integrator 1 is the only cell of the row.
 .include cells/integ1.sp
 .include cells/clkgen.sp
 .include cells/bias.sp
@@ -20,8 +20,8 @@ rclk clksrc clk 50
 iibias ibias 0 10u
 ribias ibias 0 10meg
 
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen
-xbias ibias vbn vbp vbcn vbcp vcmref vdd vss bias
+xclk clk 0 p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen
+xbias ibias 0 vbn vbp vbcn vbcp vcmref vdd vss bias
 
 * input through 100 ohm a side; the step falls in phi2, at 1.48 us, between two reads
 vsp vsp vcmsrc pwl(0 0 1.48u 0 1.481u 0.1)
@@ -32,7 +32,13 @@ rsn vsn vinn 100
 * integrator 1, its OTA output joined to its capacitor side and its k4 branch on both, as in
 * the filter where v2 comes from integrator 2
 xdut vinp vinn v1p v1n v1p v1n v1p v1n s1p s1n g1p g1n cmc vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ1
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref 0 vdd vss integ1
+
+* Start cmc, the outputs and the summing nodes near their working point. From the operating
+* point cmc sits where the off power-down clamp's leakage leaves it, at vss, and 14 periods then
+* left 0.3 % of the gain in the reading before the step.
+.ic v(cmc)=0.8 v(v1p)={vdd/2} v(v1n)={vdd/2} v(s1p)={vdd/2} v(s1n)={vdd/2}
++ v(g1p)={vdd/2} v(g1n)={vdd/2}
 
 * integrator 2's gates: the two devices of cells/tg.sp (tests/test_bench_gates.py holds them
 * equal) under a name of the bench's own, because tg is a cell of this configuration with no

@@ -1,7 +1,7 @@
 gleam-biquad integrator 2 alone, closed on itself by its damping branch
 * Integrator 2 takes a steady v1 through its k5 branch and its real gates, and k6 discharges it
 * every period, so its DC gain is k5/k6 = 15/15 whatever C_B. After 14 periods at zero input, for
-* the CDS stores to settle from the operating point, v1 steps by 0.2 V differential in phi1. The
+* the CDS stores to settle from near the working point, v1 steps by 0.2 V differential in phi1. The
 * output is read as the filter's benches read it: from the charge held on the ADC network's
 * capacitor (benches/adc.sp), between the fall of pa and the fall of p1, once before the step and
 * 20 periods after it. The step left unsettled is (27/42)^20 = 1.5e-4 of it; the offset cancels.
@@ -21,8 +21,8 @@ rclk clksrc clk 50
 iibias ibias 0 10u
 ribias ibias 0 10meg
 
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen
-xbias ibias vbn vbp vbcn vbcp vcmref vdd vss bias
+xclk clk 0 p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen
+xbias ibias 0 vbn vbp vbcn vbcp vcmref vdd vss bias
 
 * v1 as integrator 1's output drives it, a few ohm a side; the step falls in phi1, at 1.43 us
 vsp vsp vcmsrc pwl(0 0 1.43u 0 1.431u 0.1)
@@ -36,7 +36,12 @@ rinn vcmsrc vinn 100
 
 * integrator 2, its OTA output joined to its capacitor side as in the filter
 xdut v1p v1n vinp vinn voutp voutn voutp voutn s2p s2n g2p g2n cmc vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss integ2
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref 0 vdd vss integ2
+
+* Start cmc, the outputs and the summing nodes near their working point. From the operating
+* point cmc sits where the off power-down clamp's leakage leaves it, at vss.
+.ic v(cmc)=0.8 v(voutp)={vdd/2} v(voutn)={vdd/2} v(s2p)={vdd/2} v(s2n)={vdd/2}
++ v(g2p)={vdd/2} v(g2n)={vdd/2}
 
 * the ADC network on the output
 .include benches/adc.sp

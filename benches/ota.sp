@@ -28,7 +28,7 @@ rvcm vcms vcm 50
 * bias from a 10 uA sink
 iib ibias 0 10u
 rib ibias 0 10meg
-xbias ibias vbn vbp vbcn vbcp vcmref vddb 0 bias
+xbias ibias 0 vbn vbp vbcn vbcp vcmref vddb 0 bias
 
 * open loop, for the dc gain
 vi0p i0ps 0 dc {vcmv} ac 0.5

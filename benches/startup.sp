@@ -7,6 +7,9 @@ bvcm vcmsrc 0 v = v(vdd)/2
 vclkn clkn 0 pulse(0 1 10n 200p 200p 49.8n 100n)
 bclk clksrc 0 v = v(vdd)*v(clkn)
 
+* filter powered up
+vpd pd 0 0
+
 * 0.2 V differential at the input from the start
 vsp vsp vcmsrc 0.1
 vsn vsn vcmsrc -0.1

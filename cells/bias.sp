@@ -1,10 +1,30 @@
 * ota bias tree
-.subckt bias ibias vbn vbp vbcn vbcp vcmref vdd vss
+.subckt bias ibias pd vbn vbp vbcn vbcp vcmref vdd vss
+
+* power-down: with pd high a series gate opens between the ibias pin and the diode, the pin is
+* clamped to vss so the external sink draws from vss, the diode's gate is pulled to vdd so every
+* mirror is off, and each bias line goes to the rail that turns its devices off. Clamping the pin
+* alone would turn the diode and its mirrors fully on (review of the plan's new parts, P2). Every
+* power-down device is small: each holds a node against leakage only.
+xpdbn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdbp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series gate: it carries the 10 uA, and its drop moves the pin but not the mirrors' gate node bd
+xsern ibias pdb bd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xserp ibias pd bd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pin to vss, diode gate to vdd
+xclpin ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclbd bd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* nmos gate lines and vcmref to vss, pmos gate lines to vdd
+xclbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclbcn vbcn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclref vcmref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclbcp vbcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * input diode and mirrors: 2.5 uA fingers at gm/ID 9.6, L 1 for matching
-xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xmcn vbcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xref bd bd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmn vbn bd vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmcn vbcn bd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * vbn: two ota tail fingers (23 uA, gm/ID 16) under a cascode finger, so their drain sits near
 * the tail's own vds

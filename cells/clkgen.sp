@@ -1,17 +1,27 @@
 * two-phase non-overlap clock generator
-.subckt clkgen clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss
+.subckt clkgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss
 * phi1 (p1, p1d) is high while clk is high, and phi2 (p2, p2d) while clk is low. pa falls straight
 * from the clock edge, so the ADC holds the output before integrator 2's summing-node gates open on
-* the fall of p1.
+* the fall of p1. With pd high the first gate holds ckb high whatever clk does, so the generator
+* settles in phi2 (p2 and p2d high, pa low) and no stage switches.
 
 * Each gap and lag is an inverter driving a res_high_po into a MIM capacitor, read by one
 * restoring inverter. Only that inverter passes through its high-gain region while the node ramps.
 * res_xhigh_po is avoided because ngspice drops its temperature coefficient.
 
-* buffer the input clock
+* power-down input: pdb enables the first gate; minimum devices, pd is static
+xpdbn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdbp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* buffer the input clock in a nand with pdb, the first gate the clock meets
 * ckb drives the phi1 gap resistor, ck and the ADC gate
-xckbn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two nmos of twice the inverter's 2 um in series pull down as that inverter did; the enable sits
+* at vss so that clk's device alone loads ckb
+xckbn ckb clk cknm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckbe cknm pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckbp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.58 ps=9.58
+* holds ckb high in power-down against leakage only, so it is small beside xckbp
+xckbh ckb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ck drives the phi2 gap resistor alone
 xckn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -36,8 +46,9 @@ xgap1sp early1 gap1c vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.
 * its nmos. The phase's pull-down path is strong and the complement's pull-up weak, so the complement
 * rises 0.1 to 0.23 ns after the phase falls at every corner. The other order cost 11 dB of THD at
 * ff_hot (failure note "Complements rising before their phases fall").
-* the predriver also drives the lag resistor and the ADC gate
-xp1an early1b early1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* the predriver also drives the lag resistor and the ADC gate; its nmos is sized so that p1 rises
+* within 0.3 ns of p1b falling on the extraction at ss_cold
+xp1an early1b early1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xp1ap early1b early1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * 32 nmos switch gates and wiring come to about 160 fF
 xp1n p1 early1b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -77,8 +88,9 @@ xgap2sn early2 gap2c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xgap2sp early2 gap2c vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.58 ps=9.58
 
 * drive p2 in two stages
-* the predriver is smaller than phi1's, which also drives the ADC gate
-xp2an early2b early2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* the predriver is smaller than phi1's, which also drives the ADC gate; its nmos sets how soon p2
+* rises after p2b falls, within 0.3 ns on the extraction at ss_cold
+xp2an early2b early2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xp2ap early2b early2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.1 l=0.15 ad=2.639 as=2.639 pd=18.78 ps=18.78
 xp2n p2 early2b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp2p p2 early2b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58

@@ -1,12 +1,18 @@
 * integrator 1 with correlated double sampling
 .include arrays1.sp
 .subckt integ1 vinp vinn v2p v2n o1p o1n v1p v1n s1p s1n g1p g1n cmc vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref pd vdd vss
 * phi1 samples vin and v2 while the OTA stores its error on C_E; phi2 integrates.
 * Side p: g1p drives the OTA's inverting input and C_A closes to v1p.
 * amplifier and common-mode feedback; refresh charges while integrating
 xota g1n g1p o1p o1n cmc vbn vbp vbcn vbcp vdd vss ota
 xcmfb v1p v1n cmc vcm vcmref p2 p2b p1 p1b vdd vss cmfb
+
+* power-down clamps: with the bias off the OTA outputs would float, so each is held at vcm and cmc
+* at vss, where the sinks are off; minimum devices, as they hold the nodes against leakage only
+xpdop o1p pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdon o1n pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdcm cmc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrating capacitors
 xcap s1p v1p array_ca

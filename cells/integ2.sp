@@ -1,12 +1,18 @@
 * integrator 2 with correlated double sampling
 .include arrays2.sp
 .subckt integ2 v1p v1n vinp vinn o2p o2n v2p v2n s2p s2n g2p g2n cmc vcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref vdd vss
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vbp vbcn vbcp vcmref pd vdd vss
 * phi2 samples v1 while the OTA stores its error on C_E; phi1 integrates and damps.
 * Side p: g2p drives the OTA's inverting input and C_B closes to v2p.
 * amplifier and common-mode feedback; refresh charges while integrating
 xota g2n g2p o2p o2n cmc vbn vbp vbcn vbcp vdd vss ota
 xcmfb v2p v2n cmc vcm vcmref p1 p1b p2 p2b vdd vss cmfb
+
+* power-down clamps: with the bias off the OTA outputs would float, so each is held at vcm and cmc
+* at vss, where the sinks are off; minimum devices, as they hold the nodes against leakage only
+xpdop o2p pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdon o2n pd vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdcm cmc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * integrating capacitors
 xcbp s2p v2p array_cb

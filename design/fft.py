@@ -392,6 +392,56 @@ def run_settle(options, path):
     return {"settle_us": settled * 1e6, "vout_final_mv": 1e3 * float(np.mean(samples["vout"][-10:]))}
 
 
+def tone_fit(instants, values, frequency):
+    """Least-squares fit of a cosine, a sine at the known frequency and a constant."""
+    phase = 2 * np.pi * frequency * instants
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < 3:
+        raise MeasureError(f"the tone fit over {len(values)} samples is singular")
+    return coefficients
+
+
+def tone_wave(instants, coefficients, frequency):
+    phase = 2 * np.pi * frequency * instants
+    return coefficients[0] * np.cos(phase) + coefficients[1] * np.sin(phase) + coefficients[2]
+
+
+def run_wake(options, path):
+    names = ("vout", "vin", "cm1", "cm2")
+    wave = read_wave(path, ("time", "pa", "p1", "pd") + names)
+    print(f"fft: read {len(wave['time'])} time points from {path}")
+    try:
+        falls = crossings(wave["time"], wave["pd"], "pd", rising=False)
+        if len(falls) != 1:
+            raise MeasureError(f"pd falls {len(falls)} times, once is expected")
+        released = falls[0]
+        print(f"fft: pd falls at {released * 1e6:.4f} us")
+
+        # The first phases after the release may be short; hold the rest to the period
+        instants, samples = sample_held(wave, options.fs, names, released + options.steady_after)
+        keep = instants > released
+        instants = instants[keep]
+        samples = {name: values[keep] for name, values in samples.items()}
+        print(f"fft: {len(instants)} samples held after pd falls")
+
+        # Fit the settled tone from the limit on, and judge every sample against it
+        window = instants >= released + options.fit_after
+        if np.count_nonzero(window) < options.fit_samples:
+            raise MeasureError(f"{np.count_nonzero(window)} samples after "
+                               f"{options.fit_after * 1e6:.2f} us, the fit needs "
+                               f"{options.fit_samples}")
+        output = tone_fit(instants[window], samples["vout"][window], options.tone)
+        source = tone_fit(instants[window], samples["vin"][window], options.tone)
+        error = samples["vout"] - tone_wave(instants, output, options.tone)
+        settled = settle_time(instants, error, (samples["cm1"], samples["cm2"]))
+    except MeasureError as failure:
+        raise MeasureError(f"{path}: {failure}") from None
+    return {"wake_us": (settled - released) * 1e6,
+            "tone_gain_db": 20 * np.log10(np.hypot(*output[:2]) / np.hypot(*source[:2])),
+            "fit_rms_mv": 1e3 * float(np.sqrt(np.mean(error[window] ** 2)))}
+
+
 def run_offset(options, path):
     record = load_record(path, options.fs, options.samples, ("vout",))
     return {"vos_mv": offset_mv(record["vout"])}
@@ -403,6 +453,7 @@ MODES = {
     "atten": (run_atten, 32),
     "offset": (run_offset, 8),
     "settle": (run_settle, 0),
+    "wake": (run_wake, 0),
 }
 
 
@@ -425,6 +476,14 @@ def parse_arguments(argv):
         elif mode == "settle":
             sub.add_argument("--steady-from", type=float, default=2e-6,
                              help="time in s after which the clock must be regular")
+        elif mode == "wake":
+            sub.add_argument("--tone", type=float, default=500e3, help="input tone in Hz")
+            sub.add_argument("--steady-after", type=float, default=0.3e-6,
+                             help="time in s after pd falls from which the clock must be regular")
+            sub.add_argument("--fit-after", type=float, default=5e-6,
+                             help="time in s after pd falls from which the tone is fitted")
+            sub.add_argument("--fit-samples", type=int, default=20,
+                             help="fewest samples in the fit")
     return parser.parse_args(argv)
 
 

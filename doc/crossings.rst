@@ -2,7 +2,7 @@ Crossings
 =========
 
 The block benches and one short filter record (the attenuation record) were run once
-on 2026-12-25 at the crossings below, outside CI, with integrator 1 extracted from its layout:
+on 2026-12-25 at the crossings below, outside CI, with every drawn block extracted from its layout:
 
 .. code-block:: sh
 
@@ -64,28 +64,28 @@ Every figure, by row and crossing, as signoff sim wrote it to values.csv:
      - tt_hot
    * - atten_2m5
      - dB
-     - 34.013
-     - 34.048
-     - 33.981
-     - 34.149
-     - 34.054
-     - 34.049
+     - 34.928
+     - 34.863
+     - 34.677
+     - 35.109
+     - 34.829
+     - 34.855
    * - pm_ota
      - deg
-     - 84.861
-     - 87.611
-     - 88.105
-     - 86.251
-     - 87.451
-     - 87.624
+     - 85.749
+     - 88.013
+     - 88.406
+     - 86.727
+     - 87.907
+     - 88.02
    * - pm_cmfb
      - deg
-     - 108.28
-     - 98.14
-     - 97.735
-     - 95.647
-     - 100.52
-     - 98.719
+     - 107.97
+     - 98.114
+     - 97.672
+     - 95.715
+     - 100.43
+     - 98.631
    * - tg_ron
      - ohm
      - 2143.3
@@ -96,227 +96,227 @@ Every figure, by row and crossing, as signoff sim wrote it to values.csv:
      - 958.35
    * - clk_gap12
      - ns
-     - 2.0219
-     - 2.0916
-     - 2.5164
-     - 1.6305
-     - 2.2017
-     - 2.1078
+     - 2.2852
+     - 2.3329
+     - 2.7844
+     - 1.8422
+     - 2.4647
+     - 2.3524
    * - clk_gap21
      - ns
-     - 2.0135
-     - 2.0867
-     - 2.5094
-     - 1.6305
-     - 2.2032
-     - 2.098
+     - 2.3152
+     - 2.36
+     - 2.814
+     - 1.871
+     - 2.5044
+     - 2.3744
    * - clk_gap12b
      - ns
-     - 1.6714
-     - 1.6852
-     - 2.0952
-     - 1.33
-     - 1.8789
-     - 1.7319
+     - 1.9211
+     - 1.9152
+     - 2.3501
+     - 1.5449
+     - 2.133
+     - 1.9621
    * - clk_gap21b
      - ns
-     - 1.6948
-     - 1.6965
-     - 2.1025
-     - 1.3445
-     - 1.9056
-     - 1.7421
+     - 1.9704
+     - 1.9482
+     - 2.3832
+     - 1.5804
+     - 2.1867
+     - 1.9936
    * - clk_lag1
      - ns
-     - 0.781
-     - 0.9472
-     - 1.1043
-     - 0.6444
-     - 0.8802
-     - 0.9303
+     - 1.0202
+     - 1.195
+     - 1.3625
+     - 0.834
+     - 1.119
+     - 1.1751
    * - clk_lag2
      - ns
-     - 0.7837
-     - 0.9487
-     - 1.1063
-     - 0.6445
-     - 0.8821
-     - 0.9317
+     - 1.029
+     - 1.1998
+     - 1.3663
+     - 0.8375
+     - 1.1249
+     - 1.1807
    * - clk_phase1
      - ns
-     - 1.5876
-     - 1.9112
-     - 2.2173
-     - 1.297
-     - 1.7563
-     - 1.8672
+     - 1.8539
+     - 2.1996
+     - 2.5204
+     - 1.5192
+     - 2.0206
+     - 2.1486
    * - clk_adc_lead
      - ns
-     - 1.3468
-     - 1.7225
-     - 2.0499
-     - 1.1341
-     - 1.5594
-     - 1.6645
+     - 1.5623
+     - 1.9731
+     - 2.3188
+     - 1.3239
+     - 1.7851
+     - 1.9073
    * - clk_adc_gap
      - ns
-     - 2.8155
-     - 3.0417
-     - 3.6184
-     - 2.2801
-     - 3.0954
-     - 3.0426
+     - 3.3915
+     - 3.582
+     - 4.1957
+     - 2.7245
+     - 3.6602
+     - 3.587
    * - clk_edge
      - ns
-     - 0.34604
-     - 0.35794
-     - 0.35829
-     - 0.24351
-     - 0.27804
-     - 0.3226
+     - 0.3763
+     - 0.38514
+     - 0.38392
+     - 0.26899
+     - 0.30317
+     - 0.34605
    * - clk_skew
      - ns
-     - 0.1525
-     - 0.1478
-     - 0.1521
-     - 0.0675
-     - 0.0965
-     - 0.1086
+     - 0.2524
+     - 0.2643
+     - 0.2858
+     - 0.1713
+     - 0.212
+     - 0.2163
    * - ota_gain
      - dB
-     - 66.692
-     - 64.358
-     - 65.49
-     - 67.058
+     - 66.829
+     - 64.271
+     - 65.405
+     - 66.93
      - 66.938
-     - 65.28
+     - 65.281
    * - ota_slew
      - V/us
-     - 108.36
-     - 87.388
-     - 82.842
-     - 111.11
-     - 99.662
-     - 87.965
+     - 109.32
+     - 86.829
+     - 82.315
+     - 110.44
+     - 99.709
+     - 87.973
    * - ota_ugf
      - MHz
-     - 97.689
-     - 57.295
-     - 56.074
-     - 76.698
-     - 75.867
-     - 57.892
+     - 98.462
+     - 56.971
+     - 55.79
+     - 76.258
+     - 75.859
+     - 57.871
    * - ota_settle
      - ns
-     - 23.009
-     - 27.108
-     - 28.36
-     - 20.578
-     - 23.256
-     - 27.15
+     - 22.904
+     - 27.256
+     - 28.505
+     - 20.682
+     - 23.257
+     - 27.16
    * - pm_ota_hold
      - deg
-     - 63.023
-     - 75.707
-     - 77.856
-     - 74.792
-     - 73.017
-     - 75.023
+     - 62.907
+     - 75.823
+     - 77.96
+     - 74.985
+     - 73.037
+     - 75.042
    * - pm_ota2
      - deg
-     - 104.32
-     - 93.924
-     - 93.203
-     - 91.469
-     - 95.782
-     - 94.448
+     - 94.786
+     - 90.765
+     - 90.576
+     - 89.56
+     - 91.431
+     - 90.962
    * - pm_ota2_hold
      - deg
-     - 54.553
-     - 68.521
-     - 70.937
-     - 65.857
-     - 65.023
-     - 67.674
+     - 60.401
+     - 72.086
+     - 73.56
+     - 71.461
+     - 68.915
+     - 71.262
    * - pm_ota_dc_paths
      - deg
-     - 0.003
+     - 0.0386
+     - 0.0034
+     - 0.0009
+     - 0.0003
      - 0.0033
-     - 0.0031
-     - 0.0022
-     - 0.0019
-     - 0.0037
+     - 0.0039
    * - pm_cmfb_hold
      - deg
-     - 86.549
-     - 97.567
-     - 98.826
-     - 94.655
-     - 96.664
-     - 97.509
+     - 86.746
+     - 97.339
+     - 98.538
+     - 94.428
+     - 96.57
+     - 97.333
    * - pm_cmfb2
      - deg
-     - 117.26
-     - 100.23
-     - 98.499
-     - 96.049
-     - 103.32
-     - 101.04
+     - 112.52
+     - 98.013
+     - 96.948
+     - 94.99
+     - 100.5
+     - 98.712
    * - pm_cmfb2_hold
      - deg
-     - 69.708
-     - 78.772
-     - 80.265
-     - 76.479
-     - 77.641
-     - 78.656
+     - 80.149
+     - 82.651
+     - 83.186
+     - 81.481
+     - 82.508
+     - 82.746
    * - image_gain
      - dB
-     - -0.82092
-     - -0.79138
-     - -0.7952
-     - -0.7357
-     - -0.76119
-     - -0.78611
+     - -0.83717
+     - -0.82576
+     - -0.82826
+     - -0.76389
+     - -0.78632
+     - -0.82801
 
 The verdict of each row over the crossings, as signoff sim wrote it to table.md. signoff
 sim is not a sign-off, so it says "on the schematic" of every row; its log names the
-blocks simulated as schematics (tg, clkgen, bias, ota, cmfb), so integrator 1 ran
-as its extraction:
+blocks simulated as schematics (tg, ota, cmfb), so every other block
+ran as its extraction:
 
 .. code-block:: text
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | attenuation at 2.5 MHz (minus the gain in dB), every corner, whole filter on transistors | at least 26 | 33.981 | dB | ff_hot_highcap | 33.981 | 34.149 | met on the schematic |
-   | OTA phase margin in its integrator feedback, switches held in the integrating phase, every corner, on the extracted core once it is drawn | at least 60 | 84.861 | deg | ss_cold_lowcap | 84.861 | 88.105 | met on the schematic |
-   | common-mode feedback loop phase margin, switches held in the integrating phase, every corner, on the extracted core once it is drawn | at least 45 | 95.647 | deg | ff_cold_lowcap | 95.647 | 108.28 | met on the schematic |
+   | attenuation at 2.5 MHz (minus the gain in dB), every corner, whole filter on transistors | at least 26 | 34.677 | dB | ff_hot_highcap | 34.677 | 35.109 | met |
+   | OTA phase margin in its integrator feedback, switches held in the integrating phase, every corner, on the extracted core once it is drawn | at least 60 | 85.749 | deg | ss_cold_lowcap | 85.749 | 88.406 | met on the schematic |
+   | common-mode feedback loop phase margin, switches held in the integrating phase, every corner, on the extracted core once it is drawn | at least 45 | 95.715 | deg | ff_cold_lowcap | 95.715 | 107.97 | met on the schematic |
    | highest on-resistance of one transmission gate with its channel from 0.5 to 1.2 V; the settling of the largest branch (17 units on two gates) is budgeted for 2.5 kohm | at most 2500 | 2143.3 | ohm | ss_cold_lowcap | 651.78 | 2143.3 | met on the schematic |
-   | non-overlap from p1d falling to p2 rising at the switch gates | at least 1 | 1.6305 | ns | ff_cold_lowcap | 1.6305 | 2.5164 | met on the schematic |
-   | non-overlap from p2d falling to p1 rising at the switch gates | at least 1 | 1.6305 | ns | ff_cold_lowcap | 1.6305 | 2.5094 | met on the schematic |
-   | non-overlap from p1db rising to p2b falling at the switch gates | at least 1 | 1.33 | ns | ff_cold_lowcap | 1.33 | 2.0952 | met on the schematic |
-   | non-overlap from p2db rising to p1b falling at the switch gates | at least 1 | 1.3445 | ns | ff_cold_lowcap | 1.3445 | 2.1025 | met on the schematic |
-   | p1d falls this long after p1, so the summing-node switches open first | at least 0.5, at most 2 | 0.6444 | ns | ff_cold_lowcap | 0.6444 | 1.1043 | met on the schematic |
-   | p2d falls this long after p2 | at least 0.5, at most 2 | 0.6445 | ns | ff_cold_lowcap | 0.6445 | 1.1063 | met on the schematic |
-   | p1 falls this long after clk falls, so phi1 runs while clk is high and the output is valid at the falling edge of clk | at least 0, at most 5 | 1.297 | ns | ff_cold_lowcap | 1.297 | 2.2173 | met on the schematic |
-   | pa falls this long before p1, so the ADC holds its sample before integrator 2's summing-node gates open | at least 0.5 | 1.1341 | ns | ff_cold_lowcap | 1.1341 | 2.0499 | met on the schematic |
-   | non-overlap between pa, the ADC's sampling phase, and p2, its reset phase | at least 1 | 2.2801 | ns | ff_cold_lowcap | 2.2801 | 3.6184 | met on the schematic |
-   | slowest 10 to 90 % edge of the ten phases at the switch gates | at most 0.5 | 0.35829 | ns | ff_hot_highcap | 0.24351 | 0.35829 | met on the schematic |
-   | largest crossing difference between a phase and its complement | at most 0.3 | 0.1525 | ns | ss_cold_lowcap | 0.0675 | 0.1525 | met on the schematic |
-   | open-loop differential DC gain of the OTA with its bias and CMFB | at least 60 | 64.358 | dB | ff_hot_lowvdd | 64.358 | 67.058 | met on the schematic |
-   | differential slew rate into the integrating-phase load of integrator 2 | at least 50 | 82.842 | V/us | ff_hot_highcap | 82.842 | 111.11 | met on the schematic |
-   | unity-gain frequency of the OTA's differential loop gain in the integrating-phase network of integrator 2 (feedback factor near 0.5) | at least 55 | 56.074 | MHz | ff_hot_highcap | 56.074 | 97.689 | met on the schematic |
-   | settling to 0.1 % of a 1 V differential step in the integrating-phase network of integrator 2 | at most 40 | 28.36 | ns | ff_hot_highcap | 20.578 | 28.36 | met on the schematic |
-   | OTA phase margin of integrator 1 in its sampling phase (S shorted to G), larger feedback factor and lighter load | at least 45 | 63.023 | deg | ss_cold_lowcap | 63.023 | 77.856 | met on the schematic |
-   | OTA phase margin of integrator 2 in its integrating phase | at least 60 | 91.469 | deg | ff_cold_lowcap | 91.469 | 104.32 | met on the schematic |
-   | OTA phase margin of integrator 2 in its sampling phase | at least 45 | 54.553 | deg | ss_cold_lowcap | 54.553 | 70.937 | met on the schematic |
-   | change of the integrator 1 margin when the bench's DC paths are made ten times weaker | at most 1 | 0.0037 | deg | tt_hot | 0.0019 | 0.0037 | met on the schematic |
-   | common-mode loop margin of integrator 1 in its sampling phase, refresh capacitors across the sense capacitors | at least 45 | 86.549 | deg | ss_cold_lowcap | 86.549 | 98.826 | met on the schematic |
-   | common-mode loop margin of integrator 2 in its integrating phase | at least 45 | 96.049 | deg | ff_cold_lowcap | 96.049 | 117.26 | met on the schematic |
-   | common-mode loop margin of integrator 2 in its sampling phase | at least 45 | 69.708 | deg | ss_cold_lowcap | 69.708 | 80.265 | met on the schematic |
-   | gain from an input tone at 9.6875 MHz to its image at 312.5 kHz; the sampled filter cannot reject it, so the continuous-time pre-filter must | at most -26 | -0.7357 | dB | ff_cold_lowcap | -0.82092 | -0.7357 | missed on the schematic (stretch) |
+   | non-overlap from p1d falling to p2 rising at the switch gates | at least 1 | 1.8422 | ns | ff_cold_lowcap | 1.8422 | 2.7844 | met |
+   | non-overlap from p2d falling to p1 rising at the switch gates | at least 1 | 1.871 | ns | ff_cold_lowcap | 1.871 | 2.814 | met |
+   | non-overlap from p1db rising to p2b falling at the switch gates | at least 1 | 1.5449 | ns | ff_cold_lowcap | 1.5449 | 2.3501 | met |
+   | non-overlap from p2db rising to p1b falling at the switch gates | at least 1 | 1.5804 | ns | ff_cold_lowcap | 1.5804 | 2.3832 | met |
+   | p1d falls this long after p1, so the summing-node switches open first | at least 0.5, at most 2 | 0.834 | ns | ff_cold_lowcap | 0.834 | 1.3625 | met |
+   | p2d falls this long after p2 | at least 0.5, at most 2 | 0.8375 | ns | ff_cold_lowcap | 0.8375 | 1.3663 | met |
+   | p1 falls this long after clk falls, so phi1 runs while clk is high and the output is valid at the falling edge of clk | at least 0, at most 5 | 1.5192 | ns | ff_cold_lowcap | 1.5192 | 2.5204 | met |
+   | pa falls this long before p1, so the ADC holds its sample before integrator 2's summing-node gates open | at least 0.5 | 1.3239 | ns | ff_cold_lowcap | 1.3239 | 2.3188 | met |
+   | non-overlap between pa, the ADC's sampling phase, and p2, its reset phase | at least 1 | 2.7245 | ns | ff_cold_lowcap | 2.7245 | 4.1957 | met |
+   | slowest 10 to 90 % edge of the ten phases at the switch gates | at most 0.5 | 0.38514 | ns | ff_hot_lowvdd | 0.26899 | 0.38514 | met |
+   | largest crossing difference between a phase and its complement | at most 0.3 | 0.2858 | ns | ff_hot_highcap | 0.1713 | 0.2858 | met |
+   | open-loop differential DC gain of the OTA with its bias and CMFB | at least 60 | 64.271 | dB | ff_hot_lowvdd | 64.271 | 66.938 | met on the schematic |
+   | differential slew rate into the integrating-phase load of integrator 2 | at least 50 | 82.315 | V/us | ff_hot_highcap | 82.315 | 110.44 | met on the schematic |
+   | unity-gain frequency of the OTA's differential loop gain in the integrating-phase network of integrator 2 (feedback factor near 0.5) | at least 55 | 55.79 | MHz | ff_hot_highcap | 55.79 | 98.462 | met on the schematic |
+   | settling to 0.1 % of a 1 V differential step in the integrating-phase network of integrator 2 | at most 40 | 28.505 | ns | ff_hot_highcap | 20.682 | 28.505 | met on the schematic |
+   | OTA phase margin of integrator 1 in its sampling phase (S shorted to G), larger feedback factor and lighter load | at least 45 | 62.907 | deg | ss_cold_lowcap | 62.907 | 77.96 | met on the schematic |
+   | OTA phase margin of integrator 2 in its integrating phase | at least 60 | 89.56 | deg | ff_cold_lowcap | 89.56 | 94.786 | met on the schematic |
+   | OTA phase margin of integrator 2 in its sampling phase | at least 45 | 60.401 | deg | ss_cold_lowcap | 60.401 | 73.56 | met on the schematic |
+   | change of the integrator 1 margin when the bench's DC paths are made ten times weaker | at most 1 | 0.0386 | deg | ss_cold_lowcap | 0.0003 | 0.0386 | met on the schematic |
+   | common-mode loop margin of integrator 1 in its sampling phase, refresh capacitors across the sense capacitors | at least 45 | 86.746 | deg | ss_cold_lowcap | 86.746 | 98.538 | met on the schematic |
+   | common-mode loop margin of integrator 2 in its integrating phase | at least 45 | 94.99 | deg | ff_cold_lowcap | 94.99 | 112.52 | met on the schematic |
+   | common-mode loop margin of integrator 2 in its sampling phase | at least 45 | 80.149 | deg | ss_cold_lowcap | 80.149 | 83.186 | met on the schematic |
+   | gain from an input tone at 9.6875 MHz to its image at 312.5 kHz; the sampled filter cannot reject it, so the continuous-time pre-filter must | at most -26 | -0.76389 | dB | ff_cold_lowcap | -0.83717 | -0.76389 | missed (stretch) |
 
 What failed
 -----------
 
-- image_gain: missed on the schematic (stretch), from -0.82092 to -0.7357 dB over the crossings
+- image_gain: missed (stretch), from -0.83717 to -0.76389 dB over the crossings

@@ -284,3 +284,42 @@ failing cases are the review's, except where the fix names a run of this project
      - The run target depends on build/extracted/integ1_merged.spice, as the signoff target does.
      - .ci/run checks on its clean clone that ``make --dry-run run`` plans the extraction before
        the simulation; ``make run`` on a fresh clone with an empty HOME.
+
+Review of the plan's new parts
+------------------------------
+
+A review of the plan for the second clock generator, the blocks still to be drawn and the
+power-down mode worked its cases by hand arithmetic and from the kit's model files. The figures
+of the failing cases are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - The records, three new configurations and the power-down benches add up to about 214 CPU
+       minutes at 1.5 times the ideal-phase probe, against the 150 that the plan gave.
+     - A budget counted bench by bench in every CI run (tools/runtimes.py). 150 stays the aim and
+       the row ci_cpu stays pending with its figure while it is missed. CI's 120 minutes on two
+       cores is the hard line.
+     - The per-bench CPU minutes that CI prints.
+   * - P2
+     - serious
+     - The ibias pin is the gate and drain of the bias's pmos diode, so a clamp of the pin to vss
+       in power-down turns the diode and its mirrors fully on, near 2 mA against 1 uA.
+     - A transmission gate between the pin and the diode opens in power-down, the pin side is
+       clamped to vss and the diode's gate pulled to vdd, and every bias line goes to the rail
+       that turns its devices off (cells/bias.sp).
+     - Rows pd_current (tt, ss_cold, ss_hot) and pd_current_ff_hot (ff_hot) on the wake bench.
+   * - P3
+     - moderate
+     - res_high_po rises with temperature, so the RC gaps of the clock generator are shortest at
+       ff, -40 C and 1.89 V with low resistors and capacitors, a crossing that no CI corner runs.
+     - That crossing was added to the clock generator's crossings.
+     - The clkgen bench at that crossing, recorded in doc/crossings.rst.

@@ -64,7 +64,7 @@ def write_deck(folder):
         "rvcm vcmsrc vcm 50",
         "rclk clksrc clk 50",
         "vquiet quiet 0 {vdd/2}",
-        "xclk clk p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen",
+        "xclk clk 0 p1 p1b p1d p1db p2 p2b p2d p2db pa pab vdd vss clkgen",
         *clock_loads(),
         f"vop voutp vcmsrc sin(0 0.25 {TONE_HZ})",
         f"von voutn vcmsrc sin(0 -0.25 {TONE_HZ})",

@@ -28,6 +28,10 @@ def test_integ1_bench_gates_are_tg():
     assert devices("benches/integ1.sp", "k5gate") == devices("cells/tg.sp", "tg")
 
 
+def test_clkgen_bench_gates_are_tg():
+    assert devices("benches/clkgen.sp", "loadgate") == devices("cells/tg.sp", "tg")
+
+
 def test_adc_network_gates_are_tg():
     assert devices("benches/adc.sp", "adcgate") == devices("cells/tg.sp", "tg")
 

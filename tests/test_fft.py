@@ -537,6 +537,69 @@ def test_settle_command_line(tmp_path):
     assert found["vout_final_mv"] == pytest.approx(200.0, abs=1e-6)
 
 
+
+def wake_columns(error_until, tone_hz=500e3, amplitude=0.2, common_until=0.0):
+    # Build 80 periods with pd falling from 1 us to 1.001 us, so that it crosses half its level at
+    # 1.0005 us between two time points; the clock gates are held low before, as the held
+    # generator leaves pa and p1
+    wave = clock_wave(80)
+    time = wave["time"]
+    held = time < 1e-6
+    wave["pa"][held] = 0.0
+    wave["p1"][held] = 0.0
+    pd = np.interp(time, [0.0, 1e-6, 1.001e-6, time[-1]], [VDD, VDD, 0.0, 0.0])
+    vin = 0.5 * np.sin(2 * np.pi * tone_hz * time)
+    vout = amplitude * np.sin(2 * np.pi * tone_hz * time + 0.3) + 0.001
+    vout = np.where(time < error_until, vout + 0.05, vout)
+    cm1 = np.where(time < common_until, 0.03, 0.0)
+    return {"time": time, "vout": vout, "vin": vin, "cm1": cm1, "cm2": np.zeros_like(time),
+            "pa": wave["pa"], "p1": wave["p1"], "pd": pd}
+
+
+def test_wake_counts_from_the_fall_of_pd(tmp_path):
+    # Output off its tone until 3.05 us, common mode off until 3.55 us
+    path = write_wave(tmp_path / "wave.txt", wake_columns(3.05e-6, common_until=3.55e-6))
+    result = run_cli("wake", "--file", str(path), "--fit-after", "5e-6")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    # the first sample inside is at 3.64825 us, 2.64775 us after pd falls at 1.0005 us
+    assert found["wake_us"] == pytest.approx(2.64775, abs=1e-6)
+    assert found["tone_gain_db"] == pytest.approx(db(0.2 / 0.5), abs=1e-3)
+    assert found["fit_rms_mv"] < 1e-6
+
+
+def test_wake_output_off_its_tone(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", wake_columns(4.55e-6))
+    found = figures(run_cli("wake", "--file", str(path), "--fit-after", "5e-6").stdout)
+    assert found["wake_us"] == pytest.approx(3.64775, abs=1e-6)
+
+
+def test_wake_that_never_settles_fails(tmp_path):
+    # Step the output by 20 mV in the last five periods
+    columns = wake_columns(0.0)
+    columns["vout"] = np.where(columns["time"] > 7.5e-6, columns["vout"] + 0.02, columns["vout"])
+    path = write_wave(tmp_path / "wave.txt", columns)
+    result = run_cli("wake", "--file", str(path), "--fit-after", "5e-6")
+    assert result.returncode == 1
+    assert "never settles" in result.stderr
+
+
+def test_wake_without_a_fall_of_pd_fails(tmp_path):
+    columns = wake_columns(0.0)
+    columns["pd"] = np.zeros_like(columns["time"])
+    path = write_wave(tmp_path / "wave.txt", columns)
+    result = run_cli("wake", "--file", str(path))
+    assert result.returncode == 1
+    assert "pd does not toggle" in result.stderr
+
+
+def test_wake_fit_needs_its_samples(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", wake_columns(0.0))
+    result = run_cli("wake", "--file", str(path), "--fit-after", "6.5e-6")
+    assert result.returncode == 1
+    assert "the fit needs 20" in result.stderr
+
+
 # Command line
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")

@@ -48,9 +48,9 @@ def crossing_config():
             lines += [f'res = "{passives}"', f'cap = "{passives}"']
         corners.append("\n".join(lines))
 
-    # Rows limited to one corner of the sign-off hold nowhere here
+    # Rows limited to some corners of the sign-off hold at every crossing here
     text = limits + "\n\n" + "\n\n".join(corners) + "\n\n" + config + "\n"
-    return re.sub(r'^corners = \["tt"\]\n', "", text, flags=re.M)
+    return re.sub(r'^corners = \[[^\]]*\]\n', "", text, flags=re.M)
 
 
 def run(jobs, out):
@@ -111,7 +111,7 @@ def write_report(path, command, rows, table, returncode, log):
     lines = ["Crossings", "=========", "",
              "The block benches and one short filter record (the attenuation record) were run once",
              f"on {datetime.date.today().isoformat()} at the crossings below, outside CI, with "
-             "integrator 1 extracted from its layout:", "", ".. code-block:: sh", "",
+             "every drawn block extracted from its layout:", "", ".. code-block:: sh", "",
              "   " + " ".join(command), "", f"signoff sim exited with {returncode}.", ""]
     lines += list_table(["corner", "process", "supply", "temperature", "passives"],
                         [[name, process, f"{vdd} V", f"{temp} C", passives or "typical"]
@@ -122,8 +122,8 @@ def write_report(path, command, rows, table, returncode, log):
                                                        for corner in corners] for name in names])
     lines += ["The verdict of each row over the crossings, as signoff sim wrote it to table.md. signoff",
               "sim is not a sign-off, so it says \"on the schematic\" of every row; its log names the",
-              "blocks simulated as schematics (" + simulated_as_schematic(log) + "), so integrator 1 ran",
-              "as its extraction:", "",
+              "blocks simulated as schematics (" + simulated_as_schematic(log) + "), so every other block",
+              "ran as its extraction:", "",
               ".. code-block:: text", ""] + ["   " + line for line in table.strip().splitlines()]
     verdicts = table_verdicts(table)
     misses = [(name, verdict) for name, verdict in zip(names, verdicts)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The datasheet's transistor curves from one sign-off run: THD spectrum at the worst corner,
-offset histogram of the mismatch samples, and start-up at every corner. Each plot names the run."""
+offset histogram of the mismatch samples, start-up and wake-up from power-down at every corner.
+Each plot names the run."""
 
 import argparse
 import math
@@ -93,7 +94,34 @@ def main():
     fig.tight_layout()
     fig.savefig(out / "startup.png")
     plt.close(fig)
-    print(f"datasheet_plots: wrote thd_spectrum.png, offset_histogram.png and startup.png in {out}")
+    # wake-up from power-down: the output's distance from its settled tone
+    fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for corner in CORNERS:
+        names = ("time", "vout", "pa", "p1", "pd")
+        wave = fft.read_wave(spec / "wake" / corner / "wave.txt", names=names)
+        released = fft.crossings(wave["time"], wave["pd"], "pd", rising=False)[0]
+        instants, samples = fft.sample_held(wave, FS, names=("vout",), steady_from=released + 0.3e-6)
+        keep = instants > released
+        instants, vout = instants[keep], samples["vout"][keep]
+        window = instants >= released + 5e-6
+        fit = fft.tone_fit(instants[window], vout[window], 500e3)
+        error = vout - fft.tone_wave(instants, fit, 500e3)
+        wake = figure_of(spec / "wake" / corner / "post.log", "wake_us")
+        ax.plot((instants - released) * 1e6, np.abs(error) * 1e3, ".-", ms=3, lw=0.8,
+                label=f"{corner} ({wake:.2f} us)")
+    ax.axhline(3, ls="--", lw=0.8, color="black")
+    ax.set_yscale("log")
+    ax.set_ylim(1e-3, 1e3)
+    ax.set_xlabel("time from the fall of pd (us)")
+    ax.set_ylabel("|output - settled tone| (mV)")
+    ax.set_title(f"Wake-up from power-down, 1 Vpp at 500 kHz, {args.title}", fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "wake.png")
+    plt.close(fig)
+    print(f"datasheet_plots: wrote thd_spectrum.png, offset_histogram.png, startup.png and wake.png "
+          f"in {out}")
     return 0
 
 

@@ -125,6 +125,7 @@ table, with eight runs sharing the machine's eight cores.
 | vinp, vinn | in | differential input, common mode at vcm, driven through about 100 ohm a side |
 | voutp, voutn | out | differential output, valid at the end of phi1 |
 | clk | in | 10 MHz sample clock; phi1 runs while clk is high |
+| pd | in | power-down, asserted high; tie low for normal operation |
 | pa, pab | out | the ADC's sampling phase and its complement: pa falls before p1 |
 | p1, p1b, p2, p2b | out | the early phases and their complements, for the ADC's sampling network |
 | ibias | in | 10 uA sunk from this pin |
@@ -141,6 +142,22 @@ gate's channel charge and the junctions of the gates on the top node move both p
 benches read the sample between the fall of pa and the fall of p1. Row clk_adc_lead holds
 the fall of pa at least 0.5 ns before the fall of p1 and row clk_adc_gap holds 1 ns between pa and
 p2 at every corner. Row clk_phase1 holds the fall of p1 within 5 ns after the fall of clk.
+
+### Power-down
+
+Drive pd high between bursts. The clock generator then stops clk at its first gate and holds
+phi2, a transmission gate cuts the ibias pin from the bias's mirror diode and clamps the pin to
+vss, every bias line goes to the rail that turns its devices off, and each integrator clamps its
+OTA outputs to vcm and its cmc to vss. The clock may keep running at its pin. Drive pd low to wake
+the filter; the datasheet's section "Power-down" gives the held state, the current and the wake-up
+time. Every other bench ties pd low.
+
+Rows pd_current (at most 1 uA at tt, ss_cold and ss_hot) and pd_current_ff_hot (at most 1 % of
+the running current at ff_hot, where leakage is largest) read the supply current held in
+power-down with the clock running, and wake_us (at most 5 us at every corner) the time from the
+fall of pd until the output is back within 3 mV of its settled tone and both common modes within
+25 mV of vcm. Both come from benches/wake.sp, which starts held, with the floating summing nodes at
+vss and 1 pF of pad on ibias, and releases pd at 0.5 us with a 500 kHz tone at the input.
 
 ### Images and the pre-filter
 
@@ -189,24 +206,31 @@ shows where slewing starts, not the transistors' distortion.
 
 ## Layout
 
-Integrator 1, integrator 2 and the bias are drawn (layout/). Each integrator is its OTA
-(layout/ota.py), its CDS and branch gates with the CMFB's (layout/switches.py, one plan of columns
-and tracks per integrator) and one common-centroid array of identical units holding its capacitors
-and the CMFB's of both sides, with a ring of dummy units over a grounded met1 shield
-(layout/capacitors.py, its plan read from cells/arrays1.sp or cells/arrays2.sp);
-layout/integrator.py joins the three parts, and layout/integ1.py and layout/integ2.py call it.
-Integrator 2's one-unit k3 and eight-unit C_E, the hardest ratios to hold, sit at its array's
-centre, and the single unit pairs of its four odd counts stand in columns, so that each row's
-mirror about the array's middle is the same row with p and n swapped. The bias (layout/bias.py)
-is a band of finger rows per device group, each over its own body tie, with its nets on met3
-trunks and the eight vcmref decoupling units beside them; each finger of the replica that sets
-vcmref is the OTA's own finger and shares a diffusion with the diode that sets its gate.
-`make gds` writes build/gds/integ1.gds (214.9 x 122.8 um), integ2.gds (178.5 x 117.0 um) and
-bias.gds (56.0 x 73.6 um); no GDS is committed.
+Every leaf block of the filter is drawn (layout/): integrators 1 and 2, the bias and the clock
+generator. Each integrator is its OTA (layout/ota.py), its CDS and branch gates with the CMFB's
+(layout/switches.py, one plan of columns and tracks per integrator) and one common-centroid array
+of identical units holding its capacitors and the CMFB's of both sides, with a ring of dummy
+units over a grounded met1 shield (layout/capacitors.py, its plan read from cells/arrays1.sp or
+cells/arrays2.sp); layout/integrator.py joins the three parts with the power-down clamps in the
+channel beside the OTA, each output clamp under its output pin and the pd line kept off the
+summing nodes' tracks, and layout/integ1.py and layout/integ2.py call it. Integrator 2's one-unit
+k3 and eight-unit C_E, the hardest ratios to hold, sit at its array's centre, and the single unit
+pairs of its four odd counts stand in columns, so that each row's mirror about the array's middle
+is the same row with p and n swapped. The bias (layout/bias.py) is a band of finger rows per
+device group, each over its own body tie, with its nets on met3 trunks and the eight vcmref
+decoupling units in a column beside them; each finger of the replica that sets vcmref is the
+OTA's own finger and shares a diffusion with the diode that sets its gate, and the power-down
+gates stand in two bands under the input mirror, the series gate at the end next to the diode.
+The clock generator (layout/clkgen.py) stands in two rows of gates, the drivers below with each
+predriver and gap stage beside the driver it feeds, the input and lag stages above, its delay
+resistors to the left and its capacitors on one vss sheet between the rows; its ten outputs leave
+on one edge. `make gds` writes build/gds/integ1.gds (215.5 x 122.8 um), integ2.gds
+(179.1 x 119.8 um), bias.gds (53.0 x 85.2 um) and clkgen.gds (56.8 x 37.9 um); no GDS is
+committed.
 
-signoff/integ1.toml, signoff/integ2.toml and signoff/bias.toml run Magic's and KLayout's DRC,
-Netgen's LVS and Magic's extraction (capacitance only) on each, and hold the project's rows, at
-every corner (figures of the run named above the results table):
+signoff/integ1.toml, signoff/integ2.toml, signoff/bias.toml and signoff/clkgen.toml run Magic's
+and KLayout's DRC, Netgen's LVS and Magic's extraction (capacitance only) on each, and hold the
+project's rows, at every corner (figures of the run named above the results table):
 
 - integ1_area (at most 30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the extracted
   integrator 1 on itself through k4 and steps its input, so its DC gain k1/k4 = 20/20 must come
@@ -220,33 +244,42 @@ every corner (figures of the run named above the results table):
   OTA at its operating point and reads the tail current that vbn sets there per 10 uA of ibias,
   at least 240 uA (the plan's 50 V/us of slew, from 78 V/us at 368 uA in the OTA bench's weakest
   corner) and at most 390 uA (the plan's 1.4 mW for OTA 2 at 1.8 V, whose sources carry twice
-  the tail).
+  the tail);
+- clkgen_area (at most 3,000 um2, the project's budget for the block) and clkgen_gap:
+  benches/clkgen.sp loads the extracted clock generator's phases with the switch gates and
+  estimated wiring of the filter and prints the smallest of its four non-overlap gaps, at least
+  1 ns as row clk_gap12 asks of each.
 
 In each gain bench the clock generator and the bias are fixtures, their schematics read as plain
-decks; in the bias bench the OTA is. Every filter row runs with the three extractions in place of
+decks; in the bias bench the OTA is. Every filter row runs with the four extractions in place of
 the schematics. tools/merge_fingers.py first merges the parallel fingers of each transistor into
 one instance with m = N, which keeps the current and the mismatch of the drawn fingers and halves
 the simulation time (failure note "Extracted fingers doubling the simulation time"), and moves
 each coupling under 0.1 fF to vss at both its nets: about a fifth of an integrator's couplings and
 half of the bias's, which took a third off a 1.5 us record of the whole filter and moved
 integ1_dc_gain and integ2_dc_gain by 0.03 % at most at tt and ff_hot (signoff sim of both benches
-with and without the move). The clock generator is not drawn yet and runs as its schematic, and
-the wiring between the blocks is not drawn: cells/biquad.sp keeps its estimated loads (cw_*) on
-the ten phases, v1, the output, the input and vcm. doc/layout_compare.rst compares every filter
-row of the run named above the table with the CI run of 789db95, before integrator 2 and the bias
-were drawn. The failure note "Integrator 2's drawn gain moved by couplings into its summing node"
+with and without the move). The wiring between the blocks is not drawn: cells/biquad.sp keeps its
+estimated loads (cw_*) on the ten phases, v1, the output, the input and vcm. doc/layout_compare.rst
+compares every filter row of the run named above the table with the CI run of 41819ec, before the
+clock generator was drawn and the power-down mode was added. The failure note "Integrator 2's drawn gain moved by couplings into its summing node"
 records how its array and switch tracks were arranged.
 
 The planted layout fault tests/faults/dummy_top_plate.patch drops integrator 1's dummy units'
 top-plate vias on the first track of their row instead of the shield track, so a dummy under a
 live track joins that net; LVS catches it. The circuit faults k3_same_side and k6_extra_units
-change integrator 2's sources, and its layout is drawn and extracted again under each.
+change integrator 2's sources, and its layout is drawn and extracted again under each. The fault
+clkgen_early_feedback holds each gap capacitor of the clock generator on the opposite early phase
+instead of the delayed one, in its schematic and its drawing alike; the clock generator is drawn
+and extracted again, and clk_gap12b (in the filter's configuration) and clkgen_gap (in its own)
+catch it.
 
 ![Integrator 1](doc/integ1_layout.png)
 
 ![Integrator 2](doc/integ2_layout.png)
 
 ![Bias](doc/bias_layout.png)
+
+![Clock generator](doc/clkgen_layout.png)
 
 The pictures are drawn from build/gds/ by tools/layout_png.py, which needs KLayout's Python module
 (`$PYTHON_EXE tools/layout_png.py build/gds/integ2.gds doc/integ2_layout.png`); it is not part of

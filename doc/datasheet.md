@@ -21,6 +21,7 @@ signoff/pending keeps this open (ci_cpu).
 | vinp, vinn | in | differential input, common mode at vcm, driven through about 100 ohm a side |
 | voutp, voutn | out | differential output, valid at the end of phi1 |
 | clk | in | 10 MHz sample clock; phi1 runs while clk is high |
+| pd | in | power-down, asserted high; tie low for normal operation |
 | pa, pab | out | the ADC's sampling phase and its complement |
 | p1, p1b, p2, p2b | out | the early phases and their complements, for the ADC's sampling network |
 | ibias | in | 10 uA sunk from this pin |
@@ -50,6 +51,28 @@ The corners of every row: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot 
 The crossings outside these corners (ff at 85 C and 1.71 V, ss with low capacitors, ff with high
 ones, and ff at -40 C and 1.89 V with low resistors and capacitors, where the clock generator's RC
 delays are shortest) are in doc/crossings.rst.
+
+## Power-down
+
+Drive pd high to power the filter down between bursts. Every block then holds a fixed state and
+draws only leakage:
+
+| block | state with pd high |
+|---|---|
+| clock generator | clk is stopped at its first gate, a nand with pd's complement, so the phases hold phi2: p2 and p2d high, p1, p1d and pa low |
+| bias | a transmission gate cuts the ibias pin from the mirror's diode and the pin is clamped to vss, so your 10 uA sink draws from vss; the diode's gate goes to vdd and each bias line to the rail that turns its devices off |
+| OTAs and CMFBs | off with their bias |
+| outputs | each OTA output is clamped to vcm and each cmc to vss inside its integrator, so the outputs sit near vcm |
+| summing nodes and CDS capacitors | floating; they drift by leakage, and nothing relies on their charge |
+
+The clock may keep running at its pin, and the input may carry signal. Held, the ADC network's
+reset stays on through p2. Drive pd low to wake the filter. Your ADC should discard the samples of
+the first wake-up time, given below.
+
+Rows pd_current, pd_current_ff_hot and wake_us in the table below hold the current and the
+wake-up time at every corner.
+
+![Wake-up](plots/wake.png)
 
 ## Images and the pre-filter
 
