@@ -29,20 +29,35 @@ vsn vsn vcmsrc sin(0 -0.25 500k)
 .control
 tran 2n 7.5u 0 2n
 
-* supply current held in power-down over four clock periods, and running over the last ten
-meas tran iheld avg i(vvdd) from=0.1u to=0.5u
+* Read the held supply current over the quiet 35 ns of each half of four clock periods, clear of
+* the clock's edges. An average over whole periods carries the integration error of the edges'
+* displacement currents, about 3 nA against a leakage under 1 nA at ss_cold.
+meas tran iq1 avg i(vvdd) from=0.12u to=0.155u
+meas tran iq2 avg i(vvdd) from=0.17u to=0.205u
+meas tran iq3 avg i(vvdd) from=0.22u to=0.255u
+meas tran iq4 avg i(vvdd) from=0.27u to=0.305u
+meas tran iq5 avg i(vvdd) from=0.32u to=0.355u
+meas tran iq6 avg i(vvdd) from=0.37u to=0.405u
+meas tran iq7 avg i(vvdd) from=0.42u to=0.455u
+meas tran iq8 avg i(vvdd) from=0.47u to=0.495u
+let iheld = (iq1 + iq2 + iq3 + iq4 + iq5 + iq6 + iq7 + iq8) / 8
 meas tran ivcmheld avg i(vvcmpin) from=0.1u to=0.5u
+meas tran iheld_avg avg i(vvdd) from=0.1u to=0.5u
+
+* running supply current over the last ten clock periods
 meas tran irun avg i(vvdd) from=6.5u to=7.5u
 meas tran vheldp avg v(voutp) from=0.1u to=0.5u
 meas tran vheldn avg v(voutn) from=0.1u to=0.5u
 meas tran vcmheld avg v(vcm) from=0.1u to=0.5u
 let pd_current_ua = -1e6*iheld
+let pd_current_avg_ua = -1e6*iheld_avg
 let run_current_ua = -1e6*irun
 let pd_current_pct = 100*iheld/irun
 let pd_vcm_ua = 1e6*ivcmheld
 let held_outp_mv = 1e3*(vheldp - vcmheld)
 let held_outn_mv = 1e3*(vheldn - vcmheld)
 echo "pd_current_ua = $&pd_current_ua"
+echo "pd_current_avg_ua = $&pd_current_avg_ua"
 echo "run_current_ua = $&run_current_ua"
 echo "pd_current_pct = $&pd_current_pct"
 echo "pd_vcm_ua = $&pd_vcm_ua"

@@ -67,7 +67,7 @@ def read_values(run):
 
 # The drawn blocks, each with an instance name that only its schematic holds (an extraction is
 # flat and numbers its devices)
-DRAWN = {"integ1": "xota", "integ2": "xota", "bias": "xref"}
+DRAWN = {"integ1": "xota", "integ2": "xota", "bias": "xref", "clkgen": "xgap1r"}
 
 
 def drawn_source(cells):

@@ -240,3 +240,19 @@ bench (7.3 and 6.8 minutes). The CI run of 00be05f (documents only changed) gave
 34.9, the offset samples 30.4. The run is over 150 and under 200, and ci_cpu is pending again
 with the better figure; a cut at 0.5 fF, which the gains' 0.2 % move ruled out above, or the couplings of
 integrator 1's and 2's arrays drawn with more space, are what remains to try.
+
+The clock generator extracted and the power-down benches
+--------------------------------------------------------
+
+The CI run of 41819ec (documents only changed again) summed 141.7 + 3.3 + 2.1 + 0.0 = 147.1 CPU
+minutes with the same figures, so the sums of two quiet runs of one tree differ by about a tenth.
+With the clock generator drawn and extracted under every filter row and the power-down benches
+added, the CI run of 88ec995 (fresh clone, nothing else running) summed 157.6 for the filter's
+configuration, 2.2 for the clock generator's, 3.5 for integrator 1's, 2.3 for integrator 2's and
+0.0 for the bias's: 165.6 CPU minutes in all, 26 min 38 s wall. Per bench: thd 42.0, the offset
+samples 34.1, f3db 33.1, the new wake-up bench 10.1, start-up 8.3, atten 7.8, the model bench 6.1,
+the faults 12.8 (k3_same_side 5.3, k6_extra_units 5.3, clkgen_early_feedback 2.2, which now draws
+and extracts the clock generator again). Against 41819ec the extracted clock generator added
+little to the long records (thd 42.0 against 41.9, f3db 33.1 against 31.5, the offset samples 34.1
+against 30.3); the wake-up bench is most of the rise. ci_cpu stays pending with this figure, under
+the 200 of a 2-core machine's 120 minutes.

@@ -159,10 +159,11 @@ bias were drawn.
 The magnitude response shows the model's lines at every corner, which lie on one another, and the
 points of the f3db and atten records on transistors at every corner. The THD spectrum is the
 thd record's output at the corner with the highest THD, the histogram the 30 offset samples, and
-start-up the sampled output after a 1 us supply ramp with 0.2 V at the input. The layouts are
-integrator 1 (214.9 x 122.8 um), integrator 2 (178.5 x 117.0 um) and the bias (56.0 x 73.6 um)
-as `make gds` draws them (tools/layout_png.py); every filter row simulates the three from their
-extractions. The plots are written by tools/model_records.py and tools/datasheet_plots.py
+start-up the sampled output after a 1 us supply ramp with 0.2 V at the input. The wake-up plot
+(section "Power-down") shows how far each sample lies from the settled tone after the fall of pd.
+The layouts are integrator 1 (215.5 x 122.8 um), integrator 2 (179.1 x 119.8 um), the bias
+(53.0 x 85.2 um) and the clock generator (56.8 x 37.9 um) as `make gds` draws them
+(tools/layout_png.py); every filter row simulates the four from their extractions. The plots are written by tools/model_records.py and tools/datasheet_plots.py
 (`make datasheet RUN="..."`).
 
 ![Magnitude response](plots/response.png)
@@ -178,6 +179,8 @@ extractions. The plots are written by tools/model_records.py and tools/datasheet
 ![Integrator 2 layout](integ2_layout.png)
 
 ![Bias layout](bias_layout.png)
+
+![Clock generator layout](clkgen_layout.png)
 
 ## Records on the model
 
