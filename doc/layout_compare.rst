@@ -1,7 +1,7 @@
-Filter rows before and after integrator 2 and the bias were drawn
-=================================================================
+Filter rows before and after the clock generator was drawn and the power-down added
+===================================================================================
 
-Written by tools/compare_runs.py from two sign-off runs; do not edit. Before: the CI run of 789db95, integrator 1 drawn. After: the CI run of 25b35eb, integrators 1 and 2 and the bias drawn. Margin is the distance from the value before to the nearer limit; a move over a tenth of it is marked, and explained below the table. A stretch row that was missed before has no margin.
+Written by tools/compare_runs.py from two sign-off runs; do not edit. Before: the CI run of 41819ec. After: the CI run of 335bdb3. Margin is the distance from the value before to the nearer limit; a move over a tenth of it is marked, and explained below the table. A stretch row that was missed before has no margin.
 
 .. list-table::
    :header-rows: 1
@@ -14,243 +14,243 @@ Written by tools/compare_runs.py from two sign-off runs; do not edit. Before: th
      - move / margin
    * - f3db_tt
      - tt
-     - 498.302
      - 499.571
-     - 13.3
-     - 0.095
+     - 499.518
+     - 14.57
+     - 0.004
    * - f3db
      - tt
-     - 498.302
      - 499.571
-     - 13.3
-     - 0.095
+     - 499.518
+     - 14.57
+     - 0.004
    * - f3db
      - ss_cold
-     - 498.702
      - 499.604
-     - 13.7
-     - 0.066
+     - 499.562
+     - 14.6
+     - 0.003
    * - f3db
      - ss_hot
-     - 498.592
      - 499.374
-     - 13.59
-     - 0.058
+     - 499.308
+     - 14.37
+     - 0.005
    * - f3db
      - ff_hot
-     - 496.93
      - 499.234
-     - 11.93
-     - 0.193 (over a tenth)
+     - 499.214
+     - 14.23
+     - 0.001
    * - gain_50k
      - tt
-     - -0.016017
      - -0.015139
-     - 0.08398
-     - 0.010
+     - -0.013817
+     - 0.08486
+     - 0.016
    * - gain_50k
      - ss_cold
-     - -0.017392
      - -0.019151
-     - 0.08261
-     - 0.021
+     - -0.019898
+     - 0.08085
+     - 0.009
    * - gain_50k
      - ss_hot
-     - -0.01615
      - -0.017808
-     - 0.08385
-     - 0.020
+     - -0.017921
+     - 0.08219
+     - 0.001
    * - gain_50k
      - ff_hot
-     - -0.018247
      - -0.016853
-     - 0.08175
-     - 0.017
+     - -0.01519
+     - 0.08315
+     - 0.020
    * - thd
      - tt
-     - -72.3059
      - -78.3144
-     - 12.31
-     - 0.488 (over a tenth)
+     - -75.8248
+     - 18.31
+     - 0.136 (over a tenth)
    * - thd
      - ss_cold
-     - -78.0343
      - -75.5139
-     - 18.03
-     - 0.140 (over a tenth)
+     - -74.9117
+     - 15.51
+     - 0.039
    * - thd
      - ss_hot
-     - -78.3423
      - -84.7801
-     - 18.34
-     - 0.351 (over a tenth)
+     - -82.8941
+     - 24.78
+     - 0.076
    * - thd
      - ff_hot
-     - -77.4813
      - -79.8172
-     - 17.48
-     - 0.134 (over a tenth)
+     - -78.4711
+     - 19.82
+     - 0.068
    * - atten_2m5
      - tt
-     - 34.0663
      - 34.8812
-     - 8.066
-     - 0.101 (over a tenth)
+     - 34.8651
+     - 8.881
+     - 0.002
    * - atten_2m5
      - ss_cold
-     - 33.865
      - 34.5351
-     - 7.865
-     - 0.085
+     - 34.5326
+     - 8.535
+     - 0.000
    * - atten_2m5
      - ss_hot
-     - 33.9522
      - 34.6435
-     - 7.952
-     - 0.087
+     - 34.6331
+     - 8.643
+     - 0.001
    * - atten_2m5
      - ff_hot
-     - 34.1049
      - 35.0898
-     - 8.105
-     - 0.122 (over a tenth)
+     - 35.0797
+     - 9.09
+     - 0.001
    * - offset
      - tt, 3sigma of 30 samples (low)
-     - -1.6414
      - -1.62567
-     - 1.359
-     - 0.012
+     - -1.57825
+     - 1.374
+     - 0.035
    * - offset
      - tt, 3sigma of 30 samples (high)
-     - 1.29495
      - 1.39283
-     - 1.705
-     - 0.057
+     - 1.68667
+     - 1.607
+     - 0.183 (over a tenth)
    * - pm_ota
      - tt
-     - 87.5159
      - 87.9525
-     - 27.52
-     - 0.016
+     - 87.9522
+     - 27.95
+     - 0.000
    * - pm_ota
      - ss_cold
-     - 88.4554
      - 89.0482
-     - 28.46
-     - 0.021
+     - 89.043
+     - 29.05
+     - 0.000
    * - pm_ota
      - ss_hot
-     - 89.7347
      - 90.1145
-     - 29.73
-     - 0.013
+     - 90.1129
+     - 30.11
+     - 0.000
    * - pm_ota
      - ff_hot
-     - 86.6117
      - 87.0508
-     - 26.61
-     - 0.017
+     - 87.049
+     - 27.05
+     - 0.000
    * - pm_cmfb
      - tt
-     - 99.2625
      - 99.4275
-     - 54.26
-     - 0.003
+     - 99.2009
+     - 54.43
+     - 0.004
    * - pm_cmfb
      - ss_cold
-     - 113.801
      - 113.278
-     - 68.8
-     - 0.008
+     - 113.178
+     - 68.28
+     - 0.001
    * - pm_cmfb
      - ss_hot
-     - 105.583
      - 105.488
-     - 60.58
-     - 0.002
+     - 105.243
+     - 60.49
+     - 0.004
    * - pm_cmfb
      - ff_hot
-     - 95.2093
      - 95.4431
-     - 50.21
-     - 0.005
+     - 95.2419
+     - 50.44
+     - 0.004
    * - power
      - tt
-     - 2.87022
      - 2.87743
-     - 1.63
+     - 2.88397
+     - 1.623
      - 0.004
    * - startup
      - tt
      - 2.56109
-     - 2.56109
+     - 2.56124
      - 7.439
      - 0.000
    * - startup
      - ss_cold
      - 2.7614
-     - 2.7614
+     - 2.76159
      - 7.239
      - 0.000
    * - startup
      - ss_hot
      - 2.56141
-     - 2.56141
+     - 2.5616
      - 7.439
      - 0.000
    * - startup
      - ff_hot
      - 2.46089
-     - 2.46089
+     - 2.46103
      - 7.539
      - 0.000
    * - model_f3db
      - tt
-     - 0.129822
      - -0.170722
-     - 0.8702
-     - 0.345 (over a tenth)
+     - -0.163978
+     - 0.8293
+     - 0.008
    * - model_f3db
      - ss_cold
-     - 0.198039
      - 0.011494
-     - 0.802
-     - 0.233 (over a tenth)
+     - 0.026201
+     - 0.9885
+     - 0.015
    * - model_f3db
      - ss_hot
-     - 0.249728
      - 0.077229
-     - 0.7503
-     - 0.230 (over a tenth)
+     - 0.188883
+     - 0.9228
+     - 0.121 (over a tenth)
    * - model_f3db
      - ff_hot
-     - 0.555478
      - -0.159773
-     - 0.4445
-     - 1.609 (over a tenth)
+     - -0.169828
+     - 0.8402
+     - 0.012
    * - noise (stretch)
      - tt
-     - 203.176
      - 196.322
-     - -3.176
-     - missed before
+     - 196.309
+     - 3.678
+     - 0.004
    * - noise (stretch)
      - ss_cold
-     - 197.531
      - 183.068
-     - 2.469
-     - 5.858 (over a tenth)
+     - 183.06
+     - 16.93
+     - 0.000
    * - noise (stretch)
      - ss_hot
-     - 228.767
      - 217.763
-     - -28.77
+     - 217.745
+     - -17.76
      - missed before
    * - noise (stretch)
      - ff_hot
-     - 229.081
      - 223.788
-     - -29.08
+     - 223.755
+     - -23.79
      - missed before
    * - model_fc
      - tt
@@ -303,585 +303,615 @@ Written by tools/compare_runs.py from two sign-off runs; do not edit. Before: th
    * - clk_gap12
      - tt
      - 2.1206
-     - 2.1206
+     - 2.3705
      - 1.121
-     - 0.000
+     - 0.223 (over a tenth)
    * - clk_gap12
      - ss_cold
      - 3.0241
-     - 3.0241
+     - 3.355
      - 2.024
-     - 0.000
+     - 0.163 (over a tenth)
    * - clk_gap12
      - ss_hot
      - 2.6907
-     - 2.6907
+     - 2.9764
      - 1.691
-     - 0.000
+     - 0.169 (over a tenth)
    * - clk_gap12
      - ff_hot
      - 1.6633
-     - 1.6633
+     - 1.8714
      - 0.6633
-     - 0.000
+     - 0.314 (over a tenth)
    * - clk_gap21
      - tt
      - 2.1158
-     - 2.1158
+     - 2.4001
      - 1.116
-     - 0.000
+     - 0.255 (over a tenth)
    * - clk_gap21
      - ss_cold
      - 3.0193
-     - 3.0193
+     - 3.3997
      - 2.019
-     - 0.000
+     - 0.188 (over a tenth)
    * - clk_gap21
      - ss_hot
      - 2.6746
-     - 2.6746
+     - 2.9981
      - 1.675
-     - 0.000
+     - 0.193 (over a tenth)
    * - clk_gap21
      - ff_hot
      - 1.6581
-     - 1.6581
+     - 1.8941
      - 0.6581
-     - 0.000
+     - 0.359 (over a tenth)
    * - clk_gap12b
      - tt
      - 1.7769
-     - 1.7769
+     - 2.013
      - 0.7769
-     - 0.000
+     - 0.304 (over a tenth)
    * - clk_gap12b
      - ss_cold
      - 2.639
-     - 2.639
+     - 2.9587
      - 1.639
-     - 0.000
+     - 0.195 (over a tenth)
    * - clk_gap12b
      - ss_hot
      - 2.2691
-     - 2.2691
+     - 2.5441
      - 1.269
-     - 0.000
+     - 0.217 (over a tenth)
    * - clk_gap12b
      - ff_hot
      - 1.3038
-     - 1.3038
+     - 1.4988
      - 0.3038
-     - 0.000
+     - 0.642 (over a tenth)
    * - clk_gap21b
      - tt
      - 1.7944
-     - 1.7944
+     - 2.0538
      - 0.7944
-     - 0.000
+     - 0.327 (over a tenth)
    * - clk_gap21b
      - ss_cold
      - 2.6734
-     - 2.6734
+     - 3.0269
      - 1.673
-     - 0.000
+     - 0.211 (over a tenth)
    * - clk_gap21b
      - ss_hot
      - 2.2852
-     - 2.2852
+     - 2.5836
      - 1.285
-     - 0.000
+     - 0.232 (over a tenth)
    * - clk_gap21b
      - ff_hot
      - 1.3108
-     - 1.3108
+     - 1.5249
      - 0.3108
-     - 0.000
+     - 0.689 (over a tenth)
    * - clk_lag1
      - tt
      - 0.896
-     - 0.896
+     - 1.1356
      - 0.396
-     - 0.000
+     - 0.605 (over a tenth)
    * - clk_lag1
      - ss_cold
      - 1.1961
-     - 1.1961
+     - 1.4952
      - 0.6961
-     - 0.000
+     - 0.430 (over a tenth)
    * - clk_lag1
      - ss_hot
      - 1.2152
-     - 1.2152
+     - 1.5088
      - 0.7152
-     - 0.000
+     - 0.411 (over a tenth)
    * - clk_lag1
      - ff_hot
      - 0.7026
-     - 0.7026
+     - 0.9069
      - 0.2026
-     - 0.000
+     - 1.008 (over a tenth)
    * - clk_lag2
      - tt
      - 0.8974
-     - 0.8974
+     - 1.1407
      - 0.3974
-     - 0.000
+     - 0.612 (over a tenth)
    * - clk_lag2
      - ss_cold
      - 1.1997
-     - 1.1997
+     - 1.5049
      - 0.6997
-     - 0.000
+     - 0.436 (over a tenth)
    * - clk_lag2
      - ss_hot
      - 1.218
-     - 1.218
+     - 1.5166
      - 0.718
-     - 0.000
+     - 0.416 (over a tenth)
    * - clk_lag2
      - ff_hot
      - 0.7036
-     - 0.7036
+     - 0.9095
      - 0.2036
-     - 0.000
+     - 1.011 (over a tenth)
    * - clk_phase1
      - tt
      - 1.7916
-     - 1.7916
+     - 2.0614
      - 1.792
-     - 0.000
+     - 0.151 (over a tenth)
    * - clk_phase1
      - ss_cold
      - 2.3716
-     - 2.3716
+     - 2.6978
      - 2.372
-     - 0.000
+     - 0.138 (over a tenth)
    * - clk_phase1
      - ss_hot
      - 2.4022
-     - 2.4022
+     - 2.7317
      - 2.402
-     - 0.000
+     - 0.137 (over a tenth)
    * - clk_phase1
      - ff_hot
      - 1.4283
-     - 1.4283
+     - 1.6695
      - 1.428
-     - 0.000
+     - 0.169 (over a tenth)
    * - clk_adc_lead
      - tt
      - 1.592
-     - 1.592
+     - 1.8234
      - 1.092
-     - 0.000
+     - 0.212 (over a tenth)
    * - clk_adc_lead
      - ss_cold
      - 2.1315
-     - 2.1315
+     - 2.4077
      - 1.631
-     - 0.000
+     - 0.169 (over a tenth)
    * - clk_adc_lead
      - ss_hot
      - 2.1578
-     - 2.1578
+     - 2.4392
      - 1.658
-     - 0.000
+     - 0.170 (over a tenth)
    * - clk_adc_lead
      - ff_hot
      - 1.2611
-     - 1.2611
+     - 1.4674
      - 0.7611
-     - 0.000
+     - 0.271 (over a tenth)
    * - clk_adc_gap
      - tt
      - 3.0253
-     - 3.0253
+     - 3.5726
      - 2.025
-     - 0.000
+     - 0.270 (over a tenth)
    * - clk_adc_gap
      - ss_cold
      - 4.2363
-     - 4.2363
+     - 4.9506
      - 3.236
-     - 0.000
+     - 0.221 (over a tenth)
    * - clk_adc_gap
      - ss_hot
      - 3.9137
-     - 3.9137
+     - 4.5613
      - 2.914
-     - 0.000
+     - 0.222 (over a tenth)
    * - clk_adc_gap
      - ff_hot
      - 2.3665
-     - 2.3665
+     - 2.8213
      - 1.366
-     - 0.000
+     - 0.333 (over a tenth)
    * - clk_edge
      - tt
      - 0.293164
-     - 0.293164
+     - 0.315409
      - 0.2068
-     - 0.000
+     - 0.108 (over a tenth)
    * - clk_edge
      - ss_cold
      - 0.36783
-     - 0.36783
+     - 0.402591
      - 0.1322
-     - 0.000
+     - 0.263 (over a tenth)
    * - clk_edge
      - ss_hot
      - 0.354305
-     - 0.354305
+     - 0.383484
      - 0.1457
-     - 0.000
+     - 0.200 (over a tenth)
    * - clk_edge
      - ff_hot
      - 0.316939
-     - 0.316939
+     - 0.341196
      - 0.1831
-     - 0.000
+     - 0.133 (over a tenth)
    * - clk_skew
      - tt
      - 0.0755
-     - 0.0755
+     - 0.2066
      - 0.2245
-     - 0.000
+     - 0.584 (over a tenth)
    * - clk_skew
      - ss_cold
      - 0.1632
-     - 0.1632
+     - 0.2749
      - 0.1368
-     - 0.000
+     - 0.817 (over a tenth)
    * - clk_skew
      - ss_hot
      - 0.0783
-     - 0.0783
+     - 0.2546
      - 0.2217
-     - 0.000
+     - 0.795 (over a tenth)
    * - clk_skew
      - ff_hot
      - 0.1416
-     - 0.1416
+     - 0.2375
      - 0.1584
-     - 0.000
+     - 0.605 (over a tenth)
    * - ota_gain
      - tt
      - 66.253
-     - 66.253
+     - 66.2533
      - 6.253
      - 0.000
    * - ota_gain
      - ss_cold
-     - 66.6923
      - 66.8286
-     - 6.692
-     - 0.020
+     - 66.8288
+     - 6.829
+     - 0.000
    * - ota_gain
      - ss_hot
-     - 64.9375
      - 65.0317
-     - 4.938
-     - 0.019
+     - 65.0329
+     - 5.032
+     - 0.000
    * - ota_gain
      - ff_hot
-     - 65.49
      - 65.4005
-     - 5.49
-     - 0.016
+     - 65.4045
+     - 5.401
+     - 0.001
    * - ota_slew
      - tt
-     - 93.3224
      - 93.3759
-     - 43.32
+     - 93.3508
+     - 43.38
      - 0.001
    * - ota_slew
      - ss_cold
-     - 88.9389
      - 89.7851
-     - 38.94
-     - 0.022
+     - 89.7407
+     - 39.79
+     - 0.001
    * - ota_slew
      - ss_hot
-     - 78.0375
      - 78.5613
-     - 28.04
-     - 0.019
+     - 78.5366
+     - 28.56
+     - 0.001
    * - ota_slew
      - ff_hot
-     - 98.4567
      - 97.9133
-     - 48.46
-     - 0.011
+     - 97.839
+     - 47.91
+     - 0.002
    * - ota_ugf
      - tt
      - 65.2684
-     - 65.2684
+     - 65.2571
      - 10.27
-     - 0.000
+     - 0.001
    * - ota_ugf
      - ss_cold
-     - 105.793
      - 106.96
-     - 50.79
-     - 0.023
+     - 106.937
+     - 51.96
+     - 0.000
    * - ota_ugf
      - ss_hot
-     - 58.5218
      - 58.8372
-     - 3.522
-     - 0.090
+     - 58.8172
+     - 3.837
+     - 0.005
    * - ota_ugf
      - ff_hot
-     - 59.8485
      - 59.5868
-     - 4.849
-     - 0.054
+     - 59.5413
+     - 4.587
+     - 0.010
    * - ota_settle
      - tt
-     - 25.2434
      - 25.2445
+     - 25.2466
      - 14.76
      - 0.000
    * - ota_settle
      - ss_cold
-     - 28.1575
      - 28.033
-     - 11.84
-     - 0.011
+     - 28.0323
+     - 11.97
+     - 0.000
    * - ota_settle
      - ss_hot
-     - 31.225
      - 31.0931
-     - 8.775
-     - 0.015
+     - 31.098
+     - 8.907
+     - 0.001
    * - ota_settle
      - ff_hot
-     - 24.2327
      - 24.3402
-     - 15.77
-     - 0.007
+     - 24.3583
+     - 15.66
+     - 0.001
    * - pm_ota_hold
      - tt
-     - 74.1414
      - 74.1676
-     - 29.14
-     - 0.001
+     - 74.1641
+     - 29.17
+     - 0.000
    * - pm_ota_hold
      - ss_cold
-     - 66.0087
      - 65.882
-     - 21.01
-     - 0.006
+     - 65.8768
+     - 20.88
+     - 0.000
    * - pm_ota_hold
      - ss_hot
-     - 73.2473
      - 73.1424
-     - 28.25
-     - 0.004
+     - 73.1378
+     - 28.14
+     - 0.000
    * - pm_ota_hold
      - ff_hot
-     - 75.7265
      - 75.8791
-     - 30.73
-     - 0.005
+     - 75.8696
+     - 30.88
+     - 0.000
    * - pm_ota2
      - tt
-     - 94.8489
      - 91.0862
-     - 34.85
-     - 0.108 (over a tenth)
+     - 91.0882
+     - 31.09
+     - 0.000
    * - pm_ota2
      - ss_cold
-     - 109.47
      - 98.4891
-     - 49.47
-     - 0.222 (over a tenth)
+     - 98.4961
+     - 38.49
+     - 0.000
    * - pm_ota2
      - ss_hot
-     - 100.669
      - 93.9895
-     - 40.67
-     - 0.164 (over a tenth)
+     - 93.9902
+     - 33.99
+     - 0.000
    * - pm_ota2
      - ff_hot
-     - 91.5559
      - 89.6991
-     - 31.56
-     - 0.059
+     - 89.7007
+     - 29.7
+     - 0.000
    * - pm_ota2_hold
      - tt
-     - 66.3254
      - 70.1735
-     - 21.33
-     - 0.180 (over a tenth)
+     - 70.1734
+     - 25.17
+     - 0.000
    * - pm_ota2_hold
      - ss_cold
-     - 59.1995
      - 62.2781
-     - 14.2
-     - 0.217 (over a tenth)
+     - 62.272
+     - 17.28
+     - 0.000
    * - pm_ota2_hold
      - ss_hot
-     - 67.2081
      - 68.8268
-     - 22.21
-     - 0.073
+     - 68.8244
+     - 23.83
+     - 0.000
    * - pm_ota2_hold
      - ff_hot
-     - 67.4469
      - 72.6011
-     - 22.45
-     - 0.230 (over a tenth)
+     - 72.5955
+     - 27.6
+     - 0.000
    * - pm_ota_dc_paths
      - tt
-     - 0.0508
      - 0.066
-     - 0.9492
-     - 0.016
+     - 0.0688
+     - 0.934
+     - 0.003
    * - pm_ota_dc_paths
      - ss_cold
-     - 0.0041
      - 0.0033
-     - 0.9959
-     - 0.001
+     - 0.0472
+     - 0.9967
+     - 0.044
    * - pm_ota_dc_paths
      - ss_hot
-     - 0.0057
      - 0.0151
-     - 0.9943
-     - 0.009
+     - 0.0096
+     - 0.9849
+     - 0.006
    * - pm_ota_dc_paths
      - ff_hot
-     - 0.0024
      - 0.0042
-     - 0.9976
-     - 0.002
+     - 0.0043
+     - 0.9958
+     - 0.000
    * - pm_cmfb_hold
      - tt
-     - 97.3395
      - 97.0342
-     - 52.34
-     - 0.006
+     - 97.181
+     - 52.03
+     - 0.003
    * - pm_cmfb_hold
      - ss_cold
-     - 86.516
      - 86.381
-     - 41.52
-     - 0.003
+     - 86.7018
+     - 41.38
+     - 0.008
    * - pm_cmfb_hold
      - ss_hot
-     - 93.6281
      - 93.4937
-     - 48.63
-     - 0.003
+     - 93.8476
+     - 48.49
+     - 0.007
    * - pm_cmfb_hold
      - ff_hot
-     - 94.6333
      - 94.379
-     - 49.63
+     - 94.3957
+     - 49.38
+     - 0.000
+   * - pm_cmfb2
+     - tt
+     - 99.4711
+     - 99.1899
+     - 54.47
      - 0.005
    * - pm_cmfb2
-     - tt
-     - 101.611
-     - 99.4711
-     - 56.61
-     - 0.038
-   * - pm_cmfb2
      - ss_cold
-     - 121.759
      - 118.012
-     - 76.76
-     - 0.049
+     - 117.819
+     - 73.01
+     - 0.003
    * - pm_cmfb2
      - ss_hot
-     - 110.843
      - 106.878
-     - 65.84
-     - 0.060
+     - 106.567
+     - 61.88
+     - 0.005
    * - pm_cmfb2
      - ff_hot
-     - 95.9696
      - 95.1417
-     - 50.97
-     - 0.016
+     - 94.8837
+     - 50.14
+     - 0.005
    * - pm_cmfb2_hold
      - tt
-     - 78.3592
      - 82.351
-     - 33.36
-     - 0.120 (over a tenth)
+     - 82.6537
+     - 37.35
+     - 0.008
    * - pm_cmfb2_hold
      - ss_cold
-     - 70.6195
      - 81.0655
-     - 25.62
-     - 0.408 (over a tenth)
+     - 81.4137
+     - 36.07
+     - 0.010
    * - pm_cmfb2_hold
      - ss_hot
-     - 76.8541
      - 82.8614
-     - 31.85
-     - 0.189 (over a tenth)
+     - 83.2157
+     - 37.86
+     - 0.009
    * - pm_cmfb2_hold
      - ff_hot
-     - 76.5464
      - 81.2477
-     - 31.55
-     - 0.149 (over a tenth)
+     - 81.5387
+     - 36.25
+     - 0.008
    * - image_gain (stretch)
      - tt
-     - -0.772308
      - -0.804247
-     - -25.23
+     - -0.807346
+     - -25.2
      - missed before
    * - image_gain (stretch)
      - ss_cold
-     - -0.876418
      - -0.891226
+     - -0.896957
+     - -25.11
+     - missed before
+   * - image_gain (stretch)
+     - ss_hot
+     - -0.8791
+     - -0.883925
      - -25.12
      - missed before
    * - image_gain (stretch)
-     - ss_hot
-     - -0.840733
-     - -0.8791
-     - -25.16
-     - missed before
-   * - image_gain (stretch)
      - ff_hot
-     - -0.775124
      - -0.808014
-     - -25.22
+     - -0.809752
+     - -25.19
      - missed before
 
-Moves over a tenth of the margin
---------------------------------
+Rows that only the second run has:
 
-Each filter row above now simulates integrator 2 and the bias from their merged extractions, in
-place of their schematics with the estimated wiring that cells/integ2.sp carried. The totals of
-the extraction (couplings included) are far above those estimates: 342 fF on v2p against 75 fF,
-184 fF on s2p against 18 fF, 106 fF on g2p against 5 fF. What was run to explain each move is
-named; where no run of its own separated a cause, the entry says so.
+.. list-table::
+   :header-rows: 1
 
-- f3db at ff_hot, +0.46 %, and model_f3db at every corner: integ2_dc_gain, k5/k6 closed on
-  itself, reads 1.0024 to 1.0045 from the extraction against 0.9995 to 1.0005 from the schematic
-  (signoff sim of the integ2 bench, both ways): k6's damping is effectively a little weaker than
-  k5's drive, which raises the poles' Q and the transistors' -3 dB frequency by a few tenths of a
-  per cent (failure note "Integrator 2's drawn gain moved by couplings into its summing node").
-  The model counts units and does not see the couplings, so model_f3db moved by the same amount,
-  from +0.13 to +0.56 % to -0.17 to +0.08 %, further inside its 1 % at ff_hot.
-- atten_2m5 at tt and ff_hot, +0.8 and +1.0 dB: the attenuation at 2.5 MHz depends on the zeros
-  that the unswitched k3 (one unit a side, about 45 fF) sets. Magic's extraction of integrator 2
-  couples each input into the summing nodes of the side that k3 feeds from it by 6.2 to 7.9 fF, and
-  into the other side's by 2.4 to 3.1 fF: about a tenth more k3 in all. This is the likely cause;
-  no run separated it.
-- thd, by 2.5 dB worse at ss_cold (-75.5 dBc) and 2.3 to 6.4 dB better at the other corners: the
-  harmonics at these levels sit 15 to 25 dB under the limit and move with small changes of the
-  summing nodes' capacitance. Not analysed further; the worst corner keeps 15.5 dB of margin.
-- noise (stretch), 5 to 15 uVrms lower, now meeting 200 uVrms at tt and ss_cold: the estimate's
-  .noise part runs on the extracted netlist, whose OTA devices design/noise.py finds by their
-  inner nets. Not analysed further.
-- pm_ota2 lower by 4 to 11 degrees (89.7 degrees at worst against 60), pm_ota2_hold and
-  pm_cmfb2_hold higher by 3 to 10 degrees: the heavier output (v2p) lowers the integrating-phase
-  margin, and the larger capacitance on the OTA's input side lowers the hold-phase loops'
-  feedback factor and crossover, which raises their margins. This is the likely cause; no run
-  separated it.
+   * - row
+     - where
+     - after
+   * - pd_current
+     - tt
+     - 0.0137369
+   * - pd_current
+     - ss_cold
+     - 0.000849774
+   * - pd_current
+     - ss_hot
+     - 0.0324207
+   * - pd_current_ff_hot
+     - ff_hot
+     - 0.163034
+   * - wake_us
+     - tt
+     - 2.26114
+   * - wake_us
+     - ss_cold
+     - 3.16148
+   * - wake_us
+     - ss_hot
+     - 2.2615
+   * - wake_us
+     - ff_hot
+     - 2.46093
+
+Between the two runs the clock generator went from its schematic to its merged extraction, with
+the nand on pd as its first gate and its two predriver nmos widened (phi1's from 1.8 to 2.1 um,
+phi2's from 1.2 to 1.4 um); the bias gained its power-down gates, the integrators their output and
+cmc clamps, and the integrators' gain benches an initial condition on cmc. The moves marked above
+are explained here.
+
+- clk_ rows: the extraction's wiring and junctions slow the clock generator's RC delays and
+  edges, so every gap and lag grew by 0.2 to 0.4 ns, clk_phase1 and clk_adc_lead by 0.2 to 0.33 ns,
+  clk_adc_gap by 0.46 to 0.71 ns and the slowest edge by 0.02 to 0.04 ns (as the clock generator's
+  own configuration also showed in signoff sim of signoff/clkgen.toml, bench clkgen, on
+  the schematic and on the extraction at each corner, while the block was drawn). clk_skew also
+  changed how it is read: the bench had gathered the ten signed skews with ngspice's compose,
+  which merged each negative value into the one before it, so the figures before were too low
+  (failure note "Clock generator bench reading its skew from merged values"). Read value by value,
+  the schematic gave 0.210 to 0.279 ns, and the extraction 0.207 to 0.275 ns after the predriver
+  nmos were widened (failure note "Clock generator skew on the extraction").
+- thd at tt, -78.31 to -75.82 dBc: the thd record at tt with the clock generator as its schematic
+  and everything else as in the second run read -78.19 dBc (signoff sim of a copy of the
+  configuration without the clock generator's extraction), so the move comes from the drawn clock
+  generator's slower edges and longer lags, not from the power-down devices.
+- offset, high side, 1.39 to 1.69 mV: the 30 samples keep their seeds, but the netlist gained
+  devices (the clamps, the bias's power-down gates, the clock generator's extraction), so each
+  sample draws other mismatch values (sample 1 read +0.18 mV before and +1.04 mV after). The mean
+  went from -0.116 to +0.054 mV and the sigma from 0.503 to 0.544 mV, within the spread of a
+  30-sample estimate.
+- model_f3db at ss_hot, +0.08 to +0.19 %: the model's figure did not move (499.267 kHz in both).
+  The model bench's fit of its short transistor record moved from 498.88 to 498.33 kHz at ss_hot,
+  while the f3db record at that corner moved from 499.37 to 499.31 kHz, so the move is in the
+  short record's fit.

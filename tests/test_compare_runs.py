@@ -41,6 +41,18 @@ def test_a_row_in_one_run_only_fails(tmp_path):
                              compare_runs.read_values(after))
 
 
+def test_a_new_row_is_allowed_only_by_name(tmp_path):
+    before = write(tmp_path / "a", [("f3db", "tt", 500)])
+    after = write(tmp_path / "b", [("f3db", "tt", 501), ("thd", "tt", -70)])
+    lines = compare_runs.compare(ROWS, compare_runs.read_values(before),
+                                 compare_runs.read_values(after), new_rows=["thd"])
+    assert [line[0] for line in lines] == ["f3db"]
+    assert compare_runs.added(compare_runs.read_values(after), ["thd"]) == [("thd", "tt", -70)]
+    with pytest.raises(compare_runs.CompareError, match="named new but is in the first run"):
+        compare_runs.compare(ROWS, compare_runs.read_values(before),
+                             compare_runs.read_values(after), new_rows=["thd", "f3db"])
+
+
 def test_unparsed_value_fails(tmp_path):
     before = write(tmp_path / "a", [("f3db", "tt", "nan?")])
     with pytest.raises(compare_runs.CompareError):

@@ -53,14 +53,19 @@ def margin(spec, value):
     return min(sides)
 
 
-def compare(rows, before, after):
+def compare(rows, before, after, new_rows=()):
     lines = []
     for key in before:
         if key not in after:
             raise CompareError(f"row {key[0]} at {key[1]} is in the first run only")
     for key in after:
-        if key not in before:
+        if key not in before and key[0] not in new_rows:
             raise CompareError(f"row {key[0]} at {key[1]} is in the second run only")
+    for row in new_rows:
+        if any(key[0] == row for key in before):
+            raise CompareError(f"row {row} is named new but is in the first run")
+        if not any(key[0] == row for key in after):
+            raise CompareError(f"row {row} is named new but is not in the second run")
     for (row, where), old_values in before.items():
         spec = rows.get(row)
         if spec is None:
@@ -77,10 +82,16 @@ def compare(rows, before, after):
     return lines
 
 
-def rst(lines, title_before, title_after):
+def added(after, new_rows):
+    """The values of the rows that only the second run has, as (row, where, value)."""
+    return [(row, where, value) for (row, where), values in after.items() if row in new_rows
+            for value in values]
+
+
+def rst(lines, title_before, title_after, heading, new_lines=()):
     out = [
-        "Filter rows before and after integrator 2 and the bias were drawn",
-        "=================================================================",
+        heading,
+        "=" * len(heading),
         "",
         "Written by tools/compare_runs.py from two sign-off runs; do not edit. Before: "
         f"{title_before}. After: {title_after}. Margin is the distance from the value before to the "
@@ -105,6 +116,11 @@ def rst(lines, title_before, title_after):
         name = f"{row} (stretch)" if stretch else row
         out += [f"   * - {name}", f"     - {place}", f"     - {old:.6g}", f"     - {new:.6g}",
                 f"     - {room:.4g}", f"     - {moved}"]
+    if new_lines:
+        out += ["", "Rows that only the second run has:", "", ".. list-table::",
+                "   :header-rows: 1", "", "   * - row", "     - where", "     - after"]
+        for row, where, value in new_lines:
+            out += [f"   * - {row}", f"     - {where}", f"     - {value:.6g}"]
     return "\n".join(out) + "\n"
 
 
@@ -116,14 +132,19 @@ def main():
     parser.add_argument("--title-after", required=True)
     parser.add_argument("--out", type=Path, required=True, help="reStructuredText file to write")
     parser.add_argument("--notes", type=Path, help="text appended below the table")
+    parser.add_argument("--heading", default="Filter rows of two sign-off runs",
+                        help="the document's title")
+    parser.add_argument("--new", nargs="+", default=[], metavar="ROW",
+                        help="rows that only the second run may have")
     args = parser.parse_args()
     root = Path(__file__).resolve().parent.parent
     try:
-        lines = compare(read_rows(root), read_values(args.before), read_values(args.after))
+        after = read_values(args.after)
+        lines = compare(read_rows(root), read_values(args.before), after, args.new)
     except CompareError as error:
         print(f"compare_runs: error: {error}", file=sys.stderr)
         return 1
-    text = rst(lines, args.title_before, args.title_after)
+    text = rst(lines, args.title_before, args.title_after, args.heading, added(after, args.new))
     if args.notes:
         text += "\n" + args.notes.read_text()
     args.out.write_text(text)

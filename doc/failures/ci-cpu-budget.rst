@@ -254,5 +254,9 @@ samples 34.1, f3db 33.1, the new wake-up bench 10.1, start-up 8.3, atten 7.8, th
 the faults 12.8 (k3_same_side 5.3, k6_extra_units 5.3, clkgen_early_feedback 2.2, which now draws
 and extracts the clock generator again). Against 41819ec the extracted clock generator added
 little to the long records (thd 42.0 against 41.9, f3db 33.1 against 31.5, the offset samples 34.1
-against 30.3); the wake-up bench is most of the rise. ci_cpu stays pending with this figure, under
-the 200 of a 2-core machine's 120 minutes.
+against 30.3); the wake-up bench is most of the rise. The CI run of 335bdb3, in which only the
+wake-up bench's reading of its held current had changed, summed 135.8 + 2.1 + 3.3 + 2.2 + 0.0 =
+143.4 CPU minutes in 23 min 26 s, nothing else running: thd 37.2, f3db 29.0, the offset samples
+26.6, wake-up 8.9, the faults 12.7. That is within the 150, but two quiet runs of nearly one tree
+now lie 165.6 and 143.4 apart, so ci_cpu stays pending with both figures, under the 200 of a
+2-core machine's 120 minutes.

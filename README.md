@@ -27,73 +27,80 @@ ibias -> [bias] -----> vbn vbp vbcn vbcp vcmref
 The table below is the last whole sign-off run of this checkout (`make test` in a fresh clone),
 written by tools/results_table.py from that run's spec/values.csv and spec/table.md; the datasheet,
 [doc/datasheet.md](doc/datasheet.md), shows the same run with its curves. Every filter row (f3db
-to noise, and the loop rows) is simulated with integrators 1 and 2 and the bias extracted from
-their layouts, the clock generator as its transistor schematic and the wiring between the blocks
-as estimated in cells/biquad.sp (source: extracted integ1, integ2, bias); the block rows (tg,
-clkgen, ota) run on their schematics, with the bias extracted where the bench holds it (source:
-schematic or extracted bias); model_fc is the model's figure (source: model) and model_f3db
-compares it with a short transistor record of the whole filter (source: model against extracted
-integ1, integ2, bias). The source column is read from the netlist each run was given; the status
-column is signoff's, which says "on the schematic" of every row of this configuration (kind
-models) whatever it simulated. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
-1.71 V, 85 C) and ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where
-the corners column names fewer. The offset row is the mean minus and plus three sigma of 30
-fixed-seed mismatch samples at tt (mean -0.116 mV, sigma 0.503 mV). The noise row is a stretch row
-and an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis; it counts
-the kT/C samples of each capacitor per phase (F15 of the design review) and misses its 200 uVrms
-at ss_hot and ff_hot.
+to noise, the power-down rows and the loop rows) is simulated with integrators 1 and 2, the bias
+and the clock generator extracted from their layouts and the wiring between the blocks as
+estimated in cells/biquad.sp (source: extracted integ1, integ2, bias, clkgen; the loop and noise
+benches hold the phases from sources, so they name no clkgen); the clk_ rows run the extracted
+clock generator alone (source: extracted clkgen), the OTA rows run on the OTA's schematic with the
+bias extracted (source: extracted bias) and tg_ron on the gate's schematic; model_fc is the
+model's figure (source: model) and model_f3db compares it with a short transistor record of the
+whole filter (source: model against extracted integ1, integ2, bias, clkgen). The source column is
+read from the netlist each run was given. The status column is signoff's: it says "on the
+schematic" where the row's bench also holds a cell with no layout of its own (the OTA, or the
+gates of the loop benches' ADC network, which are tg instances) or where the figure comes from the
+model bench. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
+ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
+names fewer. The offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch
+samples at tt (mean +0.054 mV, sigma 0.544 mV). The noise row is a stretch row and an estimate
+from .noise plus kT/C, because ngspice has no periodic noise analysis; it counts the kT/C samples
+of each capacitor per phase (F15 of the design review) and misses its 200 uVrms at ss_hot and
+ff_hot.
 
 The drawn blocks' own configurations passed in the same run (SIGNOFF PASS), each clean in both
-DRC decks and matched in LVS: signoff/integ1.toml with its layout fault caught, area 26,390 um2
-and integ1_dc_gain 0.99648 (ff_hot) to 1.00310 (tt); signoff/integ2.toml, area 20,893 um2 and
-integ2_dc_gain 1.00253 (ss_cold) to 1.00450 (ff_hot); signoff/bias.toml, area 4,120 um2 and
-bias_tail 359.9 (ss_hot) to 364.6 uA (ff_hot), each within its limits (see "Layout"). All three
-planted faults of the filter's configuration were caught: clkgen_early_feedback by clk_gap12b,
-k3_same_side by model_f3db and k6_extra_units by model_fc.
+DRC decks and matched in LVS: signoff/integ1.toml with its layout fault caught, area 26,464 um2
+and integ1_dc_gain 1.00027 (ss_hot) to 1.00076 (ff_hot); signoff/integ2.toml, area 21,465 um2
+and integ2_dc_gain 1.00252 (ss_cold) to 1.00448 (ff_hot); signoff/bias.toml, area 4,512 um2 and
+bias_tail 359.9 (ss_hot) to 364.4 uA (ff_hot); signoff/clkgen.toml with its fault caught, area
+2,155 um2 and clkgen_gap 1.50 (ff_hot) to 2.96 ns (ss_cold), each within its limits (see
+"Layout"). All three planted faults of the filter's configuration were caught:
+clkgen_early_feedback by clk_gap12b, k3_same_side by model_f3db and k6_extra_units by model_fc.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 25b35eb with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all four configurations; 168.9 CPU minutes for this configuration, 4.4 for integ1, 2.4 for integ2 and 0.0 for bias, 27 min 48 s wall
+Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 135.8 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.2 for integ2 and 0.0 for bias (143.4 in all), 23 min 26 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 499.57 | 499.57 | 499.57 | tt | extracted integ1, integ2, bias | met on the schematic |
-| f3db | 485 to 515 | kHz | 499.57 | 499.23 | 499.6 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | -0.015139 | -0.019151 | -0.015139 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| thd | at most -60 | dBc | -78.314 | -84.78 | -75.514 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| atten_2m5 | at least 26 | dB | 34.881 | 34.535 | 35.09 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| offset | -3 to 3 | mV |  | -1.6257 | 1.3928 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota | at least 60 | deg | 87.953 | 87.051 | 90.115 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.427 | 95.443 | 113.28 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| power | at most 4.5 | mW | 2.8774 | 2.8774 | 2.8774 | tt | extracted integ1, integ2, bias | met on the schematic |
-| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| model_f3db | -1 to 1 | % | -0.17072 | -0.17072 | 0.077229 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias | met on the schematic |
-| noise | at most 200 | uVrms | 196.32 | 183.07 | 223.79 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
+| f3db_tt | 485 to 515 | kHz | 499.52 | 499.52 | 499.52 | tt | extracted integ1, integ2, bias, clkgen | met |
+| f3db | 485 to 515 | kHz | 499.52 | 499.21 | 499.56 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| gain_50k | -0.1 to 0.1 | dB | -0.013817 | -0.019898 | -0.013817 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| thd | at most -60 | dBc | -75.825 | -82.894 | -74.912 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| atten_2m5 | at least 26 | dB | 34.865 | 34.533 | 35.08 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| offset | -3 to 3 | mV |  | -1.5783 | 1.6867 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias, clkgen | met |
+| pm_ota | at least 60 | deg | 87.952 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb | at least 45 | deg | 99.201 | 95.242 | 113.18 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| power | at most 4.5 | mW | 2.884 | 2.884 | 2.884 | tt | extracted integ1, integ2, bias, clkgen | met |
+| startup | at most 10 | us | 2.5612 | 2.461 | 2.7616 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| model_f3db | -1 to 1 | % | -0.16398 | -0.16983 | 0.18888 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias, clkgen | met on the schematic |
+| noise | at most 200 | uVrms | 196.31 | 183.06 | 223.75 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12 | at least 1 | ns | 2.1206 | 1.6633 | 3.0241 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21 | at least 1 | ns | 2.1158 | 1.6581 | 3.0193 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12b | at least 1 | ns | 1.7769 | 1.3038 | 2.639 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21b | at least 1 | ns | 1.7944 | 1.3108 | 2.6734 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag1 | 0.5 to 2 | ns | 0.896 | 0.7026 | 1.2152 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag2 | 0.5 to 2 | ns | 0.8974 | 0.7036 | 1.218 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_phase1 | 0 to 5 | ns | 1.7916 | 1.4283 | 2.4022 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_adc_lead | at least 0.5 | ns | 1.592 | 1.2611 | 2.1578 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_adc_gap | at least 1 | ns | 3.0253 | 2.3665 | 4.2363 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_edge | at most 0.5 | ns | 0.29316 | 0.29316 | 0.36783 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_skew | at most 0.3 | ns | 0.0755 | 0.0755 | 0.1632 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_gain | at least 60 | dB | 66.253 | 65.032 | 66.829 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| ota_slew | at least 50 | V/us | 93.376 | 78.561 | 97.913 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| ota_ugf | at least 55 | MHz | 65.268 | 58.837 | 106.96 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| ota_settle | at most 40 | ns | 25.244 | 24.34 | 31.093 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 74.168 | 65.882 | 75.879 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2 | at least 60 | deg | 91.086 | 89.699 | 98.489 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 70.174 | 62.278 | 72.601 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.066 | 0.0033 | 0.066 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 97.034 | 86.381 | 97.034 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 99.471 | 95.142 | 118.01 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 82.351 | 81.066 | 82.861 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| image_gain | at most -26 | dB | -0.80425 | -0.89123 | -0.80425 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
+| clk_gap12 | at least 1 | ns | 2.3705 | 1.8714 | 3.355 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_gap21 | at least 1 | ns | 2.4001 | 1.8941 | 3.3997 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_gap12b | at least 1 | ns | 2.013 | 1.4988 | 2.9587 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_gap21b | at least 1 | ns | 2.0538 | 1.5249 | 3.0269 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_lag1 | 0.5 to 2 | ns | 1.1356 | 0.9069 | 1.5088 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_lag2 | 0.5 to 2 | ns | 1.1407 | 0.9095 | 1.5166 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_phase1 | 0 to 5 | ns | 2.0614 | 1.6695 | 2.7317 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_adc_lead | at least 0.5 | ns | 1.8234 | 1.4674 | 2.4392 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_adc_gap | at least 1 | ns | 3.5726 | 2.8213 | 4.9506 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_edge | at most 0.5 | ns | 0.31541 | 0.31541 | 0.40259 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_skew | at most 0.3 | ns | 0.2066 | 0.2066 | 0.2749 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| ota_gain | at least 60 | dB | 66.253 | 65.033 | 66.829 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_slew | at least 50 | V/us | 93.351 | 78.537 | 97.839 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_ugf | at least 55 | MHz | 65.257 | 58.817 | 106.94 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_settle | at most 40 | ns | 25.247 | 24.358 | 31.098 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.164 | 65.877 | 75.87 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2 | at least 60 | deg | 91.088 | 89.701 | 98.496 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 70.173 | 62.272 | 72.596 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota_dc_paths | at most 1 | deg | 0.0688 | 0.0043 | 0.0688 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb_hold | at least 45 | deg | 97.181 | 86.702 | 97.181 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2 | at least 45 | deg | 99.19 | 94.884 | 117.82 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2_hold | at least 45 | deg | 82.654 | 81.414 | 83.216 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pd_current | at most 1 | uA | 0.013737 | 0.00084977 | 0.032421 | ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| pd_current_ff_hot | at most 1 | % |  | 0.16303 | 0.16303 | ff_hot | extracted integ1, integ2, bias, clkgen | met |
+| wake_us | at most 5 | us | 2.2611 | 2.2611 | 3.1615 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| image_gain | at most -26 | dB | -0.80735 | -0.89696 | -0.80735 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | missed (stretch) |
 
 Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
@@ -115,7 +122,7 @@ at which the configuration is tightened, and 1.0 dB between 1e-4 and 5e-5, so th
 now runs at 1e-4. At tt the same record read -73.31 dBc at 3e-4 and -72.31 dBc at 1e-4. The
 reading's known-answer test runs at 1e-4 too (+0.0015 dB at both 3e-4 and 1e-4).
 
-ngspice took 592.6 s for the f3db record at tt (231 clock periods) in the run named above the
+ngspice took 430.5 s for the f3db record at tt (231 clock periods) in the run named above the
 table, with eight runs sharing the machine's eight cores.
 
 ## Using the filter
@@ -157,7 +164,10 @@ the running current at ff_hot, where leakage is largest) read the supply current
 power-down with the clock running, and wake_us (at most 5 us at every corner) the time from the
 fall of pd until the output is back within 3 mV of its settled tone and both common modes within
 25 mV of vcm. Both come from benches/wake.sp, which starts held, with the floating summing nodes at
-vss and 1 pF of pad on ibias, and releases pd at 0.5 us with a 500 kHz tone at the input.
+vss and 1 pF of pad on ibias, and releases pd at 0.5 us with a 500 kHz tone at the input. In the
+run named above the table the held current was 0.85 nA (ss_cold) to 32 nA (ss_hot), and 2.66 uA
+at ff_hot, 0.163 % of the running 1.63 mA, and the filter woke in 2.26 us (tt, ss_hot) to 3.16 us
+(ss_cold).
 
 ### Images and the pre-filter
 
@@ -304,31 +314,32 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
 CI's CPU time: the run prints the time of every bench and corner, and then signoff/pending.
 tools/runtimes.py sums, for each run, the seconds from its deck written to its log written, one
-ngspice thread each. The run named above the results table took 168.9 CPU minutes for
-signoff/gleam_biquad.toml, 4.4 for signoff/integ1.toml, 2.4 for signoff/integ2.toml and 0.0 for
-signoff/bias.toml (its one bench is an operating point), 175.7 in all and 27 min 48 s wall on 8
-cores: over the specification's 150 CPU minutes, and under the 200 that let CI finish within its
-120 minutes on a 2-core machine. The CI run of 00be05f, which changes only documents, gave the same
-figures in 149.7 + 3.5 + 2.2 + 0.0 = 155.4 CPU minutes and 24 min 39 s, also with nothing else
-running: the same records vary by a tenth from run to run here. The pending row ci_cpu keeps the
-row open with the better figure. Per bench, in the run named above the table:
-thd 51.5 CPU minutes, the offset samples 36.9, f3db 36.6, atten 9.6, start-up 8.6, the model bench
-5.9, the three faults 15.3, the block and loop benches 4.2. Before integrator 2 and the bias were
-drawn the CI run of 789db95 took 120.1 + 3.8 minutes; their extractions' couplings fill the
-matrix that every filter record factors, and moving the couplings under 0.1 fF to vss took back
-only part of that. The sums count wall seconds, so a run also counts the time it waits while other
-processes hold the cores; every CI run named here had the machine to itself. The failure note "CI
-over its CPU budget" records the analysis and the attempts: fewer runs at a time, simulator options
-(every filter bench steps at most 2 ns), shorter records (the f3db record settles 3 us instead of
-4), the RC clock generator of 48 MOSFETs (a 1.5 us probe of the f3db deck took 1.54 times the same
-deck with ideal phases, against the 1.5 aimed at, and the old generator 2.16 times), bypass=1 (not
-taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB) and the coupling cut.
+ngspice thread each. The run named above the results table took 135.8 CPU minutes for
+signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.2 for
+signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 143.4 in
+all and 23 min 26 s wall on 8 cores: within the specification's 150 CPU minutes. The CI run of
+88ec995 before it, whose circuits and benches differ only in how the wake-up bench reads its held
+current, took 157.6 + 2.2 + 3.5 + 2.3 + 0.0 = 165.6 CPU minutes in 26 min 38 s, also with nothing
+else running: the same records vary by up to a tenth from run to run here, so the pending row
+ci_cpu keeps the budget open with both figures. Both are under the 200 that let CI finish within
+its 120 minutes on a 2-core machine. Per bench, in the run named above the table: thd 37.2 CPU
+minutes, f3db 29.0, the offset samples 26.6, the wake-up bench 8.9, start-up 6.8, atten 6.6, the
+model bench 5.1, the faults 12.7 (k3_same_side 5.3, k6_extra_units 5.3, and clkgen_early_feedback
+2.1 in the two configurations that plant it, each drawing and extracting its block again), the
+block, loop and supply benches 4.8, and the two integrators' gain benches 5.5. The sums count wall seconds, so a run also counts the time it waits while
+other processes hold the cores; every CI run named here had the machine to itself. The failure
+note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a time,
+simulator options (every filter bench steps at most 2 ns), shorter records (the f3db record
+settles 3 us instead of 4), the RC clock generator of 48 MOSFETs (a 1.5 us probe of the f3db deck
+took 1.54 times the same deck with ideal phases, against the 1.5 aimed at, and the old generator
+2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB), the
+cut of couplings under 0.1 fF in the extractions, and the drawn blocks since.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate
-benches at a corner, `make gds` draws integrators 1 and 2 and the bias into build/gds/, `make crossings` runs
-the blocks' shortest benches at the crossings of the specification's ranges (outside CI,
-doc/crossings.rst), and `make mismatch` runs two f3db records with mismatch (and one without) beside
+benches at a corner, `make gds` draws integrators 1 and 2, the bias and the clock generator into
+build/gds/, `make crossings` runs the blocks' shortest benches at the crossings of the
+specification's ranges (outside CI, doc/crossings.rst), and `make mismatch` runs two f3db records with mismatch (and one without) beside
 the budget's prediction (outside CI, doc/mismatch.rst). `make model` builds the model,
 `make model-records RUN="..."` runs its long records (doc/model_records.rst), and
 `make datasheet RUN="..."` writes the datasheet's table and curves (doc/datasheet.md) from the
@@ -339,11 +350,11 @@ last sign-off run and the model.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block: ota, cmfb, tg, clkgen, bias, integ1, integ2, biquad; arrays1.sp and arrays2.sp are generated by design/synth.py |
-| benches/ | ngspice testbenches, one per row of the specification and per block, and the model bench's step record |
+| benches/ | ngspice testbenches, one per row of the specification and per block, the wake-up bench of the power-down rows, and the model bench's step record |
 | model/ | the real-number model (biquad.sv), its Verilator test bench (tb_biquad.sv) and the model bench (bench.py) |
 | design/ | gm/ID tables, coefficient synthesis, error budget, and the measurements that turn waveforms into figures |
-| layout/ | the gdstk scripts that draw the blocks: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array), integrator.py, which joins them, integ1.py and integ2.py, which call it, and bias.py |
-| signoff/ | the sign-off configurations (gleam_biquad.toml for the filter; integ1.toml, integ2.toml and bias.toml for the drawn blocks), the locked limits (with those of the clock generator, not drawn yet) and the pending list |
+| layout/ | the gdstk scripts that draw the blocks: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array), integrator.py, which joins them, integ1.py and integ2.py, which call it, bias.py and clkgen.py |
+| signoff/ | the sign-off configurations (gleam_biquad.toml for the filter; integ1.toml, integ2.toml, bias.toml and clkgen.toml for the drawn blocks), the locked limits and the pending list |
 | tests/ | pytest tests of the measurements and the model, their cases, and the planted faults |
-| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossings, mismatch and model records, the comparison of the filter's rows before and after integrator 2 and the bias were drawn, and the layout plots |
+| doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossings, mismatch and model records, the comparison of the filter's rows before and after the clock generator was drawn and the power-down added, and the layout plots |
 | tools/ | the CPU-time report of a sign-off run, the writer of the results tables, the comparison of two runs' rows, the finger merger of the extracted netlists, the crossings, mismatch and model-record runners, and the plots' scripts |

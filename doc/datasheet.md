@@ -7,12 +7,13 @@ double sampling (CDS), which stores each OTA's offset, flicker noise and most of
 error in one phase and subtracts it in the next. It needs no trim.
 
 Every figure here comes from one run, named on each table and plot: `bash .ci/run` on a fresh
-clone of 25b35eb with an empty HOME (2026-12-25, 8 cores, nothing else running), whose sign-off
-ended SIGNOFF PASS for the filter, integrator 1, integrator 2 and the bias, and from the model
-with the parameters that this run's model bench took from its block benches at each corner.
-Every filter row simulates integrators 1 and 2 and the bias from their layouts. The CI run took
-175.7 CPU minutes by tools/runtimes.py, over the 150 that the specification allows:
-signoff/pending keeps this open (ci_cpu).
+clone of 335bdb3 with an empty HOME (2026-12-25, 8 cores, nothing else running), whose sign-off
+ended SIGNOFF PASS for the filter, integrator 1, integrator 2, the bias and the clock generator,
+and from the model with the parameters that this run's model bench took from its block benches
+at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
+from their layouts. The CI run took 143.4 CPU minutes by tools/runtimes.py, within the 150 that
+the specification allows, but the run before it of nearly the same tree took 165.6, so
+signoff/pending keeps the budget open (ci_cpu).
 
 ## Pins
 
@@ -65,12 +66,31 @@ draws only leakage:
 | outputs | each OTA output is clamped to vcm and each cmc to vss inside its integrator, so the outputs sit near vcm |
 | summing nodes and CDS capacitors | floating; they drift by leakage, and nothing relies on their charge |
 
-The clock may keep running at its pin, and the input may carry signal. Held, the ADC network's
-reset stays on through p2. Drive pd low to wake the filter. Your ADC should discard the samples of
-the first wake-up time, given below.
+The clock may keep running at its pin, and the input may carry signal. While the filter is held,
+p2 stays high and pa low, so an ADC network like the benches' stays in its reset. Drive pd low to
+wake the filter, and discard the samples of the first wake-up time given below. pd is not
+synchronised to the clock: the benches release it in phi2.
 
-Rows pd_current, pd_current_ff_hot and wake_us in the table below hold the current and the
-wake-up time at every corner.
+The figures below come from the run named above (benches/wake.sp at each corner). The bench
+holds the filter in power-down with the clock running at its pin and a 500 kHz tone of 1 Vpp
+differential at the input, starting with the floating summing nodes at vss, as a long power-down
+leaves them, and 1 pF of pad on ibias. The held supply current is read over the quiet part of
+each clock half, clear of the edges. pd falls at 0.5 us, and the wake-up time runs until the
+sampled output stays within 3 mV of the tone that a fit over the samples from 5 us after the fall
+gives, and both common modes within 25 mV of vcm.
+
+| quantity | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| supply current held, pd high (nA) | 13.7 | 0.85 | 32.4 | 2,660 | 1,000 at tt, ss_cold and ss_hot (pd_current) |
+| the same as a share of the running current (%) | 0.0009 | 0.00005 | 0.0020 | 0.163 | 1 at ff_hot (pd_current_ff_hot) |
+| running supply current (mA) | 1.60 | 1.58 | 1.60 | 1.63 | |
+| current into the vcm pin, held (nA) | 0.04 | 0.61 | 0.91 | 1.96 | |
+| held outputs from vcm, voutp and voutn (mV) | -0.75, +0.79 | -4.09, +4.26 | -2.41, +2.55 | -0.13, +0.18 | |
+| wake-up time (us) | 2.26 | 3.16 | 2.26 | 2.46 | 5 (wake_us) |
+
+The held current is the whole filter's subthreshold leakage. The bias alone takes 0.11 uA of it at
+ff_hot, 83 nA of that through the series gate's pmos (the extracted bias with one OTA on a scratch
+deck, pd high, simulated while the bias was drawn).
 
 ![Wake-up](plots/wake.png)
 
@@ -89,70 +109,75 @@ about 28 dB below the tone that makes it.
 ## Figures
 
 Every row of the specification and of the project, over the four corners, from the sign-off run
-named above. The source column says what each row simulated: "extracted integ1, integ2, bias"
-is the whole filter on transistors with those three blocks extracted from their layouts, the
-clock generator as its schematic and the wiring between the blocks as estimated in
-cells/biquad.sp; "extracted bias" is a block bench with the bias extracted; "schematic" is a block bench on its schematic; "model" is the real-number model. The
-offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt. The
-noise row is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
+named above. The source column says what each row simulated: "extracted integ1, integ2, bias,
+clkgen" is the whole filter on transistors with those four blocks extracted from their layouts
+and the wiring between the blocks as estimated in cells/biquad.sp (the loop and noise benches
+hold the phases from sources, so they name no clkgen); "extracted clkgen" and "extracted bias"
+are block benches with that block extracted; "schematic" is a block bench on its schematic;
+"model" is the real-number model. The status column is signoff's, which says "on the schematic"
+where the bench also holds a cell with no layout of its own or the figure comes from the model
+bench. The offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch samples
+at tt. The noise row is an estimate from .noise plus kT/C, because ngspice has no periodic noise
+analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 25b35eb with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all four configurations; 168.9 CPU minutes for this configuration, 4.4 for integ1, 2.4 for integ2 and 0.0 for bias, 27 min 48 s wall
+Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 135.8 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.2 for integ2 and 0.0 for bias (143.4 in all), 23 min 26 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 499.57 | 499.57 | 499.57 | tt | extracted integ1, integ2, bias | met on the schematic |
-| f3db | 485 to 515 | kHz | 499.57 | 499.23 | 499.6 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| gain_50k | -0.1 to 0.1 | dB | -0.015139 | -0.019151 | -0.015139 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| thd | at most -60 | dBc | -78.314 | -84.78 | -75.514 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| atten_2m5 | at least 26 | dB | 34.881 | 34.535 | 35.09 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| offset | -3 to 3 | mV |  | -1.6257 | 1.3928 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota | at least 60 | deg | 87.953 | 87.051 | 90.115 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.427 | 95.443 | 113.28 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| power | at most 4.5 | mW | 2.8774 | 2.8774 | 2.8774 | tt | extracted integ1, integ2, bias | met on the schematic |
-| startup | at most 10 | us | 2.5611 | 2.4609 | 2.7614 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| model_f3db | -1 to 1 | % | -0.17072 | -0.17072 | 0.077229 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias | met on the schematic |
-| noise | at most 200 | uVrms | 196.32 | 183.07 | 223.79 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
+| f3db_tt | 485 to 515 | kHz | 499.52 | 499.52 | 499.52 | tt | extracted integ1, integ2, bias, clkgen | met |
+| f3db | 485 to 515 | kHz | 499.52 | 499.21 | 499.56 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| gain_50k | -0.1 to 0.1 | dB | -0.013817 | -0.019898 | -0.013817 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| thd | at most -60 | dBc | -75.825 | -82.894 | -74.912 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| atten_2m5 | at least 26 | dB | 34.865 | 34.533 | 35.08 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| offset | -3 to 3 | mV |  | -1.5783 | 1.6867 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias, clkgen | met |
+| pm_ota | at least 60 | deg | 87.952 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb | at least 45 | deg | 99.201 | 95.242 | 113.18 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| power | at most 4.5 | mW | 2.884 | 2.884 | 2.884 | tt | extracted integ1, integ2, bias, clkgen | met |
+| startup | at most 10 | us | 2.5612 | 2.461 | 2.7616 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| model_f3db | -1 to 1 | % | -0.16398 | -0.16983 | 0.18888 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias, clkgen | met on the schematic |
+| noise | at most 200 | uVrms | 196.31 | 183.06 | 223.75 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12 | at least 1 | ns | 2.1206 | 1.6633 | 3.0241 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21 | at least 1 | ns | 2.1158 | 1.6581 | 3.0193 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap12b | at least 1 | ns | 1.7769 | 1.3038 | 2.639 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_gap21b | at least 1 | ns | 1.7944 | 1.3108 | 2.6734 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag1 | 0.5 to 2 | ns | 0.896 | 0.7026 | 1.2152 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_lag2 | 0.5 to 2 | ns | 0.8974 | 0.7036 | 1.218 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_phase1 | 0 to 5 | ns | 1.7916 | 1.4283 | 2.4022 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_adc_lead | at least 0.5 | ns | 1.592 | 1.2611 | 2.1578 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_adc_gap | at least 1 | ns | 3.0253 | 2.3665 | 4.2363 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_edge | at most 0.5 | ns | 0.29316 | 0.29316 | 0.36783 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| clk_skew | at most 0.3 | ns | 0.0755 | 0.0755 | 0.1632 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
-| ota_gain | at least 60 | dB | 66.253 | 65.032 | 66.829 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| ota_slew | at least 50 | V/us | 93.376 | 78.561 | 97.913 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| ota_ugf | at least 55 | MHz | 65.268 | 58.837 | 106.96 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| ota_settle | at most 40 | ns | 25.244 | 24.34 | 31.093 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 74.168 | 65.882 | 75.879 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2 | at least 60 | deg | 91.086 | 89.699 | 98.489 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 70.174 | 62.278 | 72.601 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.066 | 0.0033 | 0.066 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 97.034 | 86.381 | 97.034 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 99.471 | 95.142 | 118.01 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 82.351 | 81.066 | 82.861 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| image_gain | at most -26 | dB | -0.80425 | -0.89123 | -0.80425 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
+| clk_gap12 | at least 1 | ns | 2.3705 | 1.8714 | 3.355 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_gap21 | at least 1 | ns | 2.4001 | 1.8941 | 3.3997 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_gap12b | at least 1 | ns | 2.013 | 1.4988 | 2.9587 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_gap21b | at least 1 | ns | 2.0538 | 1.5249 | 3.0269 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_lag1 | 0.5 to 2 | ns | 1.1356 | 0.9069 | 1.5088 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_lag2 | 0.5 to 2 | ns | 1.1407 | 0.9095 | 1.5166 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_phase1 | 0 to 5 | ns | 2.0614 | 1.6695 | 2.7317 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_adc_lead | at least 0.5 | ns | 1.8234 | 1.4674 | 2.4392 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_adc_gap | at least 1 | ns | 3.5726 | 2.8213 | 4.9506 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_edge | at most 0.5 | ns | 0.31541 | 0.31541 | 0.40259 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| clk_skew | at most 0.3 | ns | 0.2066 | 0.2066 | 0.2749 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
+| ota_gain | at least 60 | dB | 66.253 | 65.033 | 66.829 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_slew | at least 50 | V/us | 93.351 | 78.537 | 97.839 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_ugf | at least 55 | MHz | 65.257 | 58.817 | 106.94 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| ota_settle | at most 40 | ns | 25.247 | 24.358 | 31.098 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.164 | 65.877 | 75.87 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2 | at least 60 | deg | 91.088 | 89.701 | 98.496 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota2_hold | at least 45 | deg | 70.173 | 62.272 | 72.596 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota_dc_paths | at most 1 | deg | 0.0688 | 0.0043 | 0.0688 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb_hold | at least 45 | deg | 97.181 | 86.702 | 97.181 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2 | at least 45 | deg | 99.19 | 94.884 | 117.82 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_cmfb2_hold | at least 45 | deg | 82.654 | 81.414 | 83.216 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pd_current | at most 1 | uA | 0.013737 | 0.00084977 | 0.032421 | ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| pd_current_ff_hot | at most 1 | % |  | 0.16303 | 0.16303 | ff_hot | extracted integ1, integ2, bias, clkgen | met |
+| wake_us | at most 5 | us | 2.2611 | 2.2611 | 3.1615 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| image_gain | at most -26 | dB | -0.80735 | -0.89696 | -0.80735 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | missed (stretch) |
 
 Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 <!-- results end -->
 
-The status column is signoff's, which says "on the schematic" of every row of this configuration
-(kind models) whatever it simulated; the source column says what was simulated. The 30 offset
-samples have a mean of -0.116 mV and a sigma of 0.503 mV. The noise estimate, 183.1 to
-223.8 uVrms from 1 kHz to 500 kHz, counts the kT/C samples of each capacitor per phase and misses
-its stretch limit of 200 uVrms at ss_hot and ff_hot. The model bench's short transistor record
-gives fc 498.88 to 500.13 kHz by its fit, against 499.23 to 499.60 kHz from the f3db record, and
-the model 499.27 kHz at every corner: within -0.17 to +0.08 % of the transistors' fit (row
-model_f3db). doc/layout_compare.rst compares every row with the run before integrator 2 and the
-bias were drawn.
+The 30 offset samples have a mean of +0.054 mV and a sigma of 0.544 mV. The noise estimate, 183.1
+to 223.8 uVrms from 1 kHz to 500 kHz, counts the kT/C samples of each capacitor per phase and
+misses its stretch limit of 200 uVrms at ss_hot and ff_hot. The model bench's short transistor
+record gives fc 498.33 to 500.12 kHz by its fit, against 499.21 to 499.56 kHz from the f3db record,
+and the model 499.27 kHz at every corner: within -0.17 to +0.19 % of the transistors' fit (row
+model_f3db). doc/layout_compare.rst compares every row with the run before the clock generator was
+drawn and the power-down mode added.
 
 ## Curves
 
@@ -185,14 +210,14 @@ The layouts are integrator 1 (215.5 x 122.8 um), integrator 2 (179.1 x 119.8 um)
 ## Records on the model
 
 doc/model_records.rst holds the records too long for CI, run on the model with the parameters of
-the CI run of 25b35eb (`make model-records`):
+the CI run of 335bdb3 (`make model-records`):
 
 - the response from 1 kHz to 5 MHz: fc 499.24 to 499.25 kHz and -33.85 dB at 2.5 MHz over the
   corners (fc from the model's response to a 1 mV impulse, 0.02 kHz below the model bench's fit
   of its step record); tones near 10 and 20 MHz come out at -0.60 dB, as above;
 - THD against amplitude at 117.1875 kHz: the model's only nonlinearity is the OTA's slew limit,
   which does not act there up to 4 Vpp (every harmonic below -200 dBc), so the distortion of the
-  filter is the transistors' thd row, -75.5 dBc at worst;
+  filter is the transistors' thd row, -74.9 dBc at worst;
 - 1,000 draws of unit mismatch at tt: fc sigma 0.158 kHz, 3 sigma 0.095 % (the error budget
   predicts 0.131 %, doc/mismatch.rst), and a 50 kHz gain sigma of 0.0019 dB;
 - two filters in cascade, the fourth-order channel filter: -3 dB at 402.4 kHz and -67.7 dB at
