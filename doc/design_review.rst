@@ -150,8 +150,10 @@ failing cases below are the review's; they were not run again here.
        filter bench then stepped at most 2 ns and the f3db record settled 3 us; the CI run of
        805626e took 393.2 + 7.7, the records of fixed length (f3db, thd, offset) 297 of them.
        The whole filter costs about 55 s of one core a simulated us and runs hardly slow each
-       other, so the row ci_cpu stands as out of reach with that figure, after three recorded
-       attempts (failure note "CI over its CPU budget").
+       other, so the row ci_cpu stood as out of reach with that figure after three recorded
+       attempts (failure note "CI over its CPU budget"), until the RC clock generator (F16) and
+       the thinned extractions brought the CI runs of 335bdb3 and d172000 to 143.4 and 144.3
+       CPU minutes.
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious
@@ -307,7 +309,8 @@ of the failing cases are the review's.
        minutes at 1.5 times the ideal-phase probe, against the 150 that the plan gave.
      - A budget counted bench by bench in every CI run (tools/runtimes.py). 150 stays the aim and
        the row ci_cpu stays pending with its figure while it is missed. CI's 120 minutes on two
-       cores is the hard line.
+       cores is the hard line. With every block drawn and the power-down benches in, the CI runs
+       of 335bdb3 and d172000 took 143.4 and 144.3 CPU minutes and that of 88ec995 165.6.
      - The per-bench CPU minutes that CI prints.
    * - P2
      - serious

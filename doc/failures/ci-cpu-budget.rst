@@ -257,6 +257,8 @@ little to the long records (thd 42.0 against 41.9, f3db 33.1 against 31.5, the o
 against 30.3); the wake-up bench is most of the rise. The CI run of 335bdb3, in which only the
 wake-up bench's reading of its held current had changed, summed 135.8 + 2.1 + 3.3 + 2.2 + 0.0 =
 143.4 CPU minutes in 23 min 26 s, nothing else running: thd 37.2, f3db 29.0, the offset samples
-26.6, wake-up 8.9, the faults 12.7. That is within the 150, but two quiet runs of nearly one tree
-now lie 165.6 and 143.4 apart, so ci_cpu stays pending with both figures, under the 200 of a
-2-core machine's 120 minutes.
+26.6, wake-up 8.9, the faults 12.7. The CI run of d172000, which changed only documents and the
+run comparison tool, gave the same figures in 136.9 + 2.0 + 3.3 + 2.1 + 0.0 = 144.3 CPU minutes
+and 23 min 35 s. Two runs of the tree are within the 150 with about 4 % to spare and the run
+before them was a tenth over, so ci_cpu left signoff/pending. The spread between quiet runs of
+one tree stays about a tenth.

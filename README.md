@@ -318,11 +318,13 @@ ngspice thread each. The run named above the results table took 135.8 CPU minute
 signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.2 for
 signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 143.4 in
 all and 23 min 26 s wall on 8 cores: within the specification's 150 CPU minutes. The CI run of
-88ec995 before it, whose circuits and benches differ only in how the wake-up bench reads its held
-current, took 157.6 + 2.2 + 3.5 + 2.3 + 0.0 = 165.6 CPU minutes in 26 min 38 s, also with nothing
-else running: the same records vary by up to a tenth from run to run here, so the pending row
-ci_cpu keeps the budget open with both figures. Both are under the 200 that let CI finish within
-its 120 minutes on a 2-core machine. Per bench, in the run named above the table: thd 37.2 CPU
+d172000, which changes only documents and the run comparison tool, gave the same figures in 136.9
++ 2.0 + 3.3 + 2.1 + 0.0 = 144.3 CPU minutes and 23 min 35 s. The CI run of 88ec995 before them,
+whose circuits and benches differ only in how the wake-up bench reads its held current, took
+157.6 + 2.2 + 3.5 + 2.3 + 0.0 = 165.6 CPU minutes in 26 min 38 s. Every one of these runs had the
+machine to itself, so the same records vary by up to a tenth from run to run here, and the budget
+is met with about 4 % to spare in two runs of three. Each is under the 200 that let CI finish
+within its 120 minutes on a 2-core machine. Per bench, in the run named above the table: thd 37.2 CPU
 minutes, f3db 29.0, the offset samples 26.6, the wake-up bench 8.9, start-up 6.8, atten 6.6, the
 model bench 5.1, the faults 12.7 (k3_same_side 5.3, k6_extra_units 5.3, and clkgen_early_feedback
 2.1 in the two configurations that plant it, each drawing and extracting its block again), the

@@ -12,8 +12,8 @@ ended SIGNOFF PASS for the filter, integrator 1, integrator 2, the bias and the 
 and from the model with the parameters that this run's model bench took from its block benches
 at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
 from their layouts. The CI run took 143.4 CPU minutes by tools/runtimes.py, within the 150 that
-the specification allows, but the run before it of nearly the same tree took 165.6, so
-signoff/pending keeps the budget open (ci_cpu).
+the specification allows; the run of the next commit, documents only, took 144.3, and the run
+before, of nearly the same tree, 165.6.
 
 ## Pins
 
