@@ -44,8 +44,8 @@ xgap1sp early1 gap1c vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.
 * drive p1 in two stages
 * Every phase must fall before its complement rises, so that the pmos of each gate turns off after
 * its nmos. The phase's pull-down path is strong and the complement's pull-up weak, so the complement
-* rises 0.1 to 0.23 ns after the phase falls at every corner. The other order cost 11 dB of THD at
-* ff_hot (failure note "Complements rising before their phases fall").
+* rises 0.12 to 0.24 ns after the phase falls at every corner on the extraction. The other order
+* cost 11 dB of THD at ff_hot (failure note "Complements rising before their phases fall").
 * the predriver also drives the lag resistor and the ADC gate; its nmos is sized so that p1 rises
 * within 0.3 ns of p1b falling on the extraction at ss_cold
 xp1an early1b early1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
