@@ -274,8 +274,9 @@ failing cases are the review's, except where the fix names a run of this project
        edge, took about two thirds of every filter record.
      - A clock generator of 48 MOSFETs with its gaps and lags set by res_high_po into MIM
        capacitors, each read by one restoring inverter. On the 1.5 us probe of the f3db deck at tt
-       it took 1.54 times the ideal phases over ten rounds side by side, against the 1.5 aimed at
-       (failure note "CI over its CPU budget"); the old one took 2.16 times. bypass=1 moved the
+       it took 1.54 times the ideal phases over ten rounds side by side when first built, and 1.47
+       to 1.49 times with every block drawn, against the 1.5 aimed at (failure note "CI over its
+       CPU budget"); the old one took 2.16 times. bypass=1 moved the
        records too far and was not taken. The k3_same_side fault moved from the atten record to
        the model bench's short record, where it reads f3db 6 % high.
      - CI's CPU total, bench by bench, in every CI run; the probe, recorded in the failure note.

@@ -262,3 +262,59 @@ run comparison tool, gave the same figures in 136.9 + 2.0 + 3.3 + 2.1 + 0.0 = 14
 and 23 min 35 s. Two runs of the tree are within the 150 with about 4 % to spare and the run
 before them was a tenth over, so ci_cpu left signoff/pending. The spread between quiet runs of
 one tree stays about a tenth.
+
+The probe with every block drawn
+--------------------------------
+
+The probe of attempt 4 was built again from the sign-off's f3db deck at tt of eff7a19 (the run.sp
+and cells.spice of its CI run), cut to 1.5 us with ``rusage all`` after the transient. That deck
+holds integrators 1 and 2, the bias and the clock generator from their merged extractions, with
+the power-down devices. The variants:
+
+- (a) the deck as signed off, with the clock generator's extraction;
+- (a2) the same deck with the generator's schematic (cells/clkgen.sp) in place of its extraction;
+- (b) the ten phases from ideal pulse sources in place of the generator, each crossing mid-rail
+  where the extracted generator puts it in a 1.5 us record of (a), with 0.2 ns edges.
+
+Each ran as one ngspice with ``set num_threads=1`` in a .spiceinit beside its deck, side by side,
+with nothing else on the machine's eight cores. This ngspice takes two OpenMP threads unless
+num_threads is set, and OMP_NUM_THREADS=1 does not change that: five rounds run with it alone took
+twice their elapsed time in user time. The rounds of attempt 4 do not record how their thread
+count was set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rounds
+     - (a)
+     - (a2)
+     - (b)
+     - (a) / (b)
+   * - ten, (a), (a2) and (b) side by side, one thread each
+     - 235.9 s
+     - 238.0 s
+     - 160.3 s
+     - 1.47 over the ten, 1.48 at the median, 1.38 to 1.55 by round; (a2) 1.48, and 1.49 at the median
+   * - ten, (a) and (b) side by side, one thread each
+     - 235.4 s
+     - not run
+     - 158.1 s
+     - 1.49 over the ten, 1.48 at the median, 1.46 to 1.57 by round
+   * - five, (a), (a2) and (b) side by side, two threads each
+     - 110.5 s
+     - 109.0 s
+     - 76.8 s
+     - 1.44; (a2) 1.42
+
+(a) accepted 5,333 time points and rejected 1,879 in 28,185 iterations; (b) accepted 6,488 and
+rejected 791 in 22,835. Each iteration of (a) took 0.42 ms of device evaluation and 0.25 ms of
+factoring, against 0.34 and 0.21 ms for (b).
+
+The target, (a) within 1.5 times (b), is met, with about 1 % to spare over ten rounds. The
+generator itself did not get cheaper. The power-down gate added four MOSFETs, and (a)'s iterations
+are now 1.23 times (b)'s against 1.15 in attempt 4. The ratio fell because the rest of the deck
+grew: (b) took 15.4 s a round with two threads and 16.0 s with one, where attempt 4's took 6.8
+to 7.3 s in its quiet rounds, because integrator 2's and the bias's extractions and their
+couplings now sit in the matrix. So an
+iteration of (a) costs 1.19 times one of (b), against 1.34 before. clkgen_probe left
+signoff/pending.

@@ -157,7 +157,8 @@ phi2, a transmission gate cuts the ibias pin from the bias's mirror diode and cl
 vss, every bias line goes to the rail that turns its devices off, and each integrator clamps its
 OTA outputs to vcm and its cmc to vss. The clock may keep running at its pin. Drive pd low to wake
 the filter; the datasheet's section "Power-down" gives the held state, the current and the wake-up
-time. Every other bench ties pd low.
+time. Every other bench ties pd low. pd is not synchronised to the clock; scratch runs with the
+release in phi1 woke as fast and kept the phases apart (the datasheet's section "Power-down").
 
 Rows pd_current (at most 1 uA at tt, ss_cold and ss_hot) and pd_current_ff_hot (at most 1 % of
 the running current at ff_hot, where leakage is largest) read the supply current held in
@@ -300,7 +301,8 @@ CI.
 You need ngspice 45, Python 3 with its venv module, GNU make, the sky130A PDK under $PDK_ROOT,
 and the sign-off command `signoff`, which judges every figure against the specification. Only a
 last line of SIGNOFF PASS means the design is signed off; SIGNOFF OPEN means that everything that
-failed is on the pending list in signoff/pending. Each make target first sets up its own Python
+failed is on the pending list in signoff/pending. That list also holds every figure not yet
+met that gates nothing: the two stretch rows noise and image_gain. Each make target first sets up its own Python
 environment in build/venv, with the packages of requirements.txt (numpy, pytest, gdstk and
 matplotlib) from PyPI. Verilator builds the model. The layout checks use Magic, KLayout and Netgen through `signoff`.
 
@@ -332,9 +334,10 @@ block, loop and supply benches 4.8, and the two integrators' gain benches 5.5. T
 other processes hold the cores; every CI run named here had the machine to itself. The failure
 note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a time,
 simulator options (every filter bench steps at most 2 ns), shorter records (the f3db record
-settles 3 us instead of 4), the RC clock generator of 48 MOSFETs (a 1.5 us probe of the f3db deck
-took 1.54 times the same deck with ideal phases, against the 1.5 aimed at, and the old generator
-2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB), the
+settles 3 us instead of 4), the RC clock generator of 48 MOSFETs, 52 with the power-down gate (a
+1.5 us probe of the f3db deck took 1.54 times the same deck with ideal phases when the generator was
+first built, and 1.47 to 1.49 times over ten rounds with every block drawn, against the 1.5 aimed
+at; the old generator 2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB), the
 cut of couplings under 0.1 fF in the extractions, and the drawn blocks since.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`

@@ -69,7 +69,16 @@ draws only leakage:
 The clock may keep running at its pin, and the input may carry signal. While the filter is held,
 p2 stays high and pa low, so an ADC network like the benches' stays in its reset. Drive pd low to
 wake the filter, and discard the samples of the first wake-up time given below. pd is not
-synchronised to the clock: the benches release it in phi2.
+synchronised to the clock and may fall at any instant; the rows' bench releases it in phi2.
+
+A release in phi1 was run on scratch copies of eff7a19, outside the sign-off's rows. The wake-up
+bench at tt, with pd falling at 0.53 us (mid phi1) and at 0.555 us (5 ns before clk falls), woke
+in 2.23 and 2.21 us, against 2.26 us for its release in phi2 (signoff sim of that bench with the
+release moved). The extracted clock generator on its own bench's loads, with pd falling at 20
+instants 5 ns apart through one clock period at tt, ss_cold and ff_hot, never had p1 and p2 past
+mid-rail at once, nor p1d and p2d, p1 and p2d, p2 and p1d, or the complements' pairs. A release in
+phi1 gives a first p1 that ends with clk's fall: at ff_hot a release 5 ns before that fall gives a
+p1 of 1.5 ns, at tt and ss_cold none.
 
 The figures below come from the run named above (benches/wake.sp at each corner). The bench
 holds the filter in power-down with the clock running at its pin and a 500 kHz tone of 1 Vpp
