@@ -318,3 +318,27 @@ to 7.3 s in its quiet rounds, because integrator 2's and the bias's extractions 
 couplings now sit in the matrix. So an
 iteration of (a) costs 1.19 times one of (b), against 1.34 before. clkgen_probe left
 signoff/pending.
+
+A slow run of the same tree
+---------------------------
+
+The CI run of 807526e, whose circuits and benches are those of eff7a19 (documents and the pending
+list changed), summed 150.9 + 2.1 + 3.3 + 2.1 + 0.0 = 158.4 CPU minutes in 25 min 38 s, nothing
+else of this session running, with every figure as before. Every bench took about a tenth longer
+than in the run of eff7a19 (145.8): thd 42.2 against 38.0, f3db 32.0 against 28.8, the offset
+samples 29.4 against 28.1, wake-up 10.0 against 9.1, start-up 7.6 against 7.1, atten 7.6 against
+6.8; the shell's user time was 160.4 minutes against 148.6. The probe deck (b) above took 16.0 s
+before the run and 15.6 to 16.4 s after it, whether one, four or eight ran at once, so the runs do
+not slow each other here and the machine itself was slower during that run. Of six runs of these
+circuits and benches, four came within the 150 (143.4, 144.3, 143.4, 145.8) and two went over
+(165.6, 158.4). ci_cpu is pending again with the figure of 807526e.
+
+The generator's share was looked at once more on the probe deck, each variant run side by side
+with (a2) and (b), one thread each. With the ADC phase's gates (10 MOSFETs) replaced by ideal
+sources the deck took 23.7 s against 25.1 s for (a2) and 16.7 s for (b); with the lag stages (20
+MOSFETs) replaced, 24.5 s; with both, 23.9 s. With only the phase and complement drivers replaced
+(every output ideal, the generator's inner stages still switching), it took 29.7 s, more than
+(a2). 10 to 20 fF added to the inner nodes (ck and ckb, the restoring inverters' outputs, the
+predrivers' outputs, the ADC phase's nor) moved the time by 1.2 % at most. So the cost lies in the
+chain from the clock gate through the gap delays to the phase drivers, and none of these changes
+bought the tenth that the budget would need on a slow day.

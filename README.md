@@ -324,9 +324,13 @@ d172000, which changes only documents and the run comparison tool, gave the same
 + 2.0 + 3.3 + 2.1 + 0.0 = 144.3 CPU minutes and 23 min 35 s. The CI run of 88ec995 before them,
 whose circuits and benches differ only in how the wake-up bench reads its held current, took
 157.6 + 2.2 + 3.5 + 2.3 + 0.0 = 165.6 CPU minutes in 26 min 38 s. Every one of these runs had the
-machine to itself, so the same records vary by up to a tenth from run to run here, and the budget
-is met with about 4 % to spare in two runs of three. Each is under the 200 that let CI finish
-within its 120 minutes on a 2-core machine. Per bench, in the run named above the table: thd 37.2 CPU
+machine to itself, so the same records vary by up to a tenth from run to run here. The CI runs of
+fa0ce65 and eff7a19, documents only, took 143.4 and 145.8 CPU minutes, and that of 807526e
+(documents and the pending list only) 150.9 + 2.1 + 3.3 + 2.1 + 0.0 = 158.4 in 25 min 38 s, every
+bench about a tenth slower than in the run before it. So the same circuits and benches came
+within the 150 in four runs of six, with about 4 % to spare, and went over in two: ci_cpu stands
+in signoff/pending with its figure. Each run is under the 200 that let CI finish within its 120
+minutes on a 2-core machine. Per bench, in the run named above the table: thd 37.2 CPU
 minutes, f3db 29.0, the offset samples 26.6, the wake-up bench 8.9, start-up 6.8, atten 6.6, the
 model bench 5.1, the faults 12.7 (k3_same_side 5.3, k6_extra_units 5.3, and clkgen_early_feedback
 2.1 in the two configurations that plant it, each drawing and extracting its block again), the

@@ -13,7 +13,8 @@ and from the model with the parameters that this run's model bench took from its
 at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
 from their layouts. The CI run took 143.4 CPU minutes by tools/runtimes.py, within the 150 that
 the specification allows; the run of the next commit, documents only, took 144.3, and the run
-before, of nearly the same tree, 165.6.
+before, of nearly the same tree, 165.6. Three later runs of the same circuits and benches took
+143.4, 145.8 and 158.4, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
 
 ## Pins
 
