@@ -257,8 +257,11 @@ failing cases are the review's, except where the fix names a run of this project
        common mode followed the pin's ripple and hid common-mode to differential conversion.
      - Every input source of the filter benches and of benches/integ1.sp is referenced to the vcm
        source (vcmsrc). The second harmonic of the thd record at tt rose from -122.0 to
-       -110.7 dBc with it (signoff sim, this issue's work).
-     - Every filter bench at every corner.
+       -110.7 dBc with it (signoff sim, this issue's work). The held bench of the loop and noise
+       rows (benches/held.sp) returned its input resistors to the vcm pin; they now return to
+       vcmsrc too, which moved pm_ota at tt from 87.9522 to
+       87.9526 deg and left noise at 196.309 uVrms (signoff sim at tt).
+     - Every filter bench at every corner, and the loop and noise benches.
    * - F15
      - minor
      - design/synth.py gave C_E two kT/C samples a period, and the reviewer could not settle

@@ -36,6 +36,10 @@ def test_adc_network_gates_are_tg():
     assert devices("benches/adc.sp", "adcgate") == devices("cells/tg.sp", "tg")
 
 
+def test_held_network_gates_are_tg():
+    assert devices("benches/held.sp", "heldgate") == devices("cells/tg.sp", "tg")
+
+
 def test_reader_finds_a_changed_device(tmp_path):
     bench = (ROOT / "benches/integ1.sp").read_text().replace("w=4 l=0.15", "w=5 l=0.15", 1)
     copy = tmp_path / "integ1.sp"

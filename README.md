@@ -37,8 +37,9 @@ model's figure (source: model) and model_f3db compares it with a short transisto
 whole filter (source: model against extracted integ1, integ2, bias, clkgen). The source column is
 read from the netlist each run was given. The status column is signoff's: it says "on the
 schematic" where the row's bench also holds a cell with no layout of its own (the OTA, or the
-gates of the loop benches' ADC network, which are tg instances) or where the figure comes from the
-model bench. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
+gate tg) or where the figure comes from the model bench. The loop and noise benches define their
+ADC network's gates under a name of their own, the two devices of cells/tg.sp that
+tests/test_bench_gates.py holds equal, so their rows are judged on the extractions. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
 ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
 names fewer. The offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch
 samples at tt (mean +0.054 mV, sigma 0.544 mV). The noise row is a stretch row and an estimate
