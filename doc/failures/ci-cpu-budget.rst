@@ -331,7 +331,9 @@ samples 29.4 against 28.1, wake-up 10.0 against 9.1, start-up 7.6 against 7.1, a
 before the run and 15.6 to 16.4 s after it, whether one, four or eight ran at once, so the runs do
 not slow each other here and the machine itself was slower during that run. Of six runs of these
 circuits and benches, four came within the 150 (143.4, 144.3, 143.4, 145.8) and two went over
-(165.6, 158.4). ci_cpu is pending again with the figure of 807526e.
+(165.6, 158.4). ci_cpu is pending again with the figure of 807526e. The CI run of 4a33bd6, in
+which only the loop and noise benches' gates and input resistors changed, took 140.7 + 2.1 + 3.3 +
+2.1 + 0.0 = 148.2 in 24 min 5 s: thd 38.6, f3db 29.6, the offset samples 28.4.
 
 The generator's share was looked at once more on the probe deck, each variant run side by side
 with (a2) and (b), one thread each. With the ADC phase's gates (10 MOSFETs) replaced by ideal

@@ -58,7 +58,7 @@ clkgen_early_feedback by clk_gap12b, k3_same_side by model_f3db and k6_extra_uni
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 135.8 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.2 for integ2 and 0.0 for bias (143.4 in all), 23 min 26 s wall
+`bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -68,12 +68,12 @@ Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 
 | thd | at most -60 | dBc | -75.825 | -82.894 | -74.912 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | atten_2m5 | at least 26 | dB | 34.865 | 34.533 | 35.08 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | offset | -3 to 3 | mV |  | -1.5783 | 1.6867 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias, clkgen | met |
-| pm_ota | at least 60 | deg | 87.952 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.201 | 95.242 | 113.18 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota | at least 60 | deg | 87.953 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb | at least 45 | deg | 99.165 | 95.212 | 113.14 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
 | power | at most 4.5 | mW | 2.884 | 2.884 | 2.884 | tt | extracted integ1, integ2, bias, clkgen | met |
 | startup | at most 10 | us | 2.5612 | 2.461 | 2.7616 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | model_f3db | -1 to 1 | % | -0.16398 | -0.16983 | 0.18888 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias, clkgen | met on the schematic |
-| noise | at most 200 | uVrms | 196.31 | 183.06 | 223.75 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
+| noise | at most 200 | uVrms | 196.31 | 183.06 | 223.75 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_gap12 | at least 1 | ns | 2.3705 | 1.8714 | 3.355 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
@@ -91,13 +91,13 @@ Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 
 | ota_slew | at least 50 | V/us | 93.351 | 78.537 | 97.839 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
 | ota_ugf | at least 55 | MHz | 65.257 | 58.817 | 106.94 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
 | ota_settle | at most 40 | ns | 25.247 | 24.358 | 31.098 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 74.164 | 65.877 | 75.87 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2 | at least 60 | deg | 91.088 | 89.701 | 98.496 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 70.173 | 62.272 | 72.596 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.0688 | 0.0043 | 0.0688 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 97.181 | 86.702 | 97.181 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 99.19 | 94.884 | 117.82 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 82.654 | 81.414 | 83.216 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.164 | 65.877 | 75.87 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_ota2 | at least 60 | deg | 91.089 | 89.701 | 98.496 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_ota2_hold | at least 45 | deg | 70.173 | 62.271 | 72.595 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_ota_dc_paths | at most 1 | deg | 0.0688 | 0.0043 | 0.0688 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb_hold | at least 45 | deg | 97.011 | 86.704 | 97.011 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb2 | at least 45 | deg | 98.977 | 94.703 | 117.54 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb2_hold | at least 45 | deg | 82.467 | 81.214 | 83.03 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
 | pd_current | at most 1 | uA | 0.013737 | 0.00084977 | 0.032421 | ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | pd_current_ff_hot | at most 1 | % |  | 0.16303 | 0.16303 | ff_hot | extracted integ1, integ2, bias, clkgen | met |
 | wake_us | at most 5 | us | 2.2611 | 2.2611 | 3.1615 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
@@ -317,25 +317,23 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
 CI's CPU time: the run prints the time of every bench and corner, and then signoff/pending.
 tools/runtimes.py sums, for each run, the seconds from its deck written to its log written, one
-ngspice thread each. The run named above the results table took 135.8 CPU minutes for
-signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.2 for
-signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 143.4 in
-all and 23 min 26 s wall on 8 cores: within the specification's 150 CPU minutes. The CI run of
-d172000, which changes only documents and the run comparison tool, gave the same figures in 136.9
-+ 2.0 + 3.3 + 2.1 + 0.0 = 144.3 CPU minutes and 23 min 35 s. The CI run of 88ec995 before them,
-whose circuits and benches differ only in how the wake-up bench reads its held current, took
-157.6 + 2.2 + 3.5 + 2.3 + 0.0 = 165.6 CPU minutes in 26 min 38 s. Every one of these runs had the
-machine to itself, so the same records vary by up to a tenth from run to run here. The CI runs of
-fa0ce65 and eff7a19, documents only, took 143.4 and 145.8 CPU minutes, and that of 807526e
-(documents and the pending list only) 150.9 + 2.1 + 3.3 + 2.1 + 0.0 = 158.4 in 25 min 38 s, every
-bench about a tenth slower than in the run before it. So the same circuits and benches came
-within the 150 in four runs of six, with about 4 % to spare, and went over in two: ci_cpu stands
-in signoff/pending with its figure. Each run is under the 200 that let CI finish within its 120
-minutes on a 2-core machine. Per bench, in the run named above the table: thd 37.2 CPU
-minutes, f3db 29.0, the offset samples 26.6, the wake-up bench 8.9, start-up 6.8, atten 6.6, the
-model bench 5.1, the faults 12.7 (k3_same_side 5.3, k6_extra_units 5.3, and clkgen_early_feedback
-2.1 in the two configurations that plant it, each drawing and extracting its block again), the
-block, loop and supply benches 4.8, and the two integrators' gain benches 5.5. The sums count wall seconds, so a run also counts the time it waits while
+ngspice thread each. The run named above the results table, of 4a33bd6, took 140.7 CPU minutes
+for signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.1 for
+signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 148.2 in
+all and 24 min 5 s wall on 8 cores: within the specification's 150 CPU minutes, with 1 % to spare.
+Its circuits and benches are those of the six CI runs before it, but for the gates and input
+resistors of the loop and noise benches, which run in under a minute. Those six took 165.6
+(88ec995, whose wake-up bench read its held current over whole periods), 143.4 (335bdb3), 144.3
+(d172000), 143.4 (fa0ce65), 145.8 (eff7a19) and 158.4 (807526e) CPU minutes, each with the machine
+to itself, every bench of the last about a tenth slower than in the run before it: the same
+records vary by up to a tenth from run to run here. So the budget is met in five runs of seven
+and missed in two, and ci_cpu stands in signoff/pending with the figure of 807526e. Each run is
+under the 200 that let CI finish within its 120 minutes on a 2-core machine. Per bench, in the
+run named above the table: thd 38.6 CPU minutes, f3db 29.6, the offset samples 28.4, the wake-up
+bench 8.9, start-up 7.4, atten 6.8, the model bench 5.4, the faults 12.5 (k3_same_side 5.2,
+k6_extra_units 5.2, and clkgen_early_feedback 2.1 in the two configurations that plant it, each
+drawing and extracting its block again), the block, loop and supply benches 5.1, and the two
+integrators' gain benches 5.4. The sums count wall seconds, so a run also counts the time it waits while
 other processes hold the cores; every CI run named here had the machine to itself. The failure
 note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a time,
 simulator options (every filter bench steps at most 2 ns), shorter records (the f3db record

@@ -7,14 +7,14 @@ double sampling (CDS), which stores each OTA's offset, flicker noise and most of
 error in one phase and subtracts it in the next. It needs no trim.
 
 Every figure here comes from one run, named on each table and plot: `bash .ci/run` on a fresh
-clone of 335bdb3 with an empty HOME (2026-12-25, 8 cores, nothing else running), whose sign-off
+clone of 4a33bd6 with an empty HOME (2026-12-26, 8 cores, nothing else running), whose sign-off
 ended SIGNOFF PASS for the filter, integrator 1, integrator 2, the bias and the clock generator,
 and from the model with the parameters that this run's model bench took from its block benches
 at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
-from their layouts. The CI run took 143.4 CPU minutes by tools/runtimes.py, within the 150 that
-the specification allows; the run of the next commit, documents only, took 144.3, and the run
-before, of nearly the same tree, 165.6. Three later runs of the same circuits and benches took
-143.4, 145.8 and 158.4, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
+from their layouts. The CI run took 148.2 CPU minutes by tools/runtimes.py, within the 150 that
+the specification allows. Six runs before it, of the same circuits and benches but for the loop
+and noise benches' gates, took 143.4 to 165.6, so the budget is missed on a slow day (row ci_cpu
+in signoff/pending).
 
 ## Pins
 
@@ -132,7 +132,7 @@ analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 135.8 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.2 for integ2 and 0.0 for bias (143.4 in all), 23 min 26 s wall
+`bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -142,12 +142,12 @@ Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 
 | thd | at most -60 | dBc | -75.825 | -82.894 | -74.912 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | atten_2m5 | at least 26 | dB | 34.865 | 34.533 | 35.08 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | offset | -3 to 3 | mV |  | -1.5783 | 1.6867 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias, clkgen | met |
-| pm_ota | at least 60 | deg | 87.952 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb | at least 45 | deg | 99.201 | 95.242 | 113.18 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota | at least 60 | deg | 87.953 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb | at least 45 | deg | 99.165 | 95.212 | 113.14 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
 | power | at most 4.5 | mW | 2.884 | 2.884 | 2.884 | tt | extracted integ1, integ2, bias, clkgen | met |
 | startup | at most 10 | us | 2.5612 | 2.461 | 2.7616 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | model_f3db | -1 to 1 | % | -0.16398 | -0.16983 | 0.18888 | ff_hot ss_cold ss_hot tt | model against extracted integ1, integ2, bias, clkgen | met on the schematic |
-| noise | at most 200 | uVrms | 196.31 | 183.06 | 223.75 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed on the schematic (stretch) |
+| noise | at most 200 | uVrms | 196.31 | 183.06 | 223.75 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | missed (stretch) |
 | model_fc | 485 to 515 | kHz | 499.27 | 499.27 | 499.27 | ff_hot ss_cold ss_hot tt | model | met on the schematic |
 | tg_ron | at most 2500 | ohm | 962.47 | 678.96 | 2143.3 | ff_hot ss_cold ss_hot tt | schematic | met on the schematic |
 | clk_gap12 | at least 1 | ns | 2.3705 | 1.8714 | 3.355 | ff_hot ss_cold ss_hot tt | extracted clkgen | met |
@@ -165,13 +165,13 @@ Run: `bash .ci/run` on a fresh clone of 335bdb3 with an empty HOME, 2026-12-25, 
 | ota_slew | at least 50 | V/us | 93.351 | 78.537 | 97.839 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
 | ota_ugf | at least 55 | MHz | 65.257 | 58.817 | 106.94 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
 | ota_settle | at most 40 | ns | 25.247 | 24.358 | 31.098 | ff_hot ss_cold ss_hot tt | extracted bias | met on the schematic |
-| pm_ota_hold | at least 45 | deg | 74.164 | 65.877 | 75.87 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2 | at least 60 | deg | 91.088 | 89.701 | 98.496 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota2_hold | at least 45 | deg | 70.173 | 62.272 | 72.596 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_ota_dc_paths | at most 1 | deg | 0.0688 | 0.0043 | 0.0688 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb_hold | at least 45 | deg | 97.181 | 86.702 | 97.181 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2 | at least 45 | deg | 99.19 | 94.884 | 117.82 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
-| pm_cmfb2_hold | at least 45 | deg | 82.654 | 81.414 | 83.216 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met on the schematic |
+| pm_ota_hold | at least 45 | deg | 74.164 | 65.877 | 75.87 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_ota2 | at least 60 | deg | 91.089 | 89.701 | 98.496 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_ota2_hold | at least 45 | deg | 70.173 | 62.271 | 72.595 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_ota_dc_paths | at most 1 | deg | 0.0688 | 0.0043 | 0.0688 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb_hold | at least 45 | deg | 97.011 | 86.704 | 97.011 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb2 | at least 45 | deg | 98.977 | 94.703 | 117.54 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
+| pm_cmfb2_hold | at least 45 | deg | 82.467 | 81.214 | 83.03 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
 | pd_current | at most 1 | uA | 0.013737 | 0.00084977 | 0.032421 | ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | pd_current_ff_hot | at most 1 | % |  | 0.16303 | 0.16303 | ff_hot | extracted integ1, integ2, bias, clkgen | met |
 | wake_us | at most 5 | us | 2.2611 | 2.2611 | 3.1615 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
@@ -220,7 +220,7 @@ The layouts are integrator 1 (215.5 x 122.8 um), integrator 2 (179.1 x 119.8 um)
 ## Records on the model
 
 doc/model_records.rst holds the records too long for CI, run on the model with the parameters of
-the CI run of 335bdb3 (`make model-records`):
+the CI run of 4a33bd6 (`make model-records`):
 
 - the response from 1 kHz to 5 MHz: fc 499.24 to 499.25 kHz and -33.85 dB at 2.5 MHz over the
   corners (fc from the model's response to a 1 mV impulse, 0.02 kHz below the model bench's fit
