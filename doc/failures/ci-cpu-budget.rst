@@ -333,7 +333,14 @@ not slow each other here and the machine itself was slower during that run. Of s
 circuits and benches, four came within the 150 (143.4, 144.3, 143.4, 145.8) and two went over
 (165.6, 158.4). ci_cpu is pending again with the figure of 807526e. The CI run of 4a33bd6, in
 which only the loop and noise benches' gates and input resistors changed, took 140.7 + 2.1 + 3.3 +
-2.1 + 0.0 = 148.2 in 24 min 5 s: thd 38.6, f3db 29.6, the offset samples 28.4.
+2.1 + 0.0 = 148.2 in 24 min 5 s: thd 38.6, f3db 29.6, the offset samples 28.4. The CI run of
+88f7063, documents only, gave the same figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 in 25 min
+20 s: thd 40.5, f3db 31.3, the offset samples 29.5, wake-up 10.1. Five runs of eight came within
+the 150 and three went over; every one stayed under the 200. The release runs of 88f7063 on the
+clone of its CI run, one after another with nothing else running, ended SIGNOFF PASS for every
+configuration: the filter's (spec 38 of 38, faults 3 of 3) in 21 min 37 s and 151.7 CPU minutes,
+integrator 1's in 56 s and 3.3, integrator 2's in 35 s and 2.2, the bias's in 4 s and 0.0 and the
+clock generator's in 37 s and 2.1.
 
 The generator's share was looked at once more on the probe deck, each variant run side by side
 with (a2) and (b), one thread each. With the ADC phase's gates (10 MOSFETs) replaced by ideal

@@ -326,8 +326,10 @@ resistors of the loop and noise benches, which run in under a minute. Those six 
 (88ec995, whose wake-up bench read its held current over whole periods), 143.4 (335bdb3), 144.3
 (d172000), 143.4 (fa0ce65), 145.8 (eff7a19) and 158.4 (807526e) CPU minutes, each with the machine
 to itself, every bench of the last about a tenth slower than in the run before it: the same
-records vary by up to a tenth from run to run here. So the budget is met in five runs of seven
-and missed in two, and ci_cpu stands in signoff/pending with the figure of 807526e. Each run is
+records vary by up to a tenth from run to run here. The CI run of 88f7063, which changed only
+documents, gave the same figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 CPU minutes and 25 min
+20 s. So the budget is met in five runs of eight and missed in three, and ci_cpu stands in
+signoff/pending with those figures. Each run is
 under the 200 that let CI finish within its 120 minutes on a 2-core machine. Per bench, in the
 run named above the table: thd 38.6 CPU minutes, f3db 29.6, the offset samples 28.4, the wake-up
 bench 8.9, start-up 7.4, atten 6.8, the model bench 5.4, the faults 12.5 (k3_same_side 5.2,
