@@ -335,8 +335,10 @@ circuits and benches, four came within the 150 (143.4, 144.3, 143.4, 145.8) and 
 which only the loop and noise benches' gates and input resistors changed, took 140.7 + 2.1 + 3.3 +
 2.1 + 0.0 = 148.2 in 24 min 5 s: thd 38.6, f3db 29.6, the offset samples 28.4. The CI run of
 88f7063, documents only, gave the same figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 in 25 min
-20 s: thd 40.5, f3db 31.3, the offset samples 29.5, wake-up 10.1. Five runs of eight came within
-the 150 and three went over; every one stayed under the 200. The release runs of 88f7063 on the
+20 s: thd 40.5, f3db 31.3, the offset samples 29.5, wake-up 10.1. The CI run of 7f9009d,
+documents only again, gave them in 139.9 + 2.1 + 3.4 + 2.2 + 0.0 = 147.6 in 24 min 6 s: thd 38.5,
+f3db 29.7, the offset samples 27.7. Six runs of nine came within the 150 and three went over;
+every one stayed under the 200. The release runs of 88f7063 on the
 clone of its CI run, one after another with nothing else running, ended SIGNOFF PASS for every
 configuration: the filter's (spec 38 of 38, faults 3 of 3) in 21 min 37 s and 151.7 CPU minutes,
 integrator 1's in 56 s and 3.3, integrator 2's in 35 s and 2.2, the bias's in 4 s and 0.0 and the

@@ -58,7 +58,7 @@ clkgen_early_feedback by clk_gap12b, k3_same_side by model_f3db and k6_extra_uni
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-`bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
+Run: `bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -328,7 +328,8 @@ resistors of the loop and noise benches, which run in under a minute. Those six 
 to itself, every bench of the last about a tenth slower than in the run before it: the same
 records vary by up to a tenth from run to run here. The CI run of 88f7063, which changed only
 documents, gave the same figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 CPU minutes and 25 min
-20 s. So the budget is met in five runs of eight and missed in three, and ci_cpu stands in
+20 s, and that of 7f9009d, documents only again, 139.9 + 2.1 + 3.4 + 2.2 + 0.0 = 147.6 in 24 min
+6 s. So the budget is met in six runs of nine and missed in three, and ci_cpu stands in
 signoff/pending with those figures. Each run is
 under the 200 that let CI finish within its 120 minutes on a 2-core machine. Per bench, in the
 run named above the table: thd 38.6 CPU minutes, f3db 29.6, the offset samples 28.4, the wake-up

@@ -13,8 +13,8 @@ and from the model with the parameters that this run's model bench took from its
 at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
 from their layouts. The CI run took 148.2 CPU minutes by tools/runtimes.py, within the 150 that
 the specification allows. Six runs before it, of the same circuits and benches but for the loop
-and noise benches' gates, took 143.4 to 165.6, and the run of the next commit, documents only,
-155.9, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
+and noise benches' gates, took 143.4 to 165.6, and the runs of the next two commits, documents
+only, 155.9 and 147.6, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
 
 ## Pins
 
@@ -132,7 +132,7 @@ analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-`bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
+Run: `bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
