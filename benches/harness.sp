@@ -28,4 +28,5 @@ ribias ibias 0 10meg
 xdut vinp vinn voutp voutn clk pd ibias vcmpin pa pab p1 p1b p2 p2b vdd vss biquad
 
 * ADC sampling network
+.include benches/adcgate.sp
 .include benches/adc.sp

@@ -45,18 +45,14 @@ vt2n v2n o2n dc 0 ac {sign*v2ac}
 it2p 0 v2p dc 0 ac {i2ac}
 it2n 0 v2n dc 0 ac {sign*i2ac}
 
-* ADC sampling network on the output, held like the filter's
-* its gates are the two devices of cells/tg.sp (tests/test_bench_gates.py holds them equal) under
-* a name of the bench's own, because an instance of the cell tg, which has no layout, would hold
-* the loop and noise rows to the schematic
-.subckt heldgate a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends
-xadcp v2p adcp p1 p1b vdd vss heldgate
-xadcn v2n adcn p1 p1b vdd vss heldgate
-xrstp adcp vcm p2 p2b vdd vss heldgate
-xrstn adcn vcm p2 p2b vdd vss heldgate
+* ADC sampling network on the output, held like the filter's, with the filter benches' gates,
+* because an instance of the cell tg, which has no layout, would hold the loop and noise rows to
+* the schematic
+.include benches/adcgate.sp
+xadcp v2p adcp p1 p1b vdd vss adcgate
+xadcn v2n adcn p1 p1b vdd vss adcgate
+xrstp adcp vcm p2 p2b vdd vss adcgate
+xrstn adcn vcm p2 p2b vdd vss adcgate
 xcadcp adcp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcadcn adcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

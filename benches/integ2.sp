@@ -44,6 +44,7 @@ xdut v1p v1n vinp vinn voutp voutn voutp voutn s2p s2n g2p g2n cmc vcm
 + v(g2p)={vdd/2} v(g2n)={vdd/2}
 
 * the ADC network on the output
+.include benches/adcgate.sp
 .include benches/adc.sp
 
 .save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(pa) v(p1) v(vdd)

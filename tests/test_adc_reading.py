@@ -68,6 +68,7 @@ def write_deck(folder):
         *clock_loads(),
         f"vop voutp vcmsrc sin(0 0.25 {TONE_HZ})",
         f"von voutn vcmsrc sin(0 -0.25 {TONE_HZ})",
+        f".include {ROOT / 'benches' / 'adcgate.sp'}",
         f".include {ROOT / 'benches' / 'adc.sp'}",
         ".save v(adcp) v(adcn) v(adcbp) v(adcbn) v(vcm) v(voutp) v(voutn) v(pa) v(p1) v(p2)",
         ".control",

@@ -33,11 +33,7 @@ def test_clkgen_bench_gates_are_tg():
 
 
 def test_adc_network_gates_are_tg():
-    assert devices("benches/adc.sp", "adcgate") == devices("cells/tg.sp", "tg")
-
-
-def test_held_network_gates_are_tg():
-    assert devices("benches/held.sp", "heldgate") == devices("cells/tg.sp", "tg")
+    assert devices("benches/adcgate.sp", "adcgate") == devices("cells/tg.sp", "tg")
 
 
 def test_reader_finds_a_changed_device(tmp_path):
