@@ -154,7 +154,8 @@ failing cases below are the review's; they were not run again here.
        attempts (failure note "CI over its CPU budget"), until the RC clock generator (F16) and
        the thinned extractions brought the CI runs of 335bdb3 and d172000 to 143.4 and 144.3
        CPU minutes. Runs of the same circuits took 143.4 to 165.6 (148.2 in the CI run of
-       4a33bd6, 155.9 in that of 88f7063, 147.6 in that of 7f9009d), and ci_cpu is pending again with those figures.
+       4a33bd6, 155.9 in that of 88f7063, 147.6 in that of 7f9009d, 143.6 in that of
+       9408650), and ci_cpu is pending again with those figures.
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious
@@ -259,8 +260,8 @@ failing cases are the review's, except where the fix names a run of this project
        source (vcmsrc). The second harmonic of the thd record at tt rose from -122.0 to
        -110.7 dBc with it (signoff sim, this issue's work). The held bench of the loop and noise
        rows (benches/held.sp) returned its input resistors to the vcm pin; they now return to
-       vcmsrc too, which moved pm_ota at tt from 87.9522 to
-       87.9526 deg and left noise at 196.309 uVrms (signoff sim at tt).
+       vcmsrc too, which moved pm_ota at tt from 87.9522 deg (CI run of 807526e) to 87.9526 deg
+       (CI run of 4a33bd6) and left noise at 196.309 uVrms.
      - Every filter bench at every corner, and the loop and noise benches.
    * - F15
      - minor
@@ -316,8 +317,8 @@ of the failing cases are the review's.
        the row ci_cpu stays pending with its figure while it is missed. CI's 120 minutes on two
        cores is the hard line. With every block drawn and the power-down benches in, the CI runs
        of 335bdb3 and d172000 took 143.4 and 144.3 CPU minutes and that of 88ec995 165.6; later
-       runs of the same circuits 143.4, 145.8, 158.4, 148.2, 155.9 and 147.6, so ci_cpu is
-       pending again.
+       runs of the same circuits 143.4, 145.8, 158.4, 148.2, 155.9, 147.6 and 143.6, so ci_cpu
+       is pending again.
      - The per-bench CPU minutes that CI prints.
    * - P2
      - serious

@@ -315,9 +315,8 @@ generator itself did not get cheaper. The power-down gate added four MOSFETs, an
 are now 1.23 times (b)'s against 1.15 in attempt 4. The ratio fell because the rest of the deck
 grew: (b) took 15.4 s a round with two threads and 16.0 s with one, where attempt 4's took 6.8
 to 7.3 s in its quiet rounds, because integrator 2's and the bias's extractions and their
-couplings now sit in the matrix. So an
-iteration of (a) costs 1.19 times one of (b), against 1.34 before. clkgen_probe left
-signoff/pending.
+couplings now sit in the matrix. So an iteration of (a) costs 1.19 times one of (b), against
+1.34 before. clkgen_probe left signoff/pending.
 
 A slow run of the same tree
 ---------------------------
@@ -337,8 +336,9 @@ which only the loop and noise benches' gates and input resistors changed, took 1
 88f7063, documents only, gave the same figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 in 25 min
 20 s: thd 40.5, f3db 31.3, the offset samples 29.5, wake-up 10.1. The CI run of 7f9009d,
 documents only again, gave them in 139.9 + 2.1 + 3.4 + 2.2 + 0.0 = 147.6 in 24 min 6 s: thd 38.5,
-f3db 29.7, the offset samples 27.7. Six runs of nine came within the 150 and three went over;
-every one stayed under the 200. The release runs of 88f7063 on the
+f3db 29.7, the offset samples 27.7, and that of 9408650 in 136.3 + 2.0 + 3.2 + 2.1 + 0.0 = 143.6
+in 23 min 29 s. Seven runs of ten came within the 150 and three went over; every one stayed under
+the 200. The release runs of 88f7063 on the
 clone of its CI run, one after another with nothing else running, ended SIGNOFF PASS for every
 configuration: the filter's (spec 38 of 38, faults 3 of 3) in 21 min 37 s and 151.7 CPU minutes,
 integrator 1's in 56 s and 3.3, integrator 2's in 35 s and 2.2, the bias's in 4 s and 0.0 and the

@@ -27,10 +27,11 @@ drivers were then resized so that each complement rises after its phase falls (f
 phases over ten rounds (failure note "CI over its CPU budget").
 
 Smaller capacitors cut the generator's own iterations further (11 % for half the capacitance, in a
-deck of the generator alone on lumped loads), but the gaps set the floor. With the sizes of that cut the
-shortest gap is 1.30 ns at ff_hot and 1.3 ns or more at every crossing (signoff sim of the clkgen
-bench at the four corners, and doc/crossings.rst). With the planted early-feedback fault, which
-holds the gap capacitors on p1b and p2b, clk_gap12b reads 0.66 ns at ff_hot (clk_gap12 1.02 ns).
+deck of the generator alone on lumped loads), but the gaps set the floor. With the sizes of that cut
+the shortest gap is 1.30 ns at ff_hot and 1.3 ns or more at every crossing (signoff sim of the
+clkgen bench at the four corners, and doc/crossings.rst). With the planted early-feedback fault,
+which holds the gap capacitors on p1b and p2b, clk_gap12b reads 0.66 ns at ff_hot (clk_gap12 1.02
+ns).
 
 The power-down gate (a nand of clk and pd's complement as the first gate, four MOSFETs more) and
 the drawing came later. On the extraction the shortest gap is clk_gap12b's 1.50 ns at ff_hot (CI

@@ -37,9 +37,10 @@ model's figure (source: model) and model_f3db compares it with a short transisto
 whole filter (source: model against extracted integ1, integ2, bias, clkgen). The source column is
 read from the netlist each run was given. The status column is signoff's: it says "on the
 schematic" where the row's bench also holds a cell with no layout of its own (the OTA, or the
-gate tg) or where the figure comes from the model bench. The loop and noise benches define their
-ADC network's gates under a name of their own, the two devices of cells/tg.sp that
-tests/test_bench_gates.py holds equal, so their rows are judged on the extractions. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
+gate tg) or where the figure comes from the model bench. The ADC networks of the filter benches
+and of the loop and noise benches use the benches' own gate, benches/adcgate.sp, the two devices
+of cells/tg.sp that tests/test_bench_gates.py holds equal, so their rows are judged on the
+extractions. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
 ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
 names fewer. The offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch
 samples at tt (mean +0.054 mV, sigma 0.544 mV). The noise row is a stretch row and an estimate
@@ -302,10 +303,11 @@ CI.
 You need ngspice 45, Python 3 with its venv module, GNU make, the sky130A PDK under $PDK_ROOT,
 and the sign-off command `signoff`, which judges every figure against the specification. Only a
 last line of SIGNOFF PASS means the design is signed off; SIGNOFF OPEN means that everything that
-failed is on the pending list in signoff/pending. That list also holds every figure not yet
-met that gates nothing: the two stretch rows noise and image_gain. Each make target first sets up its own Python
-environment in build/venv, with the packages of requirements.txt (numpy, pytest, gdstk and
-matplotlib) from PyPI. Verilator builds the model. The layout checks use Magic, KLayout and Netgen through `signoff`.
+failed is on the pending list in signoff/pending. That list also holds every figure not yet met that
+gates nothing: the two stretch rows noise and image_gain. Each make target first sets up its own
+Python environment in build/venv, with the packages of requirements.txt (numpy, pytest, gdstk and
+matplotlib) from PyPI. Verilator builds the model. The layout checks use Magic, KLayout and Netgen
+through `signoff`.
 
 Run the whole filter at the typical corner on its multitone stimulus and print its main figures:
 
@@ -317,34 +319,34 @@ Pass the tests (the measurement tests, then every sign-off configuration in sign
 
 CI's CPU time: the run prints the time of every bench and corner, and then signoff/pending.
 tools/runtimes.py sums, for each run, the seconds from its deck written to its log written, one
-ngspice thread each. The run named above the results table, of 4a33bd6, took 140.7 CPU minutes
-for signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.1 for
+ngspice thread each. The run named above the results table, of 4a33bd6, took 140.7 CPU minutes for
+signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.1 for
 signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 148.2 in
 all and 24 min 5 s wall on 8 cores: within the specification's 150 CPU minutes, with 1 % to spare.
 Its circuits and benches are those of the six CI runs before it, but for the gates and input
-resistors of the loop and noise benches, which run in under a minute. Those six took 165.6
-(88ec995, whose wake-up bench read its held current over whole periods), 143.4 (335bdb3), 144.3
-(d172000), 143.4 (fa0ce65), 145.8 (eff7a19) and 158.4 (807526e) CPU minutes, each with the machine
-to itself, every bench of the last about a tenth slower than in the run before it: the same
-records vary by up to a tenth from run to run here. The CI run of 88f7063, which changed only
-documents, gave the same figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 CPU minutes and 25 min
-20 s, and that of 7f9009d, documents only again, 139.9 + 2.1 + 3.4 + 2.2 + 0.0 = 147.6 in 24 min
-6 s. So the budget is met in six runs of nine and missed in three, and ci_cpu stands in
-signoff/pending with those figures. Each run is
-under the 200 that let CI finish within its 120 minutes on a 2-core machine. Per bench, in the
-run named above the table: thd 38.6 CPU minutes, f3db 29.6, the offset samples 28.4, the wake-up
+resistors of the loop and noise benches, which run in under a minute. Those six took 165.6 (88ec995,
+whose wake-up bench read its held current over whole periods), 143.4 (335bdb3), 144.3 (d172000),
+143.4 (fa0ce65), 145.8 (eff7a19) and 158.4 (807526e) CPU minutes, each with the machine to itself,
+every bench of the last about a tenth slower than in the run before it: the same records vary by up
+to a tenth from run to run here. The CI run of 88f7063, which changed only documents, gave the same
+figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 CPU minutes and 25 min 20 s, and that of 7f9009d,
+documents only again, 139.9 + 2.1 + 3.4 + 2.2 + 0.0 = 147.6 in 24 min 6 s, and that of 9408650,
+documents only again, 136.3 + 2.0 + 3.2 + 2.1 + 0.0 = 143.6 in 23 min 29 s. So the budget is met in
+seven runs of ten and missed in three, and ci_cpu stands in signoff/pending with those figures. Each
+run is under the 200 that let CI finish within its 120 minutes on a 2-core machine. Per bench, in
+the run named above the table: thd 38.6 CPU minutes, f3db 29.6, the offset samples 28.4, the wake-up
 bench 8.9, start-up 7.4, atten 6.8, the model bench 5.4, the faults 12.5 (k3_same_side 5.2,
 k6_extra_units 5.2, and clkgen_early_feedback 2.1 in the two configurations that plant it, each
 drawing and extracting its block again), the block, loop and supply benches 5.1, and the two
-integrators' gain benches 5.4. The sums count wall seconds, so a run also counts the time it waits while
-other processes hold the cores; every CI run named here had the machine to itself. The failure
-note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a time,
-simulator options (every filter bench steps at most 2 ns), shorter records (the f3db record
-settles 3 us instead of 4), the RC clock generator of 48 MOSFETs, 52 with the power-down gate (a
-1.5 us probe of the f3db deck took 1.54 times the same deck with ideal phases when the generator was
-first built, and 1.47 to 1.49 times over ten rounds with every block drawn, against the 1.5 aimed
-at; the old generator 2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7 dB), the
-cut of couplings under 0.1 fF in the extractions, and the drawn blocks since.
+integrators' gain benches 5.4. The sums count wall seconds, so a run also counts the time it waits
+while other processes hold the cores; every CI run named here had the machine to itself. The failure
+note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a time, simulator
+options (every filter bench steps at most 2 ns), shorter records (the f3db record settles 3 us
+instead of 4), the RC clock generator of 48 MOSFETs, 52 with the power-down gate (a 1.5 us probe of
+the f3db deck took 1.54 times the same deck with ideal phases when the generator was first built,
+and 1.47 to 1.49 times over ten rounds with every block drawn, against the 1.5 aimed at; the old
+generator 2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7
+dB), the cut of couplings under 0.1 fF in the extractions, and the drawn blocks since.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate

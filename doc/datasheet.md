@@ -13,8 +13,8 @@ and from the model with the parameters that this run's model bench took from its
 at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
 from their layouts. The CI run took 148.2 CPU minutes by tools/runtimes.py, within the 150 that
 the specification allows. Six runs before it, of the same circuits and benches but for the loop
-and noise benches' gates, took 143.4 to 165.6, and the runs of the next two commits, documents
-only, 155.9 and 147.6, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
+and noise benches' gates, took 143.4 to 165.6, and the runs of the next three commits, documents
+only, 155.9, 147.6 and 143.6, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
 
 ## Pins
 
