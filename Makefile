@@ -17,10 +17,12 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# everything CI checks: the measurement tests, then every sign-off configuration whole
+# everything CI checks: the pytest tests (measurements, model, licon.15 on the drawn blocks),
+# then every sign-off configuration whole
 test: pytest signoff
 
-pytest: $(VENV)/ready build/model/tb_biquad
+# the layout-rule tests read the drawn blocks' GDS
+pytest: $(VENV)/ready build/model/tb_biquad gds
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks, each by its script

@@ -279,7 +279,8 @@ def draw(lib, name="ota"):
     for contact in (gate_a, gate_b):
         rect(cell, "li", pair.gates[0], contact - 0.04, pair.gates[-1] + 0.35, contact + 0.21)
         rect(cell, "met1", pair.gates[0], contact - 0.06, pair.gates[-1] + 0.35, contact + 0.23)
-    rect(cell, "npc", pair.gates[0], gate_b - 0.1, pair.gates[-1] + 0.35, gate_a + 0.27)
+    # one NPC over both contact lines, 0.1 um round every gate contact (licon.15)
+    rect(cell, "npc", pair.gates[0] - 0.01, gate_b - 0.1, pair.gates[-1] + 0.36, gate_a + 0.27)
     pair_tail, pair_foldn, pair_foldp = pair_y + 1.2, pair_y + 4.15, pair_y + PAIR_WIDTH - 1.2
     pair.bus(cell, "tail", pair_tail)
     pair.bus(cell, "foldn", pair_foldn)

@@ -243,7 +243,12 @@ committed.
 
 signoff/integ1.toml, signoff/integ2.toml, signoff/bias.toml and signoff/clkgen.toml run Magic's
 and KLayout's DRC, Netgen's LVS and Magic's extraction (capacitance only) on each, and hold the
-project's rows, at every corner (figures of the run named above the results table):
+project's rows, at every corner (figures of the run named above the results table). The kit's
+KLayout deck checks NPC round a poly contact only in its core-area form (licon.6, 0.045 um), so
+tests/test_layout_rules.py runs tests/licon15.drc on all four blocks in `make test`: NPC must
+enclose every poly contact by 0.1 um (licon.15), and none of the four has a violation. Its
+known-answer case, a contact with 0.09 um on one side and one with no NPC, must give exactly those
+two violations.
 
 - integ1_area (at most 30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the extracted
   integrator 1 on itself through k4 and steps its input, so its DC gain k1/k4 = 20/20 must come
@@ -307,13 +312,14 @@ failed is on the pending list in signoff/pending. That list also holds every fig
 gates nothing: the two stretch rows noise and image_gain. Each make target first sets up its own
 Python environment in build/venv, with the packages of requirements.txt (numpy, pytest, gdstk and
 matplotlib) from PyPI. Verilator builds the model. The layout checks use Magic, KLayout and Netgen
-through `signoff`.
+through `signoff`, and KLayout alone for the project's check of rule licon.15.
 
 Run the whole filter at the typical corner on its multitone stimulus and print its main figures:
 
     make run
 
-Pass the tests (the measurement tests, then every sign-off configuration in signoff/, whole):
+Pass the tests (the pytest tests of the measurements, the model and rule licon.15 on the drawn
+blocks, then every sign-off configuration in signoff/, whole):
 
     make test
 
@@ -368,6 +374,6 @@ last sign-off run and the model.
 | design/ | gm/ID tables, coefficient synthesis, error budget, and the measurements that turn waveforms into figures |
 | layout/ | the gdstk scripts that draw the blocks: ota.py, switches.py (the CDS and branch gates and the CMFB's), capacitors.py (the common-centroid array), integrator.py, which joins them, integ1.py and integ2.py, which call it, bias.py and clkgen.py |
 | signoff/ | the sign-off configurations (gleam_biquad.toml for the filter; integ1.toml, integ2.toml, bias.toml and clkgen.toml for the drawn blocks), the locked limits and the pending list |
-| tests/ | pytest tests of the measurements and the model, their cases, and the planted faults |
+| tests/ | pytest tests of the measurements, the model and the drawn blocks' licon.15 (with its KLayout deck), their cases, and the planted faults |
 | doc/ | the datasheet and its plots, the design review, the notes on design failures, the crossings, mismatch and model records, the comparison of the filter's rows before and after the clock generator was drawn and the power-down added, and the layout plots |
 | tools/ | the CPU-time report of a sign-off run, the writer of the results tables, the comparison of two runs' rows, the finger merger of the extracted netlists, the crossings, mismatch and model-record runners, and the plots' scripts |
