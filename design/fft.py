@@ -263,9 +263,9 @@ def harmonic_distortion(record, k, last=LAST_HARMONIC):
     return _dbc(math.sqrt(power), fundamental, "the harmonic sum"), levels
 
 
-def largest_spur(record, tones, reference, last=LAST_HARMONIC):
+def largest_spur(record, tones, reference, last=LAST_HARMONIC, others=()):
     n = len(record)
-    excluded = {0}
+    excluded = {0} | set(others)
     for k in tones:
         excluded.add(k)
         excluded.update(harmonic_bins(k, n, last).values())
@@ -340,9 +340,12 @@ def load_record(path, fs, count, names):
 def run_f3db(options, path):
     n = options.samples
     record = load_record(path, options.fs, n, ("vout", "vin"))
-    if options.ref_bin in options.bins or len(set(options.bins)) != len(options.bins):
-        raise MeasureError("the reference and corner bins must all differ")
-    for k in [options.ref_bin] + options.bins:
+    tones = [options.ref_bin] + options.bins
+    if options.atten_bin is not None:
+        tones.append(options.atten_bin)
+    if len(set(tones)) != len(tones):
+        raise MeasureError("the reference, corner and attenuation bins must all differ")
+    for k in tones:
         _check_tone_bin(k, n)
 
     reference_db = gain_db(record["vout"], record["vin"], options.ref_bin)
@@ -350,10 +353,16 @@ def run_f3db(options, path):
     frequencies = [k * options.fs / n for k in options.bins]
     corner = corner_frequency(reference_db, frequencies, gains)
     reference = abs(bin_amplitude(record["vout"], options.ref_bin))
-    spur, _ = largest_spur(record["vout"], [options.ref_bin] + options.bins, reference)
+
+    # Leave the stopband tone out of the spur search without its harmonics, which lie far under it
+    # and fold onto the tone itself at a quarter of the sample rate
+    others = [] if options.atten_bin is None else [options.atten_bin]
+    spur, _ = largest_spur(record["vout"], [options.ref_bin] + options.bins, reference, others=others)
 
     figures = {"f3db_khz": corner / 1e3, "gain_ref_db": reference_db, "spur_dbc": spur}
     figures.update({f"gain_bin{k}_db": gain for k, gain in zip(options.bins, gains)})
+    if options.atten_bin is not None:
+        figures["atten_db"] = -gain_db(record["vout"], record["vin"], options.atten_bin)
     return figures
 
 
@@ -468,6 +477,7 @@ def parse_arguments(argv):
         if mode == "f3db":
             sub.add_argument("--ref-bin", type=int, default=1)
             sub.add_argument("--bins", type=int, nargs="+", default=[9, 10, 11])
+            sub.add_argument("--atten-bin", type=int, help="bin of a stopband tone")
         elif mode == "thd":
             sub.add_argument("--bin", type=int, default=3)
         elif mode == "atten":

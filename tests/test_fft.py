@@ -282,6 +282,18 @@ def test_spur_skips_every_tone_of_a_multitone():
     assert abs(spur + 80) < 1e-4
 
 
+def test_spur_skips_a_stopband_tone_at_a_quarter_of_the_sample_rate():
+    n = 200
+    x = tone(0.1, 1, n) + tone(2e-3, 50, n) + tone(1e-5, 37, n)
+    with pytest.raises(fft.MeasureError, match="onto the fundamental"):
+        fft.largest_spur(x, [1, 50], 0.1)
+    spur, where = fft.largest_spur(x, [1], 0.1)
+    assert where == 50
+    spur, where = fft.largest_spur(x, [1], 0.1, others=[50])
+    assert where == 37
+    assert abs(spur + 80) < 1e-4
+
+
 # Corner frequency
 
 def test_corner_on_a_straight_line():
@@ -644,15 +656,18 @@ def figures(output):
 F3DB_TARGET = -0.05 - HALF_POWER
 THD_EXPECTED = 10 * math.log10(10 ** -7.2 + 10 ** -6.5 + 10 ** -8)
 
+F3DB_EXPECTED = {
+    "f3db_khz": (450 + (F3DB_TARGET + 2.0) / (-1.2) * 50, 1e-3),
+    "gain_ref_db": (-0.05, 1e-4),
+    "spur_dbc": (-70.0, 1e-3),
+    "gain_bin9_db": (-2.0, 1e-4),
+    "gain_bin10_db": (-3.2, 1e-4),
+    "gain_bin11_db": (-4.5, 1e-4),
+}
+
 CLI_CASES = [
-    ("f3db", "f3db.txt", {
-        "f3db_khz": (450 + (F3DB_TARGET + 2.0) / (-1.2) * 50, 1e-3),
-        "gain_ref_db": (-0.05, 1e-4),
-        "spur_dbc": (-70.0, 1e-3),
-        "gain_bin9_db": (-2.0, 1e-4),
-        "gain_bin10_db": (-3.2, 1e-4),
-        "gain_bin11_db": (-4.5, 1e-4),
-    }),
+    ("f3db", "f3db.txt", F3DB_EXPECTED),
+    ("f3db --atten-bin 50", "f3db.txt", {**F3DB_EXPECTED, "atten_db": (34.8, 1e-4)}),
     ("thd", "thd.txt", {
         "thd_dbc": (THD_EXPECTED, 1e-3),
         "vout_vpp": (1.0, 1e-5),
@@ -710,6 +725,13 @@ def test_command_line_reference_among_the_corner_bins(tmp_path):
     result = run_cli("f3db", "--file", str(case("f3db.txt", tmp_path)), "--bins", "1", "10")
     assert result.returncode != 0
     assert "must all differ" in result.stderr and "f3db.txt" in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_command_line_attenuation_among_the_corner_bins(tmp_path):
+    result = run_cli("f3db", "--file", str(case("f3db.txt", tmp_path)), "--atten-bin", "10")
+    assert result.returncode != 0
+    assert "must all differ" in result.stderr
     assert not figures(result.stdout)
 
 

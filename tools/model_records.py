@@ -127,10 +127,7 @@ def plots(run, title, results, out):
             points = [(50e3, float(figures["gain_ref_db"]))]
             points += [(f, float(figures[f"gain_bin{b}_db"]) + float(figures["gain_ref_db"]))
                        for b, f in ((9, 450e3), (10, 500e3), (11, 550e3))]
-            atten = Path(run) / "spec" / "atten" / corner / "post.log"
-            if atten.exists():
-                figures = dict(line.split(" = ") for line in atten.read_text().splitlines() if " = " in line)
-                points.append((2.5e6, -float(figures["atten_db"])))
+            points.append((2.5e6, -float(figures["atten_db"])))
             ax.plot(*zip(*points), "o", ms=4, label=f"transistors {corner}")
     ax.set_ylim(-60, 5)
     ax.set_xlabel("input frequency (Hz)")

@@ -43,10 +43,10 @@ def settling(m, skip):
 
 
 def make_f3db():
-    # Reference at bin 1 and corner tones at bins 9, 10 and 11 of 200
+    # Reference at bin 1, corner tones at bins 9, 10 and 11 and a stopband tone at bin 50 of 200
     n, skip = 200, 14
-    gains = {1: -0.05, 9: -2.0, 10: -3.2, 11: -4.5}
-    lags = {1: -5.0, 9: -50.0, 10: -60.0, 11: -70.0}
+    gains = {1: -0.05, 9: -2.0, 10: -3.2, 11: -4.5, 50: -34.8}
+    lags = {1: -5.0, 9: -50.0, 10: -60.0, 11: -70.0, 50: -200.0}
     spur = 0.1 * 10 ** (-0.05 / 20) * 10 ** (-70 / 20)
 
     def vin(m):

@@ -42,11 +42,12 @@ and of the loop and noise benches use the benches' own gate, benches/adcgate.sp,
 of cells/tg.sp that tests/test_bench_gates.py holds equal, so their rows are judged on the
 extractions. Each row is judged at tt, ss_cold (ss, 1.71 V, -40 C), ss_hot (ss, 1.71 V, 85 C) and
 ff_hot (ff, 1.89 V, 85 C), with the capacitors of the same corner, except where the corners column
-names fewer. The offset row is the mean minus and plus three sigma of 30 fixed-seed mismatch
-samples at tt (mean +0.054 mV, sigma 0.544 mV). The noise row is a stretch row and an estimate
-from .noise plus kT/C, because ngspice has no periodic noise analysis; it counts the kT/C samples
-of each capacitor per phase (F15 of the design review) and misses its 200 uVrms at ss_hot and
-ff_hot.
+names fewer. The f3db record holds the 50 kHz tone of gain_50k, the three corner tones of f3db
+and the 2.5 MHz tone of atten_2m5; the atten record serves the image row. The offset row is the
+mean minus and plus three sigma of 30 fixed-seed mismatch samples at tt (mean +0.054 mV, sigma
+0.544 mV). The noise row is a stretch row and an estimate from .noise plus kT/C, because ngspice
+has no periodic noise analysis; it counts the kT/C samples of each capacitor per phase (F15 of
+the design review) and misses its 200 uVrms at ss_hot and ff_hot.
 
 The drawn blocks' own configurations passed in the same run (SIGNOFF PASS), each clean in both
 DRC decks and matched in LVS: signoff/integ1.toml with its layout fault caught, area 26,464 um2

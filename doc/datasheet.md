@@ -192,7 +192,7 @@ drawn and the power-down mode added.
 ## Curves
 
 The magnitude response shows the model's lines at every corner, which lie on one another, and the
-points of the f3db and atten records on transistors at every corner. The THD spectrum is the
+points of the f3db record on transistors at every corner. The THD spectrum is the
 thd record's output at the corner with the highest THD, the histogram the 30 offset samples, and
 start-up the sampled output after a 1 us supply ramp with 0.2 V at the input. The wake-up plot
 (section "Power-down") shows how far each sample lies from the settled tone after the fall of pd.
