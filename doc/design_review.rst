@@ -155,7 +155,8 @@ failing cases below are the review's; they were not run again here.
        the thinned extractions brought the CI runs of 335bdb3 and d172000 to 143.4 and 144.3
        CPU minutes. Runs of the same circuits took 143.4 to 165.6 (148.2 in the CI run of
        4a33bd6, 155.9 in that of 88f7063, 147.6 in that of 7f9009d, 143.6 in that of
-       9408650), and ci_cpu is pending again with those figures.
+       9408650), and the CI run of b2f07ff took 297.7 on a machine that ran every bench about
+       twice as slowly. ci_cpu is pending again with those figures.
      - CI prints the CPU time of every bench and corner.
    * - F4
      - serious

@@ -353,3 +353,21 @@ MOSFETs) replaced, 24.5 s; with both, 23.9 s. With only the phase and complement
 predrivers' outputs, the ADC phase's nor) moved the time by 1.2 % at most. So the cost lies in the
 chain from the clock gate through the gap delays to the phase drivers, and none of these changes
 bought the tenth that the budget would need on a slow day.
+
+A machine twice as slow
+-----------------------
+
+The CI run of b2f07ff, on a fresh clone with nothing else running, summed 287.0 + 3.0 + 4.7 +
+3.0 + 0.0 = 297.7 CPU minutes in 45 min 17 s, and the shell's user time was 301.5 minutes. Its
+circuits and extractions are those of 4a33bd6 (Magic's extraction of both integrators is the same
+to the byte), and its f3db record gained only the 2.5 MHz tone of atten_2m5. Both f3db decks at
+tt, cut to 6 us and run side by side, accepted 21,236 and 21,192 time points in 152.6 and 154.0 s,
+so the tone costs no time. Every bench took about twice as long as in the run of 4a33bd6: thd 76.3
+against 38.6, f3db 57.9 against 29.6, the offset samples 58.1 against 28.4, wake-up 21.1 against
+8.9, start-up 17.0 against 7.4, atten 16.8 against 6.8. One offset sample of the run, run again
+alone on the idle machine after CI, took 85.6 s, against 126.0 s in the run and about 57 s a sample
+in the run of 4a33bd6. So this session's machine (8 cores of a 2.6 GHz Xeon under KVM) runs the
+same records about 1.5 times as slowly alone, and its runs slow each other by about 1.5 times
+again when eight share its cores. At this speed the whole run would take about 150 minutes on 2
+cores, over CI's 120. Nothing in the project was changed for it; ci_cpu is pending with this
+figure.

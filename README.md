@@ -60,15 +60,15 @@ clkgen_early_feedback by clk_gap12b, k3_same_side by model_f3db and k6_extra_uni
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
+Run: `bash .ci/run` on a fresh clone of b2f07ff with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 287.0 CPU minutes for this configuration, 3.0 for clkgen, 4.7 for integ1, 3.0 for integ2 and 0.0 for bias (297.7 in all), 45 min 17 s wall, on a machine that ran every bench about twice as slowly as the runs before it
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 499.52 | 499.52 | 499.52 | tt | extracted integ1, integ2, bias, clkgen | met |
-| f3db | 485 to 515 | kHz | 499.52 | 499.21 | 499.56 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
-| gain_50k | -0.1 to 0.1 | dB | -0.013817 | -0.019898 | -0.013817 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| f3db_tt | 485 to 515 | kHz | 499.53 | 499.53 | 499.53 | tt | extracted integ1, integ2, bias, clkgen | met |
+| f3db | 485 to 515 | kHz | 499.53 | 499.22 | 499.56 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| gain_50k | -0.1 to 0.1 | dB | -0.013936 | -0.019779 | -0.013936 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | thd | at most -60 | dBc | -75.825 | -82.894 | -74.912 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
-| atten_2m5 | at least 26 | dB | 34.865 | 34.533 | 35.08 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| atten_2m5 | at least 26 | dB | 34.822 | 34.559 | 35.063 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | offset | -3 to 3 | mV |  | -1.5783 | 1.6867 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias, clkgen | met |
 | pm_ota | at least 60 | deg | 87.953 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
 | pm_cmfb | at least 45 | deg | 99.165 | 95.212 | 113.14 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
@@ -125,8 +125,9 @@ at which the configuration is tightened, and 1.0 dB between 1e-4 and 5e-5, so th
 now runs at 1e-4. At tt the same record read -73.31 dBc at 3e-4 and -72.31 dBc at 1e-4. The
 reading's known-answer test runs at 1e-4 too (+0.0015 dB at both 3e-4 and 1e-4).
 
-ngspice took 430.5 s for the f3db record at tt (231 clock periods) in the run named above the
-table, with eight runs sharing the machine's eight cores.
+ngspice took 839.6 s for the f3db record at tt (231 clock periods) in the run named above the
+table, with eight runs sharing the machine's eight cores, and 430.5 s in the CI run of 4a33bd6 on
+a faster machine.
 
 ## Using the filter
 
@@ -279,7 +280,7 @@ half of the bias's, which took a third off a 1.5 us record of the whole filter a
 integ1_dc_gain and integ2_dc_gain by 0.03 % at most at tt and ff_hot (signoff sim of both benches
 with and without the move). The wiring between the blocks is not drawn: cells/biquad.sp keeps its
 estimated loads (cw_*) on the ten phases, v1, the output, the input and vcm. doc/layout_compare.rst
-compares every filter row of the run named above the table with the CI run of 41819ec, before the
+compares every filter row of the CI run of 4a33bd6 with the CI run of 41819ec, before the
 clock generator was drawn and the power-down mode was added. The failure note "Integrator 2's drawn gain moved by couplings into its summing node"
 records how its array and switch tracks were arranged.
 
@@ -326,34 +327,33 @@ blocks, then every sign-off configuration in signoff/, whole):
 
 CI's CPU time: the run prints the time of every bench and corner, and then signoff/pending.
 tools/runtimes.py sums, for each run, the seconds from its deck written to its log written, one
-ngspice thread each. The run named above the results table, of 4a33bd6, took 140.7 CPU minutes for
-signoff/gleam_biquad.toml, 2.1 for signoff/clkgen.toml, 3.3 for signoff/integ1.toml, 2.1 for
-signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 148.2 in
-all and 24 min 5 s wall on 8 cores: within the specification's 150 CPU minutes, with 1 % to spare.
-Its circuits and benches are those of the six CI runs before it, but for the gates and input
-resistors of the loop and noise benches, which run in under a minute. Those six took 165.6 (88ec995,
-whose wake-up bench read its held current over whole periods), 143.4 (335bdb3), 144.3 (d172000),
-143.4 (fa0ce65), 145.8 (eff7a19) and 158.4 (807526e) CPU minutes, each with the machine to itself,
-every bench of the last about a tenth slower than in the run before it: the same records vary by up
-to a tenth from run to run here. The CI run of 88f7063, which changed only documents, gave the same
-figures in 148.2 + 2.0 + 3.5 + 2.2 + 0.0 = 155.9 CPU minutes and 25 min 20 s, and that of 7f9009d,
-documents only again, 139.9 + 2.1 + 3.4 + 2.2 + 0.0 = 147.6 in 24 min 6 s, and that of 9408650,
-documents only again, 136.3 + 2.0 + 3.2 + 2.1 + 0.0 = 143.6 in 23 min 29 s. So the budget is met in
-seven runs of ten and missed in three, and ci_cpu stands in signoff/pending with those figures. Each
-run is under the 200 that let CI finish within its 120 minutes on a 2-core machine. Per bench, in
-the run named above the table: thd 38.6 CPU minutes, f3db 29.6, the offset samples 28.4, the wake-up
-bench 8.9, start-up 7.4, atten 6.8, the model bench 5.4, the faults 12.5 (k3_same_side 5.2,
-k6_extra_units 5.2, and clkgen_early_feedback 2.1 in the two configurations that plant it, each
-drawing and extracting its block again), the block, loop and supply benches 5.1, and the two
-integrators' gain benches 5.4. The sums count wall seconds, so a run also counts the time it waits
-while other processes hold the cores; every CI run named here had the machine to itself. The failure
-note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a time, simulator
-options (every filter bench steps at most 2 ns), shorter records (the f3db record settles 3 us
-instead of 4), the RC clock generator of 48 MOSFETs, 52 with the power-down gate (a 1.5 us probe of
-the f3db deck took 1.54 times the same deck with ideal phases when the generator was first built,
-and 1.47 to 1.49 times over ten rounds with every block drawn, against the 1.5 aimed at; the old
-generator 2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by 2.9 to 4.7
-dB), the cut of couplings under 0.1 fF in the extractions, and the drawn blocks since.
+ngspice thread each. The run named above the results table, of b2f07ff, took 287.0 CPU minutes for
+signoff/gleam_biquad.toml, 3.0 for signoff/clkgen.toml, 4.7 for signoff/integ1.toml, 3.0 for
+signoff/integ2.toml and 0.0 for signoff/bias.toml (its one bench is an operating point), 297.7 in
+all and 45 min 17 s wall on 8 cores. That is twice the specification's 150 CPU minutes and over the
+200 that let CI finish within its 120 minutes on a 2-core machine, so ci_cpu stands in
+signoff/pending with this figure. Its circuits are those of the CI run of 4a33bd6 (148.2 CPU
+minutes, 24 min 5 s), and its f3db record only gained a tone, which cost no time in a probe of both
+decks side by side. Every bench took about twice as long as in that run (thd 1.98 times, f3db 1.96,
+the offset samples 2.05), and one offset sample, run alone on the idle machine after CI, took 85.6
+s, against 126 s in the run and about 57 s a sample in the run of 4a33bd6. So this session's machine
+runs the same records about twice as slowly as the machines of the runs before it, and its runs slow
+each other when eight share its cores. Per bench, in the run named above the table: thd 76.3 CPU
+minutes, the offset samples 58.1, f3db 57.9, the wake-up bench 21.1, start-up 17.0, atten 16.8, the
+model bench 11.5, the faults 22.0 (k3_same_side 9.6, k6_extra_units 9.1, and clkgen_early_feedback
+3.3 in the two configurations that plant it, each drawing and extracting its block again), the
+block, loop, noise and supply benches 9.0, and the two integrators' gain benches 7.7. Eleven CI runs
+of the same circuits on the earlier machines took 142.2 to 165.6 CPU minutes and came within the 150
+in eight (148.2 for 4a33bd6, 155.9 for 88f7063, 147.6 for 7f9009d, 143.6 for 9408650 and 142.2 for
+916003e among them), each under the 200. The sums count wall seconds, so a run also counts the time
+it waits while other processes hold the cores; every CI run named here had the machine to itself.
+The failure note "CI over its CPU budget" records the analysis and the attempts: fewer runs at a
+time, simulator options (every filter bench steps at most 2 ns), shorter records (the f3db record
+settles 3 us instead of 4), the RC clock generator of 48 MOSFETs, 52 with the power-down gate (a 1.5
+us probe of the f3db deck took 1.54 times the same deck with ideal phases when the generator was
+first built, and 1.47 to 1.49 times over ten rounds with every block drawn, against the 1.5 aimed
+at; the old generator 2.16 times), bypass=1 (not taken: it moved f3db by 0.15 to 0.24 % and THD by
+2.9 to 4.7 dB), the cut of couplings under 0.1 fF in the extractions, and the drawn blocks since.
 
 Other targets: `make synth` writes the capacitor arrays from the coefficient synthesis, `make gmid`
 builds the gm/ID tables, `make budget CORNER=tt` prints the error budget from the OTA and gate

@@ -7,14 +7,14 @@ double sampling (CDS), which stores each OTA's offset, flicker noise and most of
 error in one phase and subtracts it in the next. It needs no trim.
 
 Every figure here comes from one run, named on each table and plot: `bash .ci/run` on a fresh
-clone of 4a33bd6 with an empty HOME (2026-12-26, 8 cores, nothing else running), whose sign-off
+clone of b2f07ff with an empty HOME (2026-12-26, 8 cores, nothing else running), whose sign-off
 ended SIGNOFF PASS for the filter, integrator 1, integrator 2, the bias and the clock generator,
 and from the model with the parameters that this run's model bench took from its block benches
 at each corner. Every filter row simulates integrators 1 and 2, the bias and the clock generator
-from their layouts. The CI run took 148.2 CPU minutes by tools/runtimes.py, within the 150 that
-the specification allows. Six runs before it, of the same circuits and benches but for the loop
-and noise benches' gates, took 143.4 to 165.6, and the runs of the next three commits, documents
-only, 155.9, 147.6 and 143.6, so the budget is missed on a slow day (row ci_cpu in signoff/pending).
+from their layouts. The CI run took 297.7 CPU minutes by tools/runtimes.py, twice the 150 that
+the specification allows, on a machine that ran every bench about twice as slowly as the runs
+before it. Eleven runs of the same circuits on the earlier machines took 142.2 to 165.6 and came
+within the 150 in eight (row ci_cpu in signoff/pending).
 
 ## Pins
 
@@ -132,15 +132,15 @@ analysis.
 
 <!-- results: written by tools/results_table.py from a sign-off run; do not edit -->
 
-Run: `bash .ci/run` on a fresh clone of 4a33bd6 with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 140.7 CPU minutes for this configuration, 2.1 for clkgen, 3.3 for integ1, 2.1 for integ2 and 0.0 for bias (148.2 in all), 24 min 5 s wall
+Run: `bash .ci/run` on a fresh clone of b2f07ff with an empty HOME, 2026-12-26, 8 cores and nothing else running: SIGNOFF PASS for all five configurations; 287.0 CPU minutes for this configuration, 3.0 for clkgen, 4.7 for integ1, 3.0 for integ2 and 0.0 for bias (297.7 in all), 45 min 17 s wall, on a machine that ran every bench about twice as slowly as the runs before it
 
 | row | limit | unit | tt | least | greatest | corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| f3db_tt | 485 to 515 | kHz | 499.52 | 499.52 | 499.52 | tt | extracted integ1, integ2, bias, clkgen | met |
-| f3db | 485 to 515 | kHz | 499.52 | 499.21 | 499.56 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
-| gain_50k | -0.1 to 0.1 | dB | -0.013817 | -0.019898 | -0.013817 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| f3db_tt | 485 to 515 | kHz | 499.53 | 499.53 | 499.53 | tt | extracted integ1, integ2, bias, clkgen | met |
+| f3db | 485 to 515 | kHz | 499.53 | 499.22 | 499.56 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| gain_50k | -0.1 to 0.1 | dB | -0.013936 | -0.019779 | -0.013936 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | thd | at most -60 | dBc | -75.825 | -82.894 | -74.912 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
-| atten_2m5 | at least 26 | dB | 34.865 | 34.533 | 35.08 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
+| atten_2m5 | at least 26 | dB | 34.822 | 34.559 | 35.063 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias, clkgen | met |
 | offset | -3 to 3 | mV |  | -1.5783 | 1.6867 | tt, 3sigma of 30 samples | extracted integ1, integ2, bias, clkgen | met |
 | pm_ota | at least 60 | deg | 87.953 | 87.049 | 90.113 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
 | pm_cmfb | at least 45 | deg | 99.165 | 95.212 | 113.14 | ff_hot ss_cold ss_hot tt | extracted integ1, integ2, bias | met |
@@ -184,7 +184,7 @@ Verdict: SIGNOFF PASS gleam_biquad: 3 passed; not applicable: logic, liberty, ar
 The 30 offset samples have a mean of +0.054 mV and a sigma of 0.544 mV. The noise estimate, 183.1
 to 223.8 uVrms from 1 kHz to 500 kHz, counts the kT/C samples of each capacitor per phase and
 misses its stretch limit of 200 uVrms at ss_hot and ff_hot. The model bench's short transistor
-record gives fc 498.33 to 500.12 kHz by its fit, against 499.21 to 499.56 kHz from the f3db record,
+record gives fc 498.33 to 500.12 kHz by its fit, against 499.22 to 499.56 kHz from the f3db record,
 and the model 499.27 kHz at every corner: within -0.17 to +0.19 % of the transistors' fit (row
 model_f3db). doc/layout_compare.rst compares every row with the run before the clock generator was
 drawn and the power-down mode added.
@@ -220,7 +220,7 @@ The layouts are integrator 1 (215.5 x 122.8 um), integrator 2 (179.1 x 119.8 um)
 ## Records on the model
 
 doc/model_records.rst holds the records too long for CI, run on the model with the parameters of
-the CI run of 4a33bd6 (`make model-records`):
+the CI run of b2f07ff (`make model-records`):
 
 - the response from 1 kHz to 5 MHz: fc 499.24 to 499.25 kHz and -33.85 dB at 2.5 MHz over the
   corners (fc from the model's response to a 1 mV impulse, 0.02 kHz below the model bench's fit
