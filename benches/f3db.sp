@@ -4,7 +4,8 @@ gleam-biquad -3 dB frequency from one multitone record
 
 * 50 kHz reference, tones at 450, 500 and 550 kHz and 2.5 MHz, 0.12 V a tone differential
 * Bins 1, 9, 10, 11 and 50 of a 200-sample record; the phases spread the crest. Bin 50 is also
-* the fifth harmonic of the 500 kHz tone, which lies far under the attenuated 2.5 MHz tone.
+* the fifth harmonic of the 500 kHz tone, not measured apart; at 0.12 V it is expected far under
+* the attenuated 2.5 MHz tone, since the thd record's whole distortion at 1 Vpp is -75 dBc.
 bsp vsp vcmsrc v = 0.06*(sin(6.2831853*50k*time) + sin(6.2831853*450k*time + 1.1)
 + + sin(6.2831853*500k*time + 2.3) + sin(6.2831853*550k*time + 4.0)
 + + sin(6.2831853*2.5meg*time + 3.0))

@@ -248,9 +248,9 @@ and KLayout's DRC, Netgen's LVS and Magic's extraction (capacitance only) on eac
 project's rows, at every corner (figures of the run named above the results table). The kit's
 KLayout deck checks NPC round a poly contact only in its core-area form (licon.6, 0.045 um), so
 tests/test_layout_rules.py runs tests/licon15.drc on all four blocks in `make test`: NPC must
-enclose every poly contact by 0.1 um (licon.15), and none of the four has a violation. Its
-known-answer case, a contact with 0.09 um on one side and one with no NPC, must give exactly those
-two violations.
+enclose every poly contact by 0.1 um (licon.15), and none of the four had a violation in the run
+named above the table. Its known-answer case, a contact with 0.09 um on one side and one with no
+NPC, must give exactly those two violations.
 
 - integ1_area (at most 30,000 um2) and integ1_dc_gain: benches/integ1.sp closes the extracted
   integrator 1 on itself through k4 and steps its input, so its DC gain k1/k4 = 20/20 must come
